@@ -1,0 +1,30 @@
+* Zebias Nagata core
+.subckt zebias_core nin nb nd S ncas vss
+
+* M1, short and narrow for the smaller mobility exponent
+xm1 nb nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* R1 sets the peak at gm1 R1 = 2
+xr1 nin nb vss sky130_fd_pr__res_high_po w=1.41 l=100
+
+* M2, two units of M1 for K2/K1 = 4/(1 + m) with m = 1
+xm2a nc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b nc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* MC2 cascode of M2
+xmc2 nd ncas nc vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* MD threshold diode, wide for a low overdrive
+xmd S S nb vss sky130_fd_pr__nfet_01v8 w=10 l=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* MB cascode bias diode, long and narrow
+xmb ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire estimates
+cw_nin nin 0 5f
+cw_nb nb 0 10f
+cw_nc nc 0 2f
+cw_nd nd 0 5f
+cw_s S 0 5f
+cw_ncas ncas 0 5f
+.ends zebias_core
