@@ -1,15 +1,15 @@
 * Zebias Nagata core
 .subckt zebias_core nin nb nd S ncas vss
 
-* M1, short and narrow for the smaller mobility exponent
-xm1 nb nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* M1, short for a small mobility exponent, wide for a small Vx and so a small resistor-corner tilt
+xm1 nb nin vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* R1 sets the peak at gm1 R1 = 2
-xr1 nin nb vss sky130_fd_pr__res_high_po w=1.41 l=100
+* R1 sets the peak at gm1 R1 = 2 with Iin near 6 uA
+xr1 nin nb vss sky130_fd_pr__res_high_po w=1.41 l=71
 
 * M2, two units of M1 for K2/K1 = 4/(1 + m) with m = 1
-xm2a nc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2b nc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2a nc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2b nc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MC2 cascode of M2
 xmc2 nd ncas nc vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,0 +1,279 @@
+# Bench measurement tests
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zebias import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+TEMPERATURES = np.arange(-40.0, 86.0)
+
+
+def write_table(path, names, *columns):
+    rows = [" ".join(f"{value: .15e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join([" ".join(names), *rows]) + "\n")
+    return path
+
+
+def run(kind, path, capsys):
+    code = measure.main([kind, str(path)])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return code, figures, err
+
+
+def drift(tmp_path, capsys, sweep, *currents, kind="temp"):
+    names = ["temp-sweep" if kind == "temp" else "v-sweep"]
+    names += [f"iout{number}" for number in range(1, len(currents) + 1)]
+    code, figures, err = run(kind, write_table(tmp_path / "drift.txt", names, sweep, *currents), capsys)
+    assert code == 0, err
+    return figures
+
+
+def startup(tmp_path, capsys, time, t0, *currents):
+    names = ["time"] + [f"iout{number}" for number in range(1, len(currents) + 1)] + ["t0"]
+    path = write_table(tmp_path / "startup.txt", names, time, *currents, np.full(len(time), t0))
+    return run("startup", path, capsys)
+
+
+def assert_error(code, figures, err):
+    assert code == 2
+    assert figures == {}
+    assert err.strip()
+
+
+# Temperature drift
+
+@pytest.mark.parametrize(
+    "slope, low, high",
+    [(2e-4, -1.34, 1.16), (-2e-4, -1.16, 1.34)],
+)
+def test_linear_slope(tmp_path, capsys, slope, low, high):
+    current = 10e-6 * (1 + slope * (TEMPERATURES - 27))
+    figures = drift(tmp_path, capsys, TEMPERATURES, current, current)
+
+    assert figures["dev_pct"] == [pytest.approx(1.34, abs=1e-6)]
+    assert figures["dev_low_pct"] == [pytest.approx(low, abs=1e-6)]
+    assert figures["dev_high_pct"] == [pytest.approx(high, abs=1e-6)]
+    assert figures["iref_ua"] == [pytest.approx(10.0), pytest.approx(10.0)]
+
+
+@pytest.mark.parametrize(
+    "cold, hot, low, high",
+    [
+        (-0.5, 2.0, -0.5, 2.0),
+        (2.0, -0.5, -0.5, 2.0),
+        (0.5, -2.0, -2.0, 0.5),
+        (-2.0, 0.5, -2.0, 0.5),
+    ],
+)
+def test_unequal_extremes(tmp_path, capsys, cold, hot, low, high):
+    sweep = np.array([-40.0, 0.0, 27.0, 50.0, 85.0])
+    current = 10e-6 * (1 + np.array([cold, 0.1, 0.0, 0.1, hot]) / 100)
+    figures = drift(tmp_path, capsys, sweep, current, current)
+
+    assert figures["dev_pct"] == [pytest.approx(2.0, abs=1e-6)]
+    assert figures["dev_low_pct"] == [pytest.approx(low, abs=1e-6)]
+    assert figures["dev_high_pct"] == [pytest.approx(high, abs=1e-6)]
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_worst_output_wins(tmp_path, capsys, worst_first):
+    flat = np.full(TEMPERATURES.size, 10e-6)
+    drifting = 12e-6 * (1 - 3e-4 * (TEMPERATURES - 27))
+    columns = (drifting, flat) if worst_first else (flat, drifting)
+    figures = drift(tmp_path, capsys, TEMPERATURES, *columns)
+
+    # Check each output against its own 27 C current
+    assert figures["dev_pct"] == [pytest.approx(2.01, abs=1e-6)]
+    assert figures["dev_low_pct"] == [pytest.approx(-1.74, abs=1e-6)]
+    assert figures["dev_high_pct"] == [pytest.approx(2.01, abs=1e-6)]
+    expected = [12.0, 10.0] if worst_first else [10.0, 12.0]
+    assert figures["iref_ua"] == pytest.approx(expected)
+
+
+def test_reference_with_float_noise(tmp_path, capsys):
+    sweep = TEMPERATURES.copy()
+    sweep[67] = 26.9999999
+    current = 10e-6 * (1 + 2e-4 * (TEMPERATURES - 27))
+    figures = drift(tmp_path, capsys, sweep, current, 1.1 * current)
+
+    assert figures["dev_pct"] == [pytest.approx(1.34, abs=1e-6)]
+    assert figures["iref_ua"] == pytest.approx([10.0, 11.0])
+
+
+# Supply and output sweeps
+
+@pytest.mark.parametrize(
+    "kind, sweep",
+    [
+        ("supply", [1.62, 1.71, 1.8000000004, 1.89, 1.98]),
+        ("vout", [1.8, 1.5, 1.2, 1.05, 0.9]),
+    ],
+)
+def test_voltage_reference(tmp_path, capsys, kind, sweep):
+    current = 10e-6 * (1 + np.array([-0.4, -0.1, 0.0, 0.2, 0.8]) / 100)
+    figures = drift(tmp_path, capsys, sweep, current, current, kind=kind)
+
+    assert figures["dev_pct"] == [pytest.approx(0.8, abs=1e-6)]
+    assert figures["dev_low_pct"] == [pytest.approx(-0.4, abs=1e-6)]
+    assert figures["iref_ua"] == pytest.approx([10.0, 10.0])
+
+
+# Missing reference points
+
+@pytest.mark.parametrize(
+    "kind, sweep",
+    [
+        ("temp", [-40.0, 0.0, 27.00001, 50.0, 85.0]),
+        ("supply", [1.62, 1.7, 1.75, 1.9, 1.98]),
+        ("vout", [0.9, 1.0, 1.1, 1.3, 1.4]),
+    ],
+)
+def test_missing_reference(tmp_path, capsys, kind, sweep):
+    name = "temp-sweep" if kind == "temp" else "v-sweep"
+    current = np.linspace(9e-6, 11e-6, len(sweep))
+    path = write_table(tmp_path / "drift.txt", [name, "iout1", "iout2"], sweep, current, current)
+
+    code, figures, err = run(kind, path, capsys)
+    assert_error(code, figures, err)
+    assert "reference" in err
+
+
+def test_table_without_27c(capsys):
+    code, figures, err = run("temp", CASES / "temp_without_27c.txt", capsys)
+    assert_error(code, figures, err)
+    assert "reference 27" in err
+
+
+# Unreadable tables
+
+GARBLED = {
+    "truncated row": "temp-sweep iout1 iout2\n -4.0e+01 9.9e-06 9.9e-06\n 2.7e+01 1.0e-05 1.0e-05\n 8.5e+01 1.0e-05\n",
+    "NaN": "temp-sweep iout1 iout2\n -4.0e+01 9.9e-06 9.9e-06\n 2.7e+01 1.0e-05 1.0e-05\n 8.5e+01 nan 1.0e-05\n",
+    "no header": " -4.0e+01 9.9e-06 9.9e-06\n 2.7e+01 1.0e-05 1.0e-05\n 8.5e+01 1.0e-05 1.0e-05\n",
+    "no iout column": "temp-sweep i1 i2\n -4.0e+01 9.9e-06 9.9e-06\n 2.7e+01 1.0e-05 1.0e-05\n",
+    "empty": "",
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_table(tmp_path, capsys, case):
+    path = tmp_path / "garbled.txt"
+    path.write_text(GARBLED[case])
+    assert_error(*run("temp", path, capsys))
+
+
+def test_ngspice_error_log(capsys):
+    assert_error(*run("temp", CASES / "ngspice_error.txt", capsys))
+
+
+def test_missing_file(tmp_path, capsys):
+    code, figures, err = run("temp", tmp_path / "absent.txt", capsys)
+    assert_error(code, figures, err)
+    assert "absent.txt" in err
+
+
+def test_unknown_kind(capsys):
+    assert_error(*run("noise", CASES / "temp_linear.txt", capsys))
+
+
+# Start-up
+
+def test_settled_before_t0(tmp_path, capsys):
+    time = np.linspace(0, 20e-6, 201)
+    current = np.interp(time, [0, 2e-6], [0, 10e-6])
+    code, figures, err = startup(tmp_path, capsys, time, 5e-6, current, 1.2 * current)
+
+    assert code == 0, err
+    assert figures["t90_us"] == [0.0, 0.0]
+    assert figures["iout_end_ua"] == pytest.approx([10.0, 12.0])
+
+
+def test_exponential_settling(tmp_path, capsys):
+    time = np.linspace(0, 40e-6, 401)
+    t0 = 3e-6
+    tau = 2e-6
+    current = 10e-6 * (1 - np.exp(-np.clip(time - t0, 0, None) / tau))
+    code, figures, err = startup(tmp_path, capsys, time, t0, current, current)
+
+    # Compare with the analytic 90% point, tau ln 10 after t0
+    assert code == 0, err
+    expected = tau * math.log(10) * 1e6
+    assert figures["t90_us"] == [pytest.approx(expected, rel=0.01)] * 2
+    assert figures["iout_end_ua"] == pytest.approx([10.0, 10.0], rel=1e-6)
+
+
+def test_late_dip(tmp_path, capsys):
+    time = np.array([0, 1, 5, 29, 30, 32, 50]) * 1e-6
+    current = np.array([0, 0, 12, 12, 8, 10, 10]) * 1e-6
+    code, figures, err = startup(tmp_path, capsys, time, 1e-6, current, current)
+
+    # Overshoot, then recover through 9 uA at 31 us, 30 us after t0
+    assert code == 0, err
+    assert figures["t90_us"] == [pytest.approx(30.0, abs=1e-6)] * 2
+
+
+def test_stuck_at_zero(tmp_path, capsys):
+    time = np.linspace(0, 50e-6, 51)
+    stuck = np.full(time.size, 1e-12)
+    running = np.interp(time, [0, 1e-6, 6e-6], [0, 0, 10e-6])
+    code, figures, err = startup(tmp_path, capsys, time, 1e-6, stuck, running)
+
+    # Expect the failure line for iout1 and the t90 of iout2 only
+    assert code == 1
+    assert "startup failed: iout1" in err
+    assert "iout2" not in err
+    assert figures["t90_us"] == [pytest.approx(4.5, abs=1e-6)]
+    assert figures["iout_end_ua"] == pytest.approx([1e-6, 10.0])
+
+
+@pytest.mark.parametrize("t0", [-1e-6, 60e-6])
+def test_t0_outside_run(tmp_path, capsys, t0):
+    time = np.linspace(0, 50e-6, 51)
+    current = np.full(time.size, 10e-6)
+    code, figures, err = startup(tmp_path, capsys, time, t0, current, current)
+    assert_error(code, figures, err)
+    assert "outside the run" in err
+
+
+# Command line
+
+def run_module(kind, name, signoff_dir=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run(
+        [sys.executable, "-m", "zebias.measure", kind, name],
+        cwd=ROOT, env=environment, capture_output=True, text=True, check=False,
+    )
+
+
+def test_signoff_dir_resolution():
+    result = run_module("temp", "temp_linear.txt", signoff_dir=CASES)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "dev_pct = 1.34",
+        "dev_low_pct = -1.34",
+        "dev_high_pct = 1.16",
+        "iref_ua = 10",
+        "iref_ua = 10",
+    ]
+
+
+def test_name_without_signoff_dir():
+    result = run_module("temp", "temp_linear.txt")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "temp_linear.txt" in result.stderr

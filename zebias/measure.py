@@ -1,0 +1,247 @@
+# Zebias bench measurements
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+REFERENCES = {"temp": 27.0, "supply": 1.8, "vout": 1.2}
+REFERENCE_TOLERANCE = 1e-6
+SETTLED_FRACTION = 0.9
+MIN_FINAL_CURRENT = 5e-6
+OUTPUT_NAME = re.compile(r"iout\d+")
+
+EXIT_OK = 0
+EXIT_STARTUP_FAILED = 1
+EXIT_ERROR = 2
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Table:
+    path: str
+    names: list
+    data: np.ndarray
+
+    @property
+    def scale(self):
+        return self.data[:, 0]
+
+    def column(self, name):
+        if name not in self.names[1:]:
+            raise MeasureError(f"{self.path}: no column named {name}")
+        return self.data[:, self.names.index(name)]
+
+    def outputs(self):
+        names = [name for name in self.names[1:] if OUTPUT_NAME.fullmatch(name)]
+        if not names:
+            raise MeasureError(f"{self.path}: no iout column in the header")
+        return names, np.array([self.column(name) for name in names])
+
+
+def read_table(path):
+    path = os.fspath(path)
+
+    # Read the whole file
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror or error}") from error
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path}: not a text table ({error.reason})") from error
+
+    # Drop blank lines
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise MeasureError(f"{path}: the file is empty")
+
+    # Check the header
+    _, names = lines[0]
+    if all(_is_number(name) for name in names):
+        raise MeasureError(f"{path}: the first line holds numbers, not vector names")
+    duplicates = sorted({name for name in names if names.count(name) > 1})
+    if duplicates:
+        raise MeasureError(f"{path}: repeated column names {', '.join(duplicates)}")
+
+    # Parse the rows
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} fields, the header has {len(names)}"
+            )
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number ({error})") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+
+    return Table(path, names, np.array(rows))
+
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def check_monotonic(values, name, increasing_only=False):
+    steps = np.diff(values)
+    if np.all(steps > 0):
+        return
+    if not increasing_only and np.all(steps < 0):
+        return
+    raise MeasureError(f"the {name} is not strictly monotonic")
+
+
+def reference_index(sweep, reference):
+    matches = np.flatnonzero(np.abs(np.asarray(sweep) - reference) <= REFERENCE_TOLERANCE)
+    if matches.size == 0:
+        raise MeasureError(f"the sweep has no point at the reference {reference:g}")
+    return int(matches[0])
+
+
+def deviation(sweep, currents, reference):
+    """Return the reference currents and the deviation from them in percent.
+
+    currents holds one output per row. The deviations keep that shape.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    currents = np.atleast_2d(np.asarray(currents, dtype=float))
+    if currents.shape[1] != sweep.size:
+        raise MeasureError("the currents and the sweep differ in length")
+    check_monotonic(sweep, "sweep")
+
+    # Pick the reference currents
+    iref = currents[:, reference_index(sweep, reference)]
+    if not np.all(iref > 0):
+        raise MeasureError(f"the reference current is not positive ({iref.min():g} A)")
+
+    return iref, (currents / iref[:, None] - 1.0) * 100.0
+
+
+def check_run(time, t0):
+    check_monotonic(time, "time", increasing_only=True)
+    if not time[0] <= t0 <= time[-1]:
+        raise MeasureError(f"t0 = {t0:g} s lies outside the run")
+
+
+def settling_time(time, current, t0):
+    """Return the time in seconds from t0 until the current last reaches 90% of its final value."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_run(time, t0)
+
+    # Find the last sample under the threshold
+    final = current[-1]
+    if final <= 0:
+        raise MeasureError(f"the final current is not positive ({final:g} A)")
+    threshold = SETTLED_FRACTION * final
+    below = np.flatnonzero(current < threshold)
+    if below.size == 0:
+        return 0.0
+    index = below[-1]
+
+    # Interpolate the crossing on the next segment
+    fraction = (threshold - current[index]) / (current[index + 1] - current[index])
+    crossing = time[index] + fraction * (time[index + 1] - time[index])
+
+    # Clamp a crossing before t0, which means the output had settled already
+    return max(crossing - t0, 0.0)
+
+
+def drift_figures(table, reference):
+    _, currents = table.outputs()
+    iref, percent = deviation(table.scale, currents, reference)
+
+    # Collect the figures
+    figures = [
+        ("dev_pct", float(np.abs(percent).max())),
+        ("dev_low_pct", float(percent.min())),
+        ("dev_high_pct", float(percent.max())),
+    ]
+    figures += [("iref_ua", float(value) * 1e6) for value in iref]
+    return figures
+
+
+def startup_figures(table):
+    names, currents = table.outputs()
+    t0_column = table.column("t0")
+    t0 = float(t0_column[0])
+    if not np.all(t0_column == t0):
+        raise MeasureError(f"{table.path}: the t0 column is not constant")
+    check_run(table.scale, t0)
+
+    figures = []
+    failures = []
+    for name, current in zip(names, currents):
+        final = float(current[-1])
+
+        # Report an output that never started
+        if final < MIN_FINAL_CURRENT:
+            failures.append(
+                f"startup failed: {name} ends at {final * 1e6:.3g} uA, "
+                f"under {MIN_FINAL_CURRENT * 1e6:g} uA"
+            )
+            figures.append(("iout_end_ua", final * 1e6))
+            continue
+
+        figures.append(("t90_us", settling_time(table.scale, current, t0) * 1e6))
+        figures.append(("iout_end_ua", final * 1e6))
+    return figures, failures
+
+
+def measure(kind, path):
+    if kind not in REFERENCES and kind != "startup":
+        raise MeasureError(f"unknown kind {kind}, expected temp, supply, vout or startup")
+    table = read_table(path)
+    if kind == "startup":
+        return startup_figures(table)
+    return drift_figures(table, REFERENCES[kind]), []
+
+
+def format_value(value):
+    # Add zero to turn -0.0 into 0.0
+    return f"{value + 0.0:.9g}"
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if len(arguments) != 2:
+        print("usage: python3 -m zebias.measure {temp,supply,vout,startup} FILE", file=sys.stderr)
+        return EXIT_ERROR
+    kind, name = arguments
+
+    # Resolve the file against the run folder
+    path = os.path.join(os.environ.get("SIGNOFF_DIR") or "", name)
+
+    # Measure before printing so that an error leaves stdout empty
+    try:
+        figures, failures = measure(kind, path)
+    except MeasureError as error:
+        print(f"{kind}: {error}", file=sys.stderr)
+        return EXIT_ERROR
+
+    for figure, value in figures:
+        print(f"{figure} = {format_value(value)}")
+    for failure in failures:
+        print(failure, file=sys.stderr)
+    return EXIT_STARTUP_FAILED if failures else EXIT_OK
+
+
+if __name__ == "__main__":
+    sys.exit(main())
