@@ -1,4 +1,4 @@
-Zebias dc: start-up transient and settled point
+Zebias dc: start-up transient, settled point, stack margins and loop gain
 .include $ROOT/cells/zebias.spice
 
 * supply ramp through 1 ohm
@@ -11,18 +11,73 @@ vo vout 0 1.2
 vm1 vout o1 0
 vm2 vout o2 0
 
+* loop-gain copy of the top level, broken at the mirror diode: an ammeter carries I(M2) into nd and a
+* current step adds to the diode current, so T = dI(M2) / (dI(M2) + step)
+vsupl vsrcl 0 pwl(0 0 1u {vdd})
+rsupl vsrcl vddl 1
+xlmirror vddl lnd lnin lS lncas zebias_mirror
+vml2 lnd lndc 0
+xlcore lnin lnb lndc lS lncas 0 zebias_core
+xlstartup vddl lnin lnd 0 zebias_startup
+xlfilter lS lnb lng 0 zebias_filter
+xlsink1 lo1 lng lncas 0 zebias_sink
+xlsink2 lo2 lng lncas 0 zebias_sink
+vlo lo1 0 1.2
+vlo2 lo2 0 1.2
+iinj lnd 0 pwl(0 0 100u 0 101u 50n)
+
 .control
 set num_threads=1
-tran 10n 100u
+save i(vm1) i(vm2) i(vsup) i(vml2) v(xdut.ncas) v(xdut.xcore.nc) v(xdut.nd) v(xdut.nin) v(xdut.s) v(o1) v(xdut.xsink1.ns) v(xdut.xsink2.ns) v(vdd)
+save @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xmirror.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmirror.xmp3.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xmirror.xmp4.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xsink1.xms.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vth]
+tran 10n 160u 0 50n
+
+* settled currents
 meas tran iout1 find i(vm1) at=99u
 meas tran iout2 find i(vm2) at=99u
 meas tran idd find i(vsup) at=99u
-let iout_ua = -iout1*1e6
+let iout_ua = iout1*1e6
 print iout_ua
-let iout_ua = -iout2*1e6
+let iout_ua = iout2*1e6
 print iout_ua
 let idd_ua = -idd*1e6
 print idd_ua
-print v(xdut.nb) v(xdut.nin) v(xdut.nd) v(xdut.S) v(xdut.ncas) v(xdut.ng)
+
+* stack margins, VDS minus Vdsat
+meas tran vds_m2 find v(xdut.xcore.nc) at=99u
+meas tran vdsat_m2 find @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vdsat] at=99u
+meas tran vds_mc2 find v(xdut.nd) at=99u
+meas tran vdsat_mc2 find @m.xdut.xcore.xmc2.msky130_fd_pr__nfet_01v8[vdsat] at=99u
+meas tran vdd_pin find v(vdd) at=99u
+meas tran v_nin find v(xdut.nin) at=99u
+meas tran vdsat_mp1 find @m.xdut.xmirror.xmp1.msky130_fd_pr__pfet_01v8[vdsat] at=99u
+meas tran v_s find v(xdut.s) at=99u
+meas tran vdsat_mp3 find @m.xdut.xmirror.xmp3.msky130_fd_pr__pfet_01v8[vdsat] at=99u
+meas tran v_ncas find v(xdut.ncas) at=99u
+meas tran vdsat_mp4 find @m.xdut.xmirror.xmp4.msky130_fd_pr__pfet_01v8[vdsat] at=99u
+meas tran vds_ms find v(xdut.xsink1.ns) at=99u
+meas tran vdsat_ms find @m.xdut.xsink1.xms.msky130_fd_pr__nfet_01v8[vdsat] at=99u
+meas tran vdsat_msc find @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vdsat] at=99u
+meas tran vth_msc find @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vth] at=99u
+let margin_m2_mv = (vds_m2 - vdsat_m2)*1e3
+let margin_mc2_mv = (vds_mc2 - vds_m2 - vdsat_mc2)*1e3
+let margin_mp1_mv = (vdd_pin - v_nin - abs(vdsat_mp1))*1e3
+let margin_mp3_mv = (vdd_pin - v_s - abs(vdsat_mp3))*1e3
+let margin_mp4_mv = (vdd_pin - v_ncas - abs(vdsat_mp4))*1e3
+let margin_ms_mv = (vds_ms - vdsat_ms)*1e3
+let margin_msc_mv = (1.2 - vds_ms - vdsat_msc)*1e3
+let out_floor_v = v_ncas - vth_msc + 0.05
+print margin_m2_mv margin_mc2_mv margin_mp1_mv margin_mp3_mv margin_mp4_mv margin_ms_mv margin_msc_mv out_floor_v
+
+* loop gain from the copy
+meas tran im2_before find i(vml2) at=99u
+meas tran im2_after find i(vml2) at=159u
+let dim2 = im2_after - im2_before
+let loop_gain = abs(dim2/(dim2 + 50n))
+print loop_gain
 .endc
 .end
