@@ -31,13 +31,11 @@ xrs26 n25 n26 vss sky130_fd_pr__res_high_po w=0.35 l=28
 xrs27 n26 n27 vss sky130_fd_pr__res_high_po w=0.35 l=28
 xrs28 n27 S vss sky130_fd_pr__res_high_po w=0.35 l=28
 
-* RF, about 1.3 Mohm
+* RF, about 0.65 Mohm, half the planned value, because the sinks' gates add about 2 pF to CF
 xrf1 nt nf1 vss sky130_fd_pr__res_high_po w=0.35 l=350
-xrf2 nf1 nf2 vss sky130_fd_pr__res_high_po w=0.35 l=350
-xrf3 nf2 nf3 vss sky130_fd_pr__res_high_po w=0.35 l=350
-xrf4 nf3 ng vss sky130_fd_pr__res_high_po w=0.35 l=350
+xrf2 nf1 ng vss sky130_fd_pr__res_high_po w=0.35 l=350
 
-* CF, about 1.5 pF
+* CF, about 1.5 pF, tau about 2.4 us with the gates, traded between start-up and noise
 xcf ng vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * wire estimates

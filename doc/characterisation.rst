@@ -1,0 +1,251 @@
+Device characterisation
+=======================
+
+Zebias biases its two output sinks at the temperature cross-point of the
+nfet_01v8, where the drain current at a given gate voltage is the same at
+-40 C and at 85 C. The sink gate voltage is derived from a Nagata core (M1
+with R1), and a PMOS mirror feeds the core. The characterisation testbench
+gives you the device data to size these three parts: the nfet cross-point
+against geometry and drain voltage, the bare Nagata core against temperature,
+and the VSG of the PMOS mirror diode.
+
+Every figure in this guide comes from schematic-level device runs with the
+sky130A models of the PDK in ngspice 45, at the corner named with each table.
+No layout parasitics are included. Every MOS instance has nf = 1,
+ad = as = 0.29 um x W and pd = ps = 2 (W + 0.29 um). The temperature sweeps
+run from -40 C to 85 C, and every temperature coefficient below is taken over
+that 125 K span.
+
+Running the characterisation
+----------------------------
+
+Run the characterisation from the repository root::
+
+   make char
+
+The make target calls::
+
+   python3 benches/char/characterise.py --work build/char
+
+PDK_ROOT must point at the folder that holds sky130A. The script types out its
+decks, runs them with ``ngspice -b`` (at most four processes at a time, one
+thread each), reads the wrdata files back and prints the tables. Decks, logs
+and data stay in build/char, and the printed tables are also written to
+build/char/characterisation.txt. A complete run takes about 15 s. The script
+reports every finished deck and exits with a non-zero status when an ngspice
+run fails or when a cross-point, a peak or a fit cannot be found.
+
+NFET cross-point
+----------------
+
+Each geometry is held at a fixed VDS of 0.3 V or 0.6 V while VGS is swept from
+0.3 V to 1.8 V in 1 mV steps at -40 C, 27 C and 85 C with the tt models. The
+columns are defined as follows:
+
+* VCP is the gate voltage at which ID(-40 C) = ID(85 C).
+* VCP -40/27 and VCP 27/85 are the gate voltages at which the 27 C curve
+  crosses the -40 C curve and the 85 C curve.
+* J is the 27 C drain current at VCP divided by W/L. The sink current at the
+  cross-point is J x W/L.
+* Bow is the 27 C drain current at VCP relative to the common -40 C and 85 C
+  current. It is the curvature that remains at the cross-point.
+* TC is (ID(85 C) - ID(-40 C)) / (125 K x ID(27 C)) at the stated gate voltage.
+
+Results at VDS = 0.3 V, tt:
+
+======  ======  =======  ==============  =============  ======  =======  ==================  =====================
+L (um)  W (um)  VCP (V)  VCP -40/27 (V)  VCP 27/85 (V)  J (uA)  Bow (%)  TC at 0.75 V (%/K)  TC at VCP-50 mV (%/K)
+======  ======  =======  ==============  =============  ======  =======  ==================  =====================
+1.5     0.8     0.918    0.926           0.906          12.157  +1.15    +0.460              +0.103
+1.5     2       0.899    0.908           0.885          11.899  +1.36    +0.402              +0.105
+1.5     4       0.891    0.901           0.876          12.100  +1.45    +0.378              +0.106
+1.5     6       0.886    0.896           0.871          12.270  +1.50    +0.367              +0.108
+1.5     10      0.882    0.892           0.867          12.220  +1.50    +0.356              +0.109
+3       0.8     0.905    0.914           0.892          12.289  +1.25    +0.380              +0.097
+3       2       0.883    0.892           0.869          12.025  +1.40    +0.342              +0.105
+3       4       0.869    0.878           0.855          11.916  +1.42    +0.314              +0.111
+3       6       0.860    0.869           0.846          11.803  +1.45    +0.293              +0.115
+3       10      0.855    0.864           0.841          11.676  +1.45    +0.282              +0.116
+6       0.8     0.878    0.886           0.866          11.063  +1.17    +0.302              +0.100
+6       2       0.861    0.869           0.848          11.306  +1.27    +0.279              +0.109
+6       4       0.852    0.860           0.839          11.493  +1.32    +0.264              +0.115
+6       6       0.846    0.854           0.833          11.532  +1.32    +0.248              +0.116
+6       10      0.843    0.851           0.831          11.515  +1.30    +0.238              +0.116
+12      0.8     0.868    0.876           0.856          10.674  +1.12    +0.278              +0.102
+12      2       0.855    0.862           0.843          11.164  +1.19    +0.261              +0.110
+12      4       0.846    0.854           0.834          11.416  +1.26    +0.249              +0.116
+12      6       0.842    0.849           0.830          11.546  +1.27    +0.235              +0.116
+12      10      0.840    0.848           0.829          11.608  +1.23    +0.228              +0.115
+======  ======  =======  ==============  =============  ======  =======  ==================  =====================
+
+At VDS = 0.3 V the cross-point lies between 0.840 V (W 10 um, L 12 um) and
+0.918 V (W 0.8 um, L 1.5 um), and the 27 C current at VCP is 1.12 % to 1.50 %
+above the -40 C and 85 C current, which is the floor on the drift of a sink
+run at this drain voltage.
+
+Results at VDS = 0.6 V, tt:
+
+======  ======  =======  ==============  =============  ======  =======  ==================  =====================
+L (um)  W (um)  VCP (V)  VCP -40/27 (V)  VCP 27/85 (V)  J (uA)  Bow (%)  TC at 0.75 V (%/K)  TC at VCP-50 mV (%/K)
+======  ======  =======  ==============  =============  ======  =======  ==================  =====================
+1.5     0.8     0.947    0.947           0.947          15.141  +0.00    +0.463              +0.077
+1.5     2       0.921    0.924           0.917          14.289  +0.32    +0.406              +0.082
+1.5     4       0.913    0.916           0.907          14.453  +0.38    +0.382              +0.082
+1.5     6       0.908    0.911           0.902          14.646  +0.40    +0.371              +0.083
+1.5     10      0.903    0.907           0.897          14.551  +0.41    +0.361              +0.085
+3       0.8     0.936    0.936           0.935          15.194  +0.05    +0.384              +0.071
+3       2       0.905    0.907           0.902          14.210  +0.24    +0.347              +0.081
+3       4       0.888    0.890           0.884          13.856  +0.28    +0.319              +0.088
+3       6       0.878    0.880           0.873          13.659  +0.33    +0.299              +0.091
+3       10      0.872    0.875           0.868          13.472  +0.34    +0.288              +0.093
+6       0.8     0.900    0.901           0.899          12.935  +0.09    +0.306              +0.076
+6       2       0.878    0.880           0.876          12.886  +0.19    +0.284              +0.087
+6       4       0.868    0.869           0.865          12.990  +0.22    +0.269              +0.093
+6       6       0.861    0.863           0.858          12.999  +0.25    +0.253              +0.094
+6       10      0.858    0.860           0.855          12.960  +0.24    +0.244              +0.095
+12      0.8     0.887    0.888           0.886          12.249  +0.08    +0.282              +0.080
+12      2       0.871    0.872           0.869          12.578  +0.14    +0.265              +0.089
+12      4       0.862    0.863           0.859          12.807  +0.16    +0.254              +0.094
+12      6       0.857    0.858           0.854          12.939  +0.18    +0.240              +0.095
+12      10      0.855    0.856           0.853          12.997  +0.17    +0.233              +0.094
+======  ======  =======  ==============  =============  ======  =======  ==================  =====================
+
+At VDS = 0.6 V the cross-point moves up to between 0.855 V and 0.947 V and the
+bow falls to 0.41 % or less, so you should give the sink as much drain voltage
+as the cascode allows. Long, wide devices have the lowest TC off the
+cross-point (0.228 %/K to 0.233 %/K at 0.75 V for W 10 um, L 12 um), and 50 mV
+below VCP every geometry still drifts by 0.07 %/K to 0.12 %/K. This slope
+sets how closely the filter tap must place the sink gate on VCP.
+
+Sink candidates at the corners
+------------------------------
+
+The candidates for the output sink are the grid geometries with
+W x L >= 25 um2, together with W 4 um, L 8 um. They were run again with the ss
+and ff models under the same conditions. The spread is VCP at ss minus VCP at
+ff, and the tt columns repeat the tables above.
+
+=======  ======  ======  =========  ==========  ==========  ==========  ===========  =========  ==========  =====================
+VDS (V)  L (um)  W (um)  W*L (um2)  VCP tt (V)  VCP ss (V)  VCP ff (V)  Spread (mV)  J tt (uA)  Bow tt (%)  TC at VCP-50 mV (%/K)
+=======  ======  ======  =========  ==========  ==========  ==========  ===========  =========  ==========  =====================
+0.3      3       10      30         0.855       0.870       0.840       31           11.676     +1.45       +0.116
+0.3      6       6       36         0.846       0.861       0.830       31           11.532     +1.32       +0.116
+0.3      6       10      60         0.843       0.858       0.827       31           11.515     +1.30       +0.116
+0.3      8       4       32         0.847       0.863       0.831       32           11.373     +1.29       +0.116
+0.3      12      4       48         0.846       0.862       0.830       32           11.416     +1.26       +0.116
+0.3      12      6       72         0.842       0.857       0.826       31           11.546     +1.27       +0.116
+0.3      12      10      120        0.840       0.855       0.825       30           11.608     +1.23       +0.115
+0.6      3       10      30         0.872       0.888       0.857       31           13.472     +0.34       +0.093
+0.6      6       6       36         0.861       0.877       0.845       32           12.999     +0.25       +0.094
+0.6      6       10      60         0.858       0.873       0.842       31           12.960     +0.24       +0.095
+0.6      8       4       32         0.862       0.878       0.846       32           12.756     +0.21       +0.094
+0.6      12      4       48         0.862       0.878       0.846       32           12.807     +0.16       +0.094
+0.6      12      6       72         0.857       0.872       0.841       31           12.939     +0.18       +0.095
+0.6      12      10      120        0.855       0.870       0.840       31           12.997     +0.17       +0.094
+=======  ======  ======  =========  ==========  ==========  ==========  ===========  =========  ==========  =====================
+
+VCP rises by about 15 mV at ss and falls by about 15 mV at ff for every
+candidate, and the 30 mV to 32 mV spread does not depend on geometry. The three
+best candidates are the L = 12 um devices (W 4, 6 and 10 um), which have the
+lowest bow at both drain voltages. Of these, W 10 um, L 12 um has the W/L
+closest to one, and you set the sink W/L as the output current divided by J.
+
+Bare Nagata core
+----------------
+
+M1 has its gate on nin, its drain on nb and its source on ground. R1
+(res_high_po, w = 1.41 um) connects nin to nb, and an ideal current Iin flows
+into nin. This ideal source is used only for the characterisation. R1 l is
+chosen so that V(nb) peaks against Iin at the given Iin at 27 C, which is the
+plain case gm1 x R1 = 1. The script finds l from a sweep of 40 lengths between
+4 um and 400 um at 27 C, rounds it to 0.01 um and then checks the peak again
+(Peak column). R1 is the resistance measured at 27 C. Shift is V(nb) at 85 C
+minus V(nb) at -40 C, dV(nb)/dT is that shift over 125 K, and Bow is the
+largest deviation of V(nb) from the straight line through its -40 C and 85 C
+values. All runs use the tt models, and R1 keeps its own temperature
+coefficient.
+
+======  ======  ========  =========  =========  =========  =================  ==========  ================  ========
+W (um)  L (um)  Iin (uA)  R1 l (um)  R1 (kohm)  Peak (uA)  V(nb) at 27 C (V)  Shift (mV)  dV(nb)/dT (mV/K)  Bow (mV)
+======  ======  ========  =========  =========  =========  =================  ==========  ================  ========
+2       1.5     3         108.85     25.35      3.00       0.6234             -65.4       -0.523            -1.67
+2       1.5     5         80.08      18.72      4.99       0.6487             -56.0       -0.448            -1.32
+2       1.5     8         62.29      14.62      7.99       0.6743             -44.9       -0.359            -0.80
+4       1.5     3         85.07      19.87      3.00       0.5896             -74.4       -0.595            -1.56
+4       1.5     5         58.99      13.86      5.00       0.6125             -66.6       -0.533            -1.57
+4       1.5     8         43.61      10.32      7.99       0.6346             -58.6       -0.469            -1.44
+2       3       3         145.18     33.71      3.00       0.6442             -51.1       -0.409            -1.04
+2       3       5         112.78     26.25      4.99       0.6728             -37.7       -0.301            -0.46
+2       3       8         91.10      21.26      8.00       0.7041             -19.9       -0.159            +0.26
+4       3       3         105.27     24.52      3.00       0.6045             -64.1       -0.513            -1.38
+4       3       5         77.45      18.12      5.00       0.6290             -54.3       -0.434            -1.17
+4       3       8         60.49      14.21      8.00       0.6535             -42.9       -0.343            -0.77
+======  ======  ========  =========  =========  =========  =================  ==========  ================  ========
+
+V(nb) lies between 0.590 V and 0.704 V and falls with temperature by
+0.159 mV/K to 0.595 mV/K, that is by 20 mV to 74 mV over the range. The drift
+is smallest for the narrow, long M1 (W 2 um, L 3 um) at the highest current,
+where the bow is also smallest (+0.26 mV), because a higher current density
+moves M1 toward its own cross-point.
+
+The effective mobility exponent m of M1 is taken from a diode-connected M1 in
+the tt sweep above. K is the square of the largest slope of sqrt(ID) against
+VGS, VT is the gate voltage where the tangent at that point meets zero, and
+m = -ln(K(85 C)/K(-40 C)) / ln(358.15 K/233.15 K).
+
+======  ======  =================  ==============  =============  ====
+W (um)  L (um)  K at 27 C (uA/V2)  VT at 27 C (V)  dVT/dT (mV/K)  m
+======  ======  =================  ==============  =============  ====
+2       1.5     149.33             0.559           -0.798         1.28
+4       1.5     315.26             0.558           -0.765         1.24
+2       3       74.59              0.544           -0.777         1.24
+4       3       156.95             0.541           -0.782         1.30
+======  ======  =================  ==============  =============  ====
+
+The fitted exponent is 1.24 to 1.30 for all four M1 geometries, while the
+core cell assumes m = 1. You should use the fitted value when you set the M2 to
+M1 ratio.
+
+PMOS mirror diode
+-----------------
+
+Each pfet_01v8 is diode-connected with its source and body at 1.8 V, and an
+ideal current of 5 uA or 8 uA is drawn from the drain. The worst case for
+headroom is ss at -40 C:
+
+======  ===  ======  ===============  ===============
+L (um)  W/L  W (um)  VSG at 5 uA (V)  VSG at 8 uA (V)
+======  ===  ======  ===============  ===============
+3       10   30      1.249            1.282
+3       25   75      1.198            1.224
+3       50   150     1.165            1.188
+6       10   60      1.252            1.285
+6       25   150     1.201            1.227
+6       50   300     1.167            1.190
+12      10   120     1.253            1.286
+12      25   300     1.201            1.226
+12      50   600     1.167            1.190
+======  ===  ======  ===============  ===============
+
+At ss and -40 C the diode needs 1.165 V to 1.286 V. The length changes VSG by
+4 mV at most, and going from W/L 10 to W/L 50 saves 84 mV to 96 mV of the
+1.62 V ss_cold supply.
+
+For reference, the same diodes at tt and 27 C:
+
+======  ===  ======  ===============  ===============
+L (um)  W/L  W (um)  VSG at 5 uA (V)  VSG at 8 uA (V)
+======  ===  ======  ===============  ===============
+3       10   30      1.139            1.178
+3       25   75      1.077            1.109
+3       50   150     1.036            1.064
+6       10   60      1.146            1.185
+6       25   150     1.083            1.115
+6       50   300     1.041            1.070
+12      10   120     1.148            1.187
+12      25   300     1.085            1.116
+12      50   600     1.043            1.071
+======  ===  ======  ===============  ===============
+
+At tt and 27 C the diode needs 1.036 V to 1.187 V, which is 0.10 V to 0.13 V
+less than at ss and -40 C.
