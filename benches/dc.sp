@@ -12,8 +12,9 @@ vm1 vout o1 0
 vm2 vout o2 0
 
 * loop-gain copy of the top level, broken at the mirror diode: an ammeter carries I(M2) into nd and a
-* current step adds to the diode current, so T = dI(M2) / (dI(M2) + step)
-vsupl vsrcl 0 pwl(0 0 1u {vdd})
+* current step adds to the diode current, so T = dI(M2) / (dI(M2) + step). Its supply is a dc source,
+* because the dc sweep below starts from the source's dc value.
+vsupl vsrcl 0 {vdd}
 rsupl vsrcl vddl 1
 xlmirror vddl lnd lnin lS lncas zebias_mirror
 vml2 lnd lndc 0
@@ -24,7 +25,7 @@ xlsink1 lo1 lng lncas 0 zebias_sink
 xlsink2 lo2 lng lncas 0 zebias_sink
 vlo lo1 0 1.2
 vlo2 lo2 0 1.2
-iinj lnd 0 pwl(0 0 100u 0 101u 50n)
+iinj lnd 0 0
 
 .control
 set num_threads=1
@@ -34,7 +35,7 @@ save @m.xdut.xmirror.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmirror.xmp3.m
 save @m.xdut.xmirror.xmp4.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xsink1.xms.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vth]
-tran 10n 160u 0 50n
+tran 10n 100u 0 50n
 
 * settled currents
 meas tran iout1 find i(vm1) at=99u
@@ -73,11 +74,16 @@ let margin_msc_mv = (1.2 - vds_ms - vdsat_msc)*1e3
 let out_floor_v = v_ncas - vth_msc + 0.05
 print margin_m2_mv margin_mc2_mv margin_mp1_mv margin_mp3_mv margin_mp4_mv margin_ms_mv margin_msc_mv out_floor_v
 
-* loop gain from the copy
-meas tran im2_before find i(vml2) at=99u
-meas tran im2_after find i(vml2) at=159u
-let dim2 = im2_after - im2_before
-let loop_gain = abs(dim2/(dim2 + 50n))
-print loop_gain
+* loop gain from the copy, by a dc step of 40 nA about the settled point
+save v(lnin)
+dc iinj -20n 20n 20n
+let im2 = i(vml2)
+if im2[1] < 1u
+  echo "loop-gain copy did not start: I(M2) = $&im2[1] A"
+else
+  let dim2 = im2[2] - im2[0]
+  let loop_gain = abs(dim2/(dim2 + 40n))
+  print loop_gain
+end
 .endc
 .end
