@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= dc
 CORNER ?= tt
 
-.PHONY: all test signoff char sim clean
+.PHONY: all test signoff char tune sim clean
 
 all: test signoff
 
@@ -21,6 +21,9 @@ signoff:
 
 char:
 	$(PYTHON) benches/char/characterise.py --work build/char
+
+tune:
+	$(PYTHON) benches/char/tune.py --work build/tune
 
 sim:
 	signoff sim signoff/zebias.toml $(BENCH) --corner $(CORNER)

@@ -1,13 +1,15 @@
 Device characterisation
 =======================
 
-Zebias biases its two output sinks at the temperature cross-point of the
-nfet_01v8, where the drain current at a given gate voltage is the same at
--40 C and at 85 C. The sink gate voltage is derived from a Nagata core (M1
-with R1), and a PMOS mirror feeds the core. The characterisation testbench
-gives you the device data to size these three parts: the nfet cross-point
-against geometry and drain voltage, the bare Nagata core against temperature,
-and the VSG of the PMOS mirror diode.
+The output current of Zebias depends on where the sinks' gate sits against the
+temperature cross-point of the nfet_01v8, the gate voltage at which the drain
+current is the same at -40 C and at 85 C, and on how that gate moves with
+temperature. The gate comes from a Nagata core (M1 with R1) fed by a PMOS
+mirror. The characterisation testbenches give you the device data to size
+these three parts: the nfet cross-point against geometry and drain voltage,
+the bare Nagata core against temperature, and the VSG of the PMOS mirror
+diode. A second script then runs the whole reference on a short list of
+variants, from which the final sizes were taken.
 
 Every figure in this guide comes from schematic-level device runs with the
 sky130A models of the PDK in ngspice 45, at the corner named with each table.
@@ -188,13 +190,13 @@ is smallest for the narrow, long M1 (W 2 um, L 3 um) at the highest current,
 where the bow is also smallest (+0.26 mV), because a higher current density
 moves M1 toward its own cross-point.
 
-The effective mobility exponent m of M1 is taken from a diode-connected M1 in
+The effective mobility exponent u of M1 is taken from a diode-connected M1 in
 the tt sweep above. K is the square of the largest slope of sqrt(ID) against
 VGS, VT is the gate voltage where the tangent at that point meets zero, and
-m = -ln(K(85 C)/K(-40 C)) / ln(358.15 K/233.15 K).
+u = -ln(K(85 C)/K(-40 C)) / ln(358.15 K/233.15 K).
 
 ======  ======  =================  ==============  =============  ====
-W (um)  L (um)  K at 27 C (uA/V2)  VT at 27 C (V)  dVT/dT (mV/K)  m
+W (um)  L (um)  K at 27 C (uA/V2)  VT at 27 C (V)  dVT/dT (mV/K)  u
 ======  ======  =================  ==============  =============  ====
 2       1.5     149.33             0.559           -0.798         1.28
 4       1.5     315.26             0.558           -0.765         1.24
@@ -202,9 +204,11 @@ W (um)  L (um)  K at 27 C (uA/V2)  VT at 27 C (V)  dVT/dT (mV/K)  m
 4       3       156.95             0.541           -0.782         1.30
 ======  ======  =================  ==============  =============  ====
 
-The fitted exponent is 1.24 to 1.30 for all four M1 geometries, while the
-core cell assumes m = 1. You should use the fitted value when you set the M2 to
-M1 ratio.
+The fitted exponent is 1.24 to 1.30 for all four M1 geometries, so this
+simple fit separates the candidates by little, and the core's temperature
+behaviour is taken from the bare-core table above and from the whole reference
+below. The M2 to M1 ratio does not depend on u, because it follows from the
+current ratio m = I(MP3)/Iin alone.
 
 PMOS mirror diode
 -----------------
@@ -249,3 +253,71 @@ L (um)  W/L  W (um)  VSG at 5 uA (V)  VSG at 8 uA (V)
 
 At tt and 27 C the diode needs 1.036 V to 1.187 V, which is 0.10 V to 0.13 V
 less than at ss and -40 C.
+
+Whole-reference tuning
+----------------------
+
+The device tables fix the starting point, and the whole reference decides.
+Run the scan from the repository root::
+
+   make tune
+
+The make target calls ``python3 benches/char/tune.py --work build/tune``. It
+copies the project once for each variant into build/tune, resizes M1 and M2
+(units of the same width), R1, the string tap and the sink width in the copy,
+and runs ``signoff sim signoff/zebias.toml temp`` at tt, ss_cold and ff_hot.
+All figures are from the schematic. The sinks are L = 6 um in every variant,
+and f is the tap's share of the string from nb to S. The % columns give the
+largest deviation of either output from its 27 C current over -40 C to 85 C
+(the temperature row's figure), and the uA columns give the 27 C current.
+
+=================  =========  =========  ====  =========  ======  ===========  ==========  =======  ============  ===========
+Variant            M1 W (um)  R1 l (um)  f     MS W (um)  tt (%)  ss_cold (%)  ff_hot (%)  tt (uA)  ss_cold (uA)  ff_hot (uA)
+=================  =========  =========  ====  =========  ======  ===========  ==========  =======  ============  ===========
+first              2          100        2/16  6          8.83    9.75         5.81        8.61     7.80          9.87
+tap_low            2          100        1/16  6          1.17    1.32         3.72        5.89     5.22          6.92
+tap_low_wide_sink  2          100        2/32  10         1.08    1.94         3.41        9.99     8.92          11.67
+tap_mid            2          100        2/29  10         2.05    2.93         2.81        10.43    9.33          12.15
+m1_wide            4          71         2/32  10         5.91    6.92         3.86        6.06     5.44          7.02
+m1_wide_tap_low    4          71         1/32  10         0.77    0.54         2.05        4.58     4.05          5.40
+m1_wide_sink_22    4          71         1/29  22         0.49    1.33         1.64        10.43    9.31          12.22
+chosen             4          71         1/28  22         0.74    1.59         1.49        10.55    9.42          12.35
+tap_2_of_57        4          71         2/57  22         0.62    1.46         1.57        10.49    9.36          12.29
+tap_3_of_85        4          71         3/85  22         0.67    1.50         1.54        10.51    9.38          12.31
+m1_wider           6          58         1/40  22         0.67    0.48         1.64        6.95     6.17          8.15
+=================  =========  =========  ====  =========  ======  ===========  ==========  =======  ============  ===========
+
+The output is very sensitive to f. Going from 1/16 to 2/16 of the string
+moves the coefficient at tt from nearly zero to about -0.1 %/K, because the
+sinks sit about 90 mV below their cross-point, where each millivolt of gate
+moves the current by about 0.9 %. The resistor corners tilt the outputs in
+opposite directions (res high toward a negative coefficient, res low toward a
+positive one), and this tilt sets the deviation at ss_cold and ff_hot. An
+exploratory ngspice run at tt with only the resistor corner changed, which the
+scan script does not repeat, gave -0.034 %/K and +0.049 %/K for the
+tap_low_wide_sink sizes, against about 0.01 %/K for the process corners alone.
+Doubling M1's width lowers its overdrive, which shrinks the
+resistor-dependent part of V(nb). The difference between the ss_cold and
+ff_hot slopes falls from about 0.06 %/K (tap_low_wide_sink) to about
+0.04 %/K (m1_wide_tap_low), so M1 is 4 um wide and R1 is shortened to keep
+Iin near 6 uA.
+
+The chosen sizes meet the temperature row at all three corners with the
+worst case at ss_cold (1.59 %). No variant tried meets the 1.5 % stretch row
+at every corner. The finer taps only trade ss_cold against ff_hot, and the
+best of them (3/85) leaves 1.54 %.
+
+Sizes taken from these runs
+---------------------------
+
+======  ======================  ========================================================================
+Device  Size                    Reason
+======  ======================  ========================================================================
+M1      W 4 um, L 1.5 um        short for a low mobility exponent, wide for a small overdrive
+M2      2 units of M1           K2/K1 = 4/(1 + m) with m = 1 puts the loop on the peak
+R1      w 1.41 um, l 71 um      gm1 R1 = 2 at Iin near 6 uA
+MD      W 10 um, L 1.5 um       low overdrive, so its VGS falls with temperature at nearly the Vth slope
+String  28 x (w 0.35, l 28 um)  the tap at f = 1/28 balances the ss_cold and ff_hot tilts above
+MS      W 22 um, L 6 um         long for a low coefficient, W/L 3.7 for 10 uA at the gate the core gives
+MP0     W 60 um, L 3 um         W/L 20, about 1.19 V at ss and -40 C, which leaves the MC2 stack 50 mV
+======  ======================  ========================================================================
