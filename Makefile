@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= dc
 CORNER ?= tt
 
-.PHONY: all test signoff char tune sim clean
+.PHONY: all test signoff char tune crossings sim clean
 
 all: test signoff
 
@@ -24,6 +24,9 @@ char:
 
 tune:
 	$(PYTHON) benches/char/tune.py --work build/tune
+
+crossings:
+	$(PYTHON) benches/char/crossings.py
 
 sim:
 	signoff sim signoff/zebias.toml $(BENCH) --corner $(CORNER)

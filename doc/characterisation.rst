@@ -264,28 +264,36 @@ Run the scan from the repository root::
 
 The make target calls ``python3 benches/char/tune.py --work build/tune``. It
 copies the project once for each variant into build/tune, resizes M1 and M2
-(units of the same width), R1, the string tap and the sink width in the copy,
-and runs ``signoff sim signoff/zebias.toml temp`` at tt, ss_cold and ff_hot.
+(units of the same width), R1, MD, MC2, the mirror and the sink width in the
+copy, types the string out again with ``cells/make_filter.py`` at the
+variant's tap, and runs ``signoff sim signoff/zebias.toml temp`` at tt,
+ss_cold and ff_hot. The Headroom column names the mirror, MD and MC2 sizes:
+first is MD W 10 um, mirror W 60 um L 3 um, MC2 W 4 um L 1 um; second is
+MD W 30 um, mirror W 75 um L 1.5 um, MC2 W 1 um L 1 um (see below).
 All figures are from the schematic. The sinks are L = 6 um in every variant,
 and f is the tap's share of the string from nb to S. The % columns give the
 largest deviation of either output from its 27 C current over -40 C to 85 C
 (the temperature row's figure), and the uA columns give the 27 C current.
 
-=================  =========  =========  ====  =========  ======  ===========  ==========  =======  ============  ===========
-Variant            M1 W (um)  R1 l (um)  f     MS W (um)  tt (%)  ss_cold (%)  ff_hot (%)  tt (uA)  ss_cold (uA)  ff_hot (uA)
-=================  =========  =========  ====  =========  ======  ===========  ==========  =======  ============  ===========
-first              2          100        2/16  6          8.83    9.75         5.81        8.61     7.80          9.87
-tap_low            2          100        1/16  6          1.17    1.32         3.72        5.89     5.22          6.92
-tap_low_wide_sink  2          100        2/32  10         1.08    1.94         3.41        9.99     8.92          11.67
-tap_mid            2          100        2/29  10         2.05    2.93         2.81        10.43    9.33          12.15
-m1_wide            4          71         2/32  10         5.91    6.92         3.86        6.06     5.44          7.02
-m1_wide_tap_low    4          71         1/32  10         0.77    0.54         2.05        4.58     4.05          5.40
-m1_wide_sink_22    4          71         1/29  22         0.49    1.33         1.64        10.43    9.31          12.22
-chosen             4          71         1/28  22         0.74    1.59         1.49        10.55    9.42          12.35
-tap_2_of_57        4          71         2/57  22         0.62    1.46         1.57        10.49    9.36          12.29
-tap_3_of_85        4          71         3/85  22         0.67    1.50         1.54        10.51    9.38          12.31
-m1_wider           6          58         1/40  22         0.67    0.48         1.64        6.95     6.17          8.15
-=================  =========  =========  ====  =========  ======  ===========  ==========  =======  ============  ===========
+====================  =========  =========  ====  =========  ========  ======  ===========  ==========  =======  ============  ===========
+Variant               M1 W (um)  R1 l (um)  f     MS W (um)  Headroom  tt (%)  ss_cold (%)  ff_hot (%)  tt (uA)  ss_cold (uA)  ff_hot (uA)
+====================  =========  =========  ====  =========  ========  ======  ===========  ==========  =======  ============  ===========
+first                 2          100        2/16  6          first     8.83    9.75         5.81        8.61     7.80          9.87
+tap_low               2          100        1/16  6          first     1.17    1.32         3.72        5.89     5.22          6.92
+tap_low_wide_sink     2          100        2/32  10         first     1.08    1.94         3.41        9.99     8.92          11.67
+tap_mid               2          100        2/29  10         first     2.05    2.93         2.81        10.43    9.33          12.15
+m1_wide               4          71         2/32  10         first     5.91    6.92         3.86        6.06     5.44          7.02
+m1_wide_tap_low       4          71         1/32  10         first     0.77    0.54         2.05        4.58     4.05          5.40
+m1_wide_sink_22       4          71         1/29  22         first     0.49    1.33         1.64        10.43    9.31          12.22
+first_choice          4          71         1/28  22         first     0.74    1.59         1.49        10.55    9.42          12.35
+tap_2_of_57           4          71         2/57  22         first     0.62    1.46         1.57        10.49    9.36          12.29
+tap_3_of_85           4          71         3/85  22         first     0.67    1.50         1.54        10.51    9.38          12.31
+m1_wider              6          58         1/40  22         first     0.67    0.48         1.64        6.95     6.17          8.15
+headroom              4          71         1/28  22         second    0.76    1.95         1.45        10.27    9.18          12.03
+chosen                4          71         1/29  22         second    0.50    1.68         1.60        10.16    9.07          11.90
+headroom_tap_30       4          71         1/30  22         second    0.43    1.42         1.75        10.06    8.98          11.79
+headroom_tap_2_of_59  4          71         2/59  22         second    0.38    1.55         1.68        10.11    9.03          11.85
+====================  =========  =========  ====  =========  ========  ======  ===========  ==========  =======  ============  ===========
 
 The output is very sensitive to f. Going from 1/16 to 2/16 of the string
 moves the coefficient at tt from nearly zero to about -0.1 %/K, because the
@@ -302,10 +310,20 @@ ff_hot slopes falls from about 0.06 %/K (tap_low_wide_sink) to about
 0.04 %/K (m1_wide_tap_low), so M1 is 4 um wide and R1 is shortened to keep
 Iin near 6 uA.
 
-The chosen sizes meet the temperature row at all three corners with the
-worst case at ss_cold (1.59 %). No variant tried meets the 1.5 % stretch row
-at every corner. The finer taps only trade ss_cold against ff_hot, and the
-best of them (3/85) leaves 1.54 %.
+The first headroom sizes left the MP3 stack (the mirror output that feeds MD
+and the string) 7 mV at ss with res_high_po at its low corner and -40 C, and
+the supply deviation there reached 4.1 %. The second headroom sizes give the
+mirror W/L 50 at L 1.5 um (its VSG falls), MD W 30 um (its VGS falls) and MC2 a
+narrow W 1 um (it takes the headroom that M2 does not need). They move the
+output at every corner, so the tap was scanned again on the new base.
+
+The chosen sizes (f = 1/29 on the second base) meet the temperature row at all
+three corners, with the worst case at ss_cold (1.68 %). No variant tried on
+the second base meets the 1.5 % stretch row at every corner. The taps only
+trade ss_cold against ff_hot: 1/30 leaves 1.75 % at ff_hot, 1/28 leaves 1.95 %
+at ss_cold and 2/59 leaves 1.68 % at ff_hot. On the first base 1/28 came
+closest (1.59 %), but that base failed the supply row at the resistor corner
+above.
 
 Sizes taken from these runs
 ---------------------------
@@ -316,8 +334,9 @@ Device  Size                    Reason
 M1      W 4 um, L 1.5 um        short for a low mobility exponent, wide for a small overdrive
 M2      2 units of M1           K2/K1 = 4/(1 + m) with m = 1 puts the loop on the peak
 R1      w 1.41 um, l 71 um      gm1 R1 = 2 at Iin near 6 uA
-MD      W 10 um, L 1.5 um       low overdrive, so its VGS falls with temperature at nearly the Vth slope
-String  28 x (w 0.35, l 28 um)  the tap at f = 1/28 balances the ss_cold and ff_hot tilts above
+MC2     W 1 um, L 1 um          narrow, to take the headroom that M2 does not need
+MD      W 30 um, L 1.5 um       low VGS, because the MP3 stack is the tightest at ss with res low
+String  29 x (w 0.35, l 27 um)  the tap at f = 1/29 balances the ss_cold and ff_hot tilts above
 MS      W 22 um, L 6 um         long for a low coefficient, W/L 3.7 for 10 uA at the gate the core gives
-MP0     W 60 um, L 3 um         W/L 20, about 1.19 V at ss and -40 C, which leaves the MC2 stack 50 mV
+MP0     W 75 um, L 1.5 um       W/L 50, a low VSG, which leaves the MP3 and MC2 stacks room at ss and -40 C
 ======  ======================  ========================================================================

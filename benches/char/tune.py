@@ -9,68 +9,74 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "cells"))
+import make_filter  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COPIED = ["cells", "benches", "signoff", "zebias"]
-STRING_LENGTH = 784.0
+STRING_LENGTH = 783.0
 
-# Variants in the order in which they were tried: M1 width, R1 length, string segments, tap, sink width
+# Variants in the order in which they were tried: M1 width, R1 length, string segments, tap, sink width,
+# MD width, mirror width and length, MC2 width and length
+FIRST_HEADROOM = (10, 60, 3, 4, 1)
+HEADROOM = (30, 75, 1.5, 1, 1)
 VARIANTS = [
-    ("first", 2, 100, 16, 2, 6),
-    ("tap_low", 2, 100, 16, 1, 6),
-    ("tap_low_wide_sink", 2, 100, 32, 2, 10),
-    ("tap_mid", 2, 100, 29, 2, 10),
-    ("m1_wide", 4, 71, 32, 2, 10),
-    ("m1_wide_tap_low", 4, 71, 32, 1, 10),
-    ("m1_wide_sink_22", 4, 71, 29, 1, 22),
-    ("chosen", 4, 71, 28, 1, 22),
-    ("tap_2_of_57", 4, 71, 57, 2, 22),
-    ("tap_3_of_85", 4, 71, 85, 3, 22),
-    ("m1_wider", 6, 58, 40, 1, 22),
+    ("first", 2, 100, 16, 2, 6, *FIRST_HEADROOM),
+    ("tap_low", 2, 100, 16, 1, 6, *FIRST_HEADROOM),
+    ("tap_low_wide_sink", 2, 100, 32, 2, 10, *FIRST_HEADROOM),
+    ("tap_mid", 2, 100, 29, 2, 10, *FIRST_HEADROOM),
+    ("m1_wide", 4, 71, 32, 2, 10, *FIRST_HEADROOM),
+    ("m1_wide_tap_low", 4, 71, 32, 1, 10, *FIRST_HEADROOM),
+    ("m1_wide_sink_22", 4, 71, 29, 1, 22, *FIRST_HEADROOM),
+    ("first_choice", 4, 71, 28, 1, 22, *FIRST_HEADROOM),
+    ("tap_2_of_57", 4, 71, 57, 2, 22, *FIRST_HEADROOM),
+    ("tap_3_of_85", 4, 71, 85, 3, 22, *FIRST_HEADROOM),
+    ("m1_wider", 6, 58, 40, 1, 22, *FIRST_HEADROOM),
+    ("headroom", 4, 71, 28, 1, 22, *HEADROOM),
+    ("chosen", 4, 71, 29, 1, 22, *HEADROOM),
+    ("headroom_tap_30", 4, 71, 30, 1, 22, *HEADROOM),
+    ("headroom_tap_2_of_59", 4, 71, 59, 2, 22, *HEADROOM),
 ]
 
 
-def make_variant(work, name, m1_width, r1_length, segments, tap, sink_width):
+def mos(width, length, fingers=1):
+    area = round(width * 0.29, 4)
+    perimeter = round(2 * (width + 0.29), 4) if fingers == 1 else round(2.1 * width, 4)
+    return f"w={width:g} l={length:g} nf={fingers} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+
+
+def resize(path, pattern, sizes, count):
+    text, found = re.subn(rf"^({pattern}) w=.*$", lambda match: f"{match.group(1)} {sizes}", path.read_text(), flags=re.M)
+    if found != count:
+        raise RuntimeError(f"{path}: found {found} of {count} devices matching {pattern}")
+    path.write_text(text)
+
+
+def make_variant(work, name, m1_width, r1_length, segments, tap, sink_width, md_width, mirror_width, mirror_length,
+                 mc2_width, mc2_length):
     folder = work / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     for item in COPIED:
         shutil.copytree(ROOT / item, folder / item, ignore=shutil.ignore_patterns("__pycache__", "char"))
+    cells = folder / "cells"
 
-    # Resize M1, M2 and R1
-    core = folder / "cells/zebias_core.spice"
-    text = core.read_text()
-    area = f"w={m1_width} l=1.5 nf=1 ad={m1_width * 0.29:g} as={m1_width * 0.29:g} pd={2 * (m1_width + 0.29):g} ps={2 * (m1_width + 0.29):g}"
-    text, count = re.subn(r"^(xm(?:1|2a|2b) \S+ \S+ vss vss sky130_fd_pr__nfet_01v8) w=\S+ l=\S+ nf=1 .*$",
-                          lambda match: f"{match.group(1)} {area}", text, flags=re.M)
-    if count != 3:
-        raise RuntimeError(f"{core}: found {count} M1 and M2 units, expected 3")
-    text, count = re.subn(r"^(xr1 nin nb vss sky130_fd_pr__res_high_po w=1.41) l=\S+$",
-                          lambda match: f"{match.group(1)} l={r1_length}", text, flags=re.M)
-    if count != 1:
-        raise RuntimeError(f"{core}: R1 not found")
-    core.write_text(text)
+    # Resize the core
+    core = cells / "zebias_core.spice"
+    resize(core, r"xm(?:1|2a|2b) \S+ \S+ vss vss sky130_fd_pr__nfet_01v8", mos(m1_width, 1.5), 3)
+    resize(core, r"xr1 nin nb vss sky130_fd_pr__res_high_po", f"w=1.41 l={r1_length:g}", 1)
+    resize(core, r"xmd S S nb vss sky130_fd_pr__nfet_01v8", mos(md_width, 1.5), 1)
+    resize(core, r"xmc2 nd ncas nc vss sky130_fd_pr__nfet_01v8", mos(mc2_width, mc2_length), 1)
+
+    # Resize the mirror and the sinks
+    resize(cells / "zebias_mirror.spice", r"xmp\d \S+ nd vdd vdd sky130_fd_pr__pfet_01v8",
+           mos(mirror_width, mirror_length, 10), 4)
+    resize(cells / "zebias_sink.spice", r"xms ns ng vss vss sky130_fd_pr__nfet_01v8", mos(sink_width, 6), 1)
 
     # Retype the string with its tap
-    filter_cell = folder / "cells/zebias_filter.spice"
-    lines = [line for line in filter_cell.read_text().splitlines() if not line.startswith("xrs")]
-    nodes = ["nb"] + [f"n{index}" for index in range(1, segments)] + ["S"]
-    nodes[tap] = "nt"
-    segment = STRING_LENGTH / segments
-    string = [f"xrs{index + 1} {nodes[index]} {nodes[index + 1]} vss sky130_fd_pr__res_high_po w=0.35 l={segment:.4g}"
-              for index in range(segments)]
-    position = next(index for index, line in enumerate(lines) if line.startswith("* string"))
-    filter_cell.write_text("\n".join(lines[:position + 1] + string + lines[position + 1:]) + "\n")
-
-    # Resize the sinks
-    sink = folder / "cells/zebias_sink.spice"
-    text, count = re.subn(r"^(xms ns ng vss vss sky130_fd_pr__nfet_01v8) w=\S+ l=6 nf=1 .*$",
-                          lambda match: f"{match.group(1)} w={sink_width} l=6 nf=1 ad={sink_width * 0.29:g} as={sink_width * 0.29:g} pd={2 * (sink_width + 0.29):g} ps={2 * (sink_width + 0.29):g}",
-                          sink.read_text(), flags=re.M)
-    if count != 1:
-        raise RuntimeError(f"{sink}: MS not found")
-    sink.write_text(text)
+    (cells / "zebias_filter.spice").write_text(make_filter.netlist(segments, tap, round(STRING_LENGTH / segments, 2)))
     return folder
 
 
@@ -113,7 +119,7 @@ def main():
     # Print the table
     print()
     print("variant              M1 W  R1 l  f      MS W  " + "  ".join(f"{corner:>20}" for corner in CORNERS))
-    for name, m1_width, r1_length, segments, tap, sink_width in VARIANTS:
+    for name, m1_width, r1_length, segments, tap, sink_width, *_ in VARIANTS:
         cells = "  ".join(
             f"{results[name, corner][0]:5.2f} % {results[name, corner][1]:+5.2f}/{results[name, corner][2]:+5.2f} {results[name, corner][3]:5.2f}"
             for corner in CORNERS)
