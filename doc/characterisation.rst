@@ -340,3 +340,42 @@ String  29 x (w 0.35, l 27 um)  the tap at f = 1/29 balances the ss_cold and ff_
 MS      W 22 um, L 6 um         long for a low coefficient, W/L 3.7 for 10 uA at the gate the core gives
 MP0     W 75 um, L 1.5 um       W/L 50, a low VSG, which leaves the MP3 and MC2 stacks room at ss and -40 C
 ======  ======================  ========================================================================
+
+Corner crossings
+----------------
+
+The locked corners pair slow process with cold, high resistance and low
+supply, and fast process with hot, low resistance and high supply. Five more
+pairings are kept in ``benches/char/crossings.toml``, which includes the
+sign-off configuration and adds its corners; ``make crossings`` runs the dc,
+temp, supply and startup benches at each of them with ``signoff sim`` and
+prints one line a run. CI does not run them and the sign-off does not gate
+on them. Figures from the schematic, the last run of ``make crossings`` on
+the sizes above (the dc and startup benches at the corner's own temperature;
+the temp bench sweeps -40 C to 85 C, the supply bench runs at -40 C and 85 C):
+
+===================  =======  ===  ====  ====  =======  ========  ==========  ========  ===========  ===========  ===========  ===========
+Corner               Process  C    Res   VDD   dc (uA)  temp (%)  supply (%)  MS (mV)   M2 (mV)      MC2 (mV)     MP3 (mV)     t90 1.98 V
+===================  =======  ===  ====  ====  =======  ========  ==========  ========  ===========  ===========  ===========  ===========
+ss_reslow_cold       ss       -40  low   1.62  12.87    1.98      1.11        236       167          20           70           6.8 us
+ff_reshigh_hot       ff       85   high  1.62  8.13     1.61      0.30        129       171          200          309          10.9 us
+ff_hot_low_supply    ff       85   low   1.62  12.04    1.65      0.48        183       239          19           231          7.0 us
+ss_hot               ss       85   high  1.62  9.02     1.68      0.52        171       222          98           230          10.3 us
+ff_cold_high_supply  ff       -40  low   1.98  11.75    1.60      0.48        186       139          457          502          7.3 us
+===================  =======  ===  ====  ====  =======  ========  ==========  ========  ===========  ===========  ===========  ===========
+
+The MS column is the sinks' smallest margin over the temperature sweep, and
+the M2, MC2 and MP3 columns are VDS minus Vdsat at the dc point. Every row
+limit holds at these crossings. The MC2 stack is the tightest (about 20 mV at
+1.62 V with res low, at -40 C on slow and at 85 C on fast process), and
+the ss_reslow_cold supply figure (1.11 %) is the largest. With the first
+headroom sizes (mirror W 60 um L 3 um, MD W 10 um, MC2 W 4 um) the MP3 stack
+had 7 mV at ss_reslow_cold and the supply figure was 4.1 %, above the 1.5 %
+limit; that is why the mirror, MD and MC2 have their present sizes.
+
+An exploratory run with MC2 replaced by a short (a copy of the project, not
+kept; the dc bench cannot run on it, since it measures MC2) gave supply
+figures of 0.41 % at ss_cold and 1.11 % at ss_reslow_cold against 0.52 % and
+1.11 % with MC2, and temperature figures within 0.07 %-point of those with
+MC2. MC2 therefore buys little on these rows; it stays because its stack keeps
+more than the 50 mV at ss_cold below which the plan removes it.
