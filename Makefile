@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= dc
 CORNER ?= tt
 
-.PHONY: all test signoff char tune crossings sim clean
+.PHONY: all test signoff char tune crossings plots sim clean
 
 all: test signoff
 
@@ -27,6 +27,9 @@ tune:
 
 crossings:
 	$(PYTHON) benches/char/crossings.py
+
+plots:
+	$(PYTHON) doc/plots/plot_curves.py
 
 sim:
 	signoff sim signoff/zebias.toml $(BENCH) --corner $(CORNER)

@@ -297,8 +297,8 @@ headroom_tap_2_of_59  4          71         2/59  22         second    0.38    1
 
 The output is very sensitive to f. Going from 1/16 to 2/16 of the string
 moves the coefficient at tt from nearly zero to about -0.1 %/K, because the
-sinks sit about 90 mV below their cross-point, where each millivolt of gate
-moves the current by about 0.9 %. The resistor corners tilt the outputs in
+sinks sit well below their cross-point, where each millivolt of gate moves
+the current by more than 1 % (see the sink bias point below). The resistor corners tilt the outputs in
 opposite directions (res high toward a negative coefficient, res low toward a
 positive one), and this tilt sets the deviation at ss_cold and ff_hot. An
 exploratory ngspice run at tt with only the resistor corner changed, which the
@@ -324,6 +324,27 @@ trade ss_cold against ff_hot: 1/30 leaves 1.75 % at ff_hot, 1/28 leaves 1.95 %
 at ss_cold and 2/59 leaves 1.68 % at ff_hot. On the first base 1/28 came
 closest (1.59 %), but that base failed the supply row at the resistor corner
 above.
+
+Sink bias point
+---------------
+
+The chosen sizes do not bias the sinks at their cross-point. At tt the sinks'
+gate (ng) sits at 0.677 V at 27 C and falls by 0.43 mV/K, and V(nb) falls by
+0.41 mV/K, so most of that slope comes from the core itself. The cross-point
+of MS (W 22 um, L 6 um) at its VDS of 0.40 V is 0.854 V, so the sinks run
+about 180 mV below it. There a fixed gate would give MS a coefficient of
++0.53 %/K, and each millivolt of gate moves its current by 1.26 % at 27 C.
+The falling gate cancels the rising sink current. These figures come from two
+exploratory ngspice runs on the schematic at tt, which no script of the
+project repeats: the tt temp bench deck of ``make signoff`` with V(ng) and
+V(nb) saved, and MS alone at VDS = 0.396 V swept in gate voltage at -40 C,
+27 C and 85 C.
+
+This balance makes the output sensitive to any drift of the gate, which is why
+f is set so finely and why the resistor corners decide the worst case. The
+stretch row is missed with it. Biasing the sinks at their cross-point, as the
+plan intends, needs a gate that is flat in temperature at every corner, and
+no variant of the scans above reached that.
 
 Sizes taken from these runs
 ---------------------------
