@@ -367,13 +367,17 @@ Corner crossings
 
 The locked corners pair slow process with cold, high resistance and low
 supply, and fast process with hot, low resistance and high supply. Five more
-pairings are kept in ``benches/char/crossings.toml``, which includes the
-sign-off configuration and adds its corners; ``make crossings`` runs the dc,
-temp, supply and startup benches at each of them with ``signoff sim`` and
-prints one line a run. CI does not run them and the sign-off does not gate
-on them. Figures from the schematic, the last run of ``make crossings`` on
-the sizes above (the dc and startup benches at the corner's own temperature;
-the temp bench sweeps -40 C to 85 C, the supply bench runs at -40 C and 85 C):
+pairings were run. The first, ss_reslow_cold, is where the supply row once
+failed, so it is now a corner of the sign-off configuration and every row is
+judged there in CI. The other four are kept in
+``benches/char/crossings.toml``, which includes the sign-off configuration
+and adds them. ``make crossings`` runs the dc, temp, supply and startup
+benches at each of its corners (ss_reslow_cold included) with ``signoff sim``
+and prints one line a run. CI does not run it, and the sign-off gates
+nothing on those four corners. The table gives figures from the schematic,
+from the last run of ``make crossings`` on the sizes above. The dc and
+startup benches run at the corner's own temperature, the temp bench sweeps
+-40 C to 85 C and the supply bench runs at -40 C and 85 C.
 
 ===================  =======  ===  ====  ====  =======  ========  ==========  ========  ===========  ===========  ===========  ===========
 Corner               Process  C    Res   VDD   dc (uA)  temp (%)  supply (%)  MS (mV)   M2 (mV)      MC2 (mV)     MP3 (mV)     t90 1.98 V

@@ -67,7 +67,8 @@ First reading
        and MC2 keep 123 mV and 135 mV at ss_cold. MC2 stays, since its
        stack keeps more than 50 mV.
      - The dc bench's stack margins at every corner in signoff run, the
-       supply row at -40 C and 85 C, and ``make crossings``.
+       supply row at -40 C and 85 C at every corner, including the
+       ss_reslow_cold crossing (1.11 %), and ``make crossings``.
    * - 6
      - ss_cold: ncas from a copy of Iin squeezes VDS(MS) to 0.14 V to
        0.17 V against a Vdsat of 0.12 V to 0.13 V.
@@ -82,7 +83,8 @@ First reading
      - None on paper, so the corner runs decide. The
        resistor corners set the worst case (1.68 % at ss_cold, 1.60 % at
        ff_hot, 1.98 % at the ss_reslow_cold crossing).
-     - The temperature row in signoff run and ``make crossings``.
+     - The temperature row in signoff run, at the locked corners and at
+       ss_reslow_cold, and ``make crossings``.
    * - 8
      - ss_cold: the operating point sits past the peak, so a signed loop
        gain is negative and a lone maximum of 0.8 fails on its sign.

@@ -44,9 +44,11 @@ def main():
     parser.add_argument("--jobs", type=int, default=4, help="simulations at once")
     arguments = parser.parse_args()
 
-    # Read the crossing corners, which follow the locked ones
-    with open(ROOT / CONFIG, "rb") as handle:
-        corners = [corner["name"] for corner in tomllib.load(handle)["corner"]]
+    # Read the crossing corners of the sign-off configuration and of this one
+    corners = []
+    for path in ["signoff/zebias.toml", CONFIG]:
+        with open(ROOT / path, "rb") as handle:
+            corners += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
 
     # Run every bench at every crossing
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:

@@ -43,20 +43,22 @@ Every figure below comes from `make signoff` (`signoff run
 signoff/zebias.toml`) on the schematic netlists, which carry junction areas
 and estimated wire capacitance. No block has been laid out yet, so no figure
 comes from an extracted layout, and the Verilog-A model does not exist yet.
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap
-high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The run's verdict is
-SIGNOFF OPEN, because the model row is not built.
+The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
+and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The sign-off
+configuration adds one crossing, ss_reslow_cold (ss, 1.62 V, -40 C, res and
+cap low), at which the supply row once failed, and every row is judged there
+too. The run's verdict is SIGNOFF OPEN, because the model row is not built.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | iout_typical | 8 to 12 uA | 10.16 uA | signoff run, tt, schematic | met |
-| iout_corners | 5 to 20 uA | 9.23 uA (ss_cold), 12.10 uA (ff_hot) | signoff run, all corners, schematic | met |
+| iout_corners | 5 to 20 uA | 9.23 uA (ss_cold) to 12.87 uA (ss_reslow_cold) | signoff run, all corners, schematic | met |
 | supply_current | at most 50 uA | 25.1 uA | signoff run, tt, schematic | met |
-| temperature | at most 3 % | 1.68 % (ss_cold), tt 0.50 %, ff_hot 1.60 % | signoff run, all corners, schematic | met |
-| temperature_stretch | at most 1.5 % | 1.68 % (ss_cold) | signoff run, all corners, schematic | missed (stretch) |
-| supply | at most 1.5 % | 0.52 % (ss_cold, -40 C) | signoff run, all corners at -40 C and 85 C, schematic | met |
+| temperature | at most 3 % | 1.98 % (ss_reslow_cold), tt 0.50 %, ss_cold 1.68 %, ff_hot 1.60 % | signoff run, all corners, schematic | met |
+| temperature_stretch | at most 1.5 % | 1.98 % (ss_reslow_cold), 1.68 % (ss_cold) | signoff run, all corners, schematic | missed (stretch) |
+| supply | at most 1.5 % | 1.11 % (ss_reslow_cold, -40 C), ss_cold 0.52 % | signoff run, all corners at -40 C and 85 C, schematic | met |
 | output_voltage | at most 1 % | 0.015 % (ss_cold) | signoff run, all corners, schematic | met |
-| noise | at most 15 pA/rtHz | 11.4 pA/rtHz (ff_hot), tt 9.9 pA/rtHz | signoff run, all corners, schematic | met |
+| noise | at most 15 pA/rtHz | 12.9 pA/rtHz (ss_reslow_cold), ff_hot 11.4 pA/rtHz, tt 9.9 pA/rtHz | signoff run, all corners, schematic | met |
 | startup_time | at most 20 us | 10.5 us (ss_cold, 1 us ramp) | signoff run, all corners, 1 us and 1 ms ramps, schematic | met |
 | startup_final | at least 5 uA | 9.23 uA (ss_cold) | signoff run, all corners, 1 us and 1 ms ramps, schematic | met |
 | mismatch_stretch | within 3 % | 1.86 % at 3 sigma | signoff run, tt, 30 seeded samples, schematic | met (stretch) |
