@@ -21,6 +21,15 @@ def load(path):
     return np.loadtxt(path, skiprows=1)
 
 
+def finish(figure, axes, title, path):
+    axes.set_title(title)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    print(f"wrote {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plot the output current against temperature and supply")
     parser.add_argument("--runs", default="build/signoff/zebias/spec", help="spec folder of a signoff run")
@@ -39,12 +48,7 @@ def main():
     axes.axhspan(-3, 3, color="0.93", zorder=0)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("iout1 change from 27 C (%)")
-    axes.set_title("Output against temperature, schematic, signoff run")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "iout_temperature.png")
-    print(f"wrote {out / 'iout_temperature.png'}")
+    finish(figure, axes, "Output against temperature, schematic, signoff run", out / "iout_temperature.png")
 
     # Plot the start-up at ss_cold
     figure, axes = plt.subplots(figsize=(5.5, 3.5), dpi=100)
@@ -54,12 +58,7 @@ def main():
     axes.set_xlim(0, 40)
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("iout1 (uA)")
-    axes.set_title("Start-up, 1 us ramp, schematic, signoff run")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "startup_ss_cold.png")
-    print(f"wrote {out / 'startup_ss_cold.png'}")
+    finish(figure, axes, "Start-up, 1 us ramp, schematic, signoff run", out / "startup_ss_cold.png")
     return 0
 
 
