@@ -189,18 +189,16 @@ def startup_figures(table):
     failures = []
     for name, current in zip(names, currents):
         final = float(current[-1])
+        figures.append(("iout_end_ua", final * 1e6))
 
-        # Report an output that never started
+        # Report an output that never started, which has no t90
         if final < MIN_FINAL_CURRENT:
             failures.append(
                 f"startup failed: {name} ends at {final * 1e6:.3g} uA, "
                 f"under {MIN_FINAL_CURRENT * 1e6:g} uA"
             )
-            figures.append(("iout_end_ua", final * 1e6))
             continue
-
         figures.append(("t90_us", settling_time(table.scale, current, t0) * 1e6))
-        figures.append(("iout_end_ua", final * 1e6))
     return figures, failures
 
 
