@@ -4,17 +4,15 @@
 import argparse
 import concurrent.futures
 import re
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "cells"))
+from simulate import ROOT, copy_project, mos, resize
+
+sys.path.insert(0, str(ROOT / "cells"))
 import make_filter  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-COPIED = ["cells", "benches", "signoff", "zebias"]
 STRING_LENGTH = 783.0
 
 # Variants in the order in which they were tried: M1 width, R1 length, string segments, tap, sink width,
@@ -40,27 +38,9 @@ VARIANTS = [
 ]
 
 
-def mos(width, length, fingers=1):
-    area = round(width * 0.29, 4)
-    perimeter = round(2 * (width + 0.29), 4) if fingers == 1 else round(2.1 * width, 4)
-    return f"w={width:g} l={length:g} nf={fingers} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
-
-
-def resize(path, pattern, sizes, count):
-    text, found = re.subn(rf"^({pattern}) w=.*$", lambda match: f"{match.group(1)} {sizes}", path.read_text(), flags=re.M)
-    if found != count:
-        raise RuntimeError(f"{path}: found {found} of {count} devices matching {pattern}")
-    path.write_text(text)
-
-
 def make_variant(work, name, m1_width, r1_length, segments, tap, sink_width, md_width, mirror_width, mirror_length,
                  mc2_width, mc2_length):
-    folder = work / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    for item in COPIED:
-        shutil.copytree(ROOT / item, folder / item, ignore=shutil.ignore_patterns("__pycache__", "char"))
+    folder = copy_project(work / name)
     cells = folder / "cells"
 
     # Resize the core
