@@ -11,6 +11,17 @@ vo vout 0 1.2
 vm1 vout o1 0
 vm2 vout o2 0
 
+* replicas of M2, MC2 and the kick at the bias of the drawn devices, whose names the extraction
+* does not keep; each VCVS copies a node voltage without loading it
+erm2g rm2g 0 xdut.nb 0 1
+erm2d rm2d 0 xdut.xcore.nc 0 1
+xrm2 rm2d rm2g 0 0 sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ermc2g rmc2g 0 xdut.ncas 0 1
+ermc2d rmc2d 0 xdut.nd 0 1
+xrmc2 rmc2d rmc2g rm2d 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+erkg rkg 0 xdut.xstartup.nk 0 1
+xrk rmc2d rkg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * loop-gain copy of the top level, broken at the mirror diode: an ammeter carries I(M2) into nd and a
 * current step adds to the diode current, so T = dI(M2) / (dI(M2) + step). Its supply is a dc source,
 * because the dc sweep below starts from the source's dc value.
@@ -30,11 +41,12 @@ iinj lnd 0 0
 .control
 set num_threads=1
 save i(vm1) i(vm2) i(vsup) i(vml2) v(xdut.ncas) v(xdut.xcore.nc) v(xdut.nd) v(xdut.nin) v(xdut.s) v(o1) v(xdut.xsink1.ns) v(xdut.xsink2.ns) v(vdd)
-save @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xrm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xrmc2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xmirror.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmirror.xmp3.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xmirror.xmp4.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xsink1.xms.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vth]
+save @m.xrk.msky130_fd_pr__nfet_01v8[id] @m.xrm2.msky130_fd_pr__nfet_01v8[id]
 tran 10n 100u 0 50n
 
 * settled currents
@@ -50,9 +62,9 @@ print idd_ua
 
 * stack margins, VDS minus Vdsat
 meas tran vds_m2 find v(xdut.xcore.nc) at=99u
-meas tran vdsat_m2 find @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[vdsat] at=99u
+meas tran vdsat_m2 find @m.xrm2.msky130_fd_pr__nfet_01v8[vdsat] at=99u
 meas tran vds_mc2 find v(xdut.nd) at=99u
-meas tran vdsat_mc2 find @m.xdut.xcore.xmc2.msky130_fd_pr__nfet_01v8[vdsat] at=99u
+meas tran vdsat_mc2 find @m.xrmc2.msky130_fd_pr__nfet_01v8[vdsat] at=99u
 meas tran vdd_pin find v(vdd) at=99u
 meas tran v_nin find v(xdut.nin) at=99u
 meas tran vdsat_mp1 find @m.xdut.xmirror.xmp1.msky130_fd_pr__pfet_01v8[vdsat] at=99u
@@ -73,6 +85,16 @@ let margin_ms_mv = (vds_ms - vdsat_ms)*1e3
 let margin_msc_mv = (1.2 - vds_ms - vdsat_msc)*1e3
 let out_floor_v = v_ncas - vth_msc + 0.05
 print margin_m2_mv margin_mc2_mv margin_mp1_mv margin_mp3_mv margin_mp4_mv margin_ms_mv margin_msc_mv out_floor_v
+
+* smallest stack margin, the sinks aside, which the temp bench takes over the sweep
+let stack_margin_mv = min(min(min(margin_m2_mv, margin_mc2_mv), min(margin_mp1_mv, margin_mp3_mv)), min(margin_mp4_mv, margin_msc_mv))
+print stack_margin_mv
+
+* start-up kick left at the settled point, as a share of I(M2), which has eight units
+meas tran i_kick find @m.xrk.msky130_fd_pr__nfet_01v8[id] at=99u
+meas tran i_m2 find @m.xrm2.msky130_fd_pr__nfet_01v8[id] at=99u
+let kick_pct = 100*abs(i_kick)/(8*i_m2)
+print kick_pct
 
 * loop gain from the copy, by a dc step of 40 nA about the settled point
 save v(lnin)

@@ -10,37 +10,37 @@ HEADER = """* Zebias gate filter
 .subckt zebias_filter S nb ng vss
 """
 
-BODY = """
-* RF, about 0.65 Mohm, half the planned value, because the sinks' gates add about 2 pF to CF
-xrf1 nt nf1 vss sky130_fd_pr__res_high_po w=0.35 l=350
-xrf2 nf1 ng vss sky130_fd_pr__res_high_po w=0.35 l=350
-
-* CF, about 1.5 pF, tau about 2.4 us with the gates, traded between start-up and noise
-xcf ng vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-
-* wire estimates
-cw_nt nt 0 5f
-cw_nf1 nf1 0 2f
-cw_ng ng 0 10f
-"""
+RF_NOTE = ("* RF, about 0.7 Mohm in {segments} equal segments as drawn, half the planned value, "
+           "because the sinks' gates add about 2 pF to CF")
+CF_NOTE = "* CF, 2 x 2 units of 13.5 um as drawn (about 1.5 pF), tau about 2.4 us with the gates"
+CF_UNITS = 4
+CF_SIDE = 13.5
 
 
-def netlist(segments, tap, length):
+def chain(prefix, nodes, width, length):
+    return [f"x{prefix}{index + 1} {nodes[index]} {nodes[index + 1]} vss sky130_fd_pr__res_high_po "
+            f"w={width:g} l={length:g}" for index in range(len(nodes) - 1)]
+
+
+def netlist(segments, tap, length, width=0.35, rf_segments=20, rf_length=35.0):
     if not 0 < tap < segments:
         raise ValueError(f"the tap must lie inside the string (1 to {segments - 1})")
+    arguments = (f"--segments {segments} --tap {tap} --length {length:g} --width {width:g} "
+                 f"--rf-segments {rf_segments} --rf-length {rf_length:g}")
+    lines = [HEADER.format(arguments=arguments)]
 
-    # Name the string nodes from nb up to S
+    # Type the string from nb up to S with its tap
     nodes = ["nb"] + [f"n{index}" for index in range(1, segments)] + ["S"]
     nodes[tap] = "nt"
-
-    # Type the string, RF, CF and the wire estimates
-    lines = [HEADER.format(arguments=f"--segments {segments} --tap {tap} --length {length:g}")]
     lines.append(f"* string S to nb, {segments} equal segments, tap {tap} up from nb (f = {tap}/{segments}), "
-                 "which balances the ss_cold and ff_hot tilts")
-    for index in range(segments):
-        lines.append(f"xrs{index + 1} {nodes[index]} {nodes[index + 1]} vss sky130_fd_pr__res_high_po w=0.35 l={length:g}")
-    lines.append(BODY.rstrip("\n"))
-    lines += [f"cw_{node} {node} 0 1f" for node in nodes[1:-1] if node != "nt"]
+                 "which balances the resistor-corner tilts")
+    lines += chain("rs", nodes, width, length)
+
+    # Type RF from the tap to the gate, and CF
+    nodes = ["nt"] + [f"nf{index}" for index in range(1, rf_segments)] + ["ng"]
+    lines += ["", RF_NOTE.format(segments=rf_segments), *chain("rf", nodes, 0.35, rf_length), "", CF_NOTE]
+    lines += [f"xcf{index + 1} ng vss sky130_fd_pr__cap_mim_m3_1 w={CF_SIDE:g} l={CF_SIDE:g}"
+              for index in range(CF_UNITS)]
     lines.append(".ends zebias_filter")
     return "\n".join(lines) + "\n"
 
@@ -49,10 +49,15 @@ def main():
     parser = argparse.ArgumentParser(description="Write the zebias_filter subcircuit")
     parser.add_argument("--segments", type=int, default=29)
     parser.add_argument("--tap", type=int, default=1)
-    parser.add_argument("--length", type=float, default=27.0, help="segment length in um")
+    parser.add_argument("--length", type=float, default=27.0, help="string segment length in um")
+    parser.add_argument("--width", type=float, default=0.35, help="string segment width in um")
+    parser.add_argument("--rf-segments", type=int, default=20)
+    parser.add_argument("--rf-length", type=float, default=35.0, help="RF segment length in um")
     parser.add_argument("--output", default=str(Path(__file__).with_name("zebias_filter.spice")))
     arguments = parser.parse_args()
-    Path(arguments.output).write_text(netlist(arguments.segments, arguments.tap, arguments.length))
+    text = netlist(arguments.segments, arguments.tap, arguments.length, arguments.width,
+                   arguments.rf_segments, arguments.rf_length)
+    Path(arguments.output).write_text(text)
     print(f"wrote {arguments.output}")
     return 0
 

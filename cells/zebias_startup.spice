@@ -9,9 +9,4 @@ xmsn nk nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 
 * kick on the mirror gate
 xmk nd nk vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-cw_nk nk 0 3f
-cw_nd nd 0 3f
-cw_nin nin 0 3f
 .ends zebias_startup
