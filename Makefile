@@ -1,37 +1,54 @@
 # Zebias
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PACKAGES := build/packages.stamp
 BENCH ?= dc
 CORNER ?= tt
 
-.PHONY: all test signoff char tune crossings plots sim clean
+.PHONY: all test signoff layout char tune robust crossings plots sim clean
 
 all: test signoff
 
-test:
+# Install the pinned packages once, and again when the pins change
+$(PACKAGES): requirements.txt
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	@touch $@
+
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(LAYOUT_PYTHON) layout/zebias_layout.py
+
+signoff: $(PACKAGES) layout
 	@set -e; for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config; \
 	done
 
-char:
+char: $(PACKAGES)
 	$(PYTHON) benches/char/characterise.py --work build/char
 
-tune:
+tune: $(PACKAGES)
 	$(PYTHON) benches/char/tune.py --work build/tune
 
-crossings:
+robust: $(PACKAGES)
+	@set -e; for scan in spread headroom stack tilt retune mismatch_first long_units mismatch_long mismatch; do \
+		echo "scan $$scan"; \
+		$(PYTHON) benches/char/robust.py $$scan; \
+	done
+
+crossings: $(PACKAGES)
 	$(PYTHON) benches/char/crossings.py
 
 plots:
 	$(PYTHON) doc/plots/plot_curves.py
 
-sim:
+sim: layout
 	signoff sim signoff/zebias.toml $(BENCH) --corner $(CORNER)
 
 clean:

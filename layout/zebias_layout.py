@@ -1,0 +1,516 @@
+# Zebias leaf cell layout
+
+import os
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+# Device sizes in um, as in the schematics (count is units, fingers or segments)
+SIZES = {
+    "m1": {"w": 4.0, "l": 3.0, "units": 4},  # every M1 and M2 unit and the row dummies
+    "m2": {"units": 8},
+    "mc2": {"w": 4.0, "l": 1.0},
+    "md": {"w": 120.0, "l": 3.0, "fingers": 4},
+    "mb": {"w": 0.5, "l": 1.5},
+    "r1": {"w": 1.41, "l": 50.0, "segments": 4},
+    "mpu": {"w": 0.5, "l": 20.0},
+    "msn": {"w": 2.0, "l": 1.0},
+    "mk": {"w": 1.0, "l": 1.0},
+    "string": {"w": 0.35, "l": 26.1, "segments": 30, "tap": 1},  # l of one segment
+    "rf": {"w": 0.35, "l": 700.0, "segments": 20},
+    "cf": {"w": 27.0, "l": 27.0, "array": 2},  # array x array equal units
+}
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS_DIR = ROOT / "build" / "gds"
+PNG_WIDTH = 800
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+}
+TEXT, PIN = 5, 16
+
+# Drawing dimensions in nm, at or above the SKY130 minima
+GRID = 5
+LICON, LICON_SPACE = 170, 170
+MCON, MCON_SPACE = 170, 190
+VIA1, VIA1_SPACE = 150, 170
+VIA2, VIA2_SPACE = 200, 200
+VIA3, VIA3_SPACE = 200, 200
+WIRE = 320            # met1 risers and met2 tracks, 85 nm around a via1
+TRACK_PITCH = 800
+SD_END = 540          # diffusion beyond the outer gates
+SD_INNER = 570        # diffusion between two gates
+CUT_TO_GATE = 200
+GATE_CUT_GAP = 300    # gate contact row to the diffusion
+ENDCAP = 200
+PAD_REACH = GATE_CUT_GAP + LICON + 80
+DEVICE_GAP = 800
+MARGIN = 500
+ROW_Y = 1500          # bottom device row, above the substrate tap rail
+TAP_HEIGHT = 410
+RES_HEAD = 2080       # poly head beyond the body; it holds the 2.0 um contact
+RES_GAP = 650
+CAPM_GAP = 1200
+PLATE_MARGIN = 500
+
+
+def nm(microns):
+    return int(round(microns * 1000))
+
+
+def snap(value):
+    return value - value % GRID
+
+
+def share(total, count, what):
+    """Split a drawn size into count equal parts, which must each lie on the grid."""
+    part = total * 1000 / count
+    if abs(part - round(part)) > 1e-6 or round(part) % GRID:
+        raise ValueError(f"{what}: {total} um in {count} parts is off the {GRID} nm grid")
+    return round(part)
+
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout, self.cell = layout, layout.create_cell(name)
+        self.track_vias = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        if any(value % GRID for value in (box.left, box.bottom, box.right, box.top)):
+            raise ValueError(f"{self.cell.name}: {layer} {box} is off the {GRID} nm grid")
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
+        return box
+
+    def cuts(self, layer, area, size, space):
+        """Centre as many square cuts in area as fit; return their extent."""
+        columns = max(1, (area.width() + space) // (size + space))
+        rows = max(1, (area.height() + space) // (size + space))
+        left = area.left + snap((area.width() - columns * size - (columns - 1) * space) // 2)
+        bottom = area.bottom + snap((area.height() - rows * size - (rows - 1) * space) // 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * (size + space), bottom + row * (size + space)
+                self.rect(layer, x, y, x + size, y + size)
+        return db.Box(left, bottom, left + columns * size + (columns - 1) * space, bottom + rows * size + (rows - 1) * space)
+
+    def label(self, net, metal, box):
+        number = LAYERS[metal][0]
+        centre = box.center()
+        self.cell.shapes(self.layout.layer(number, TEXT)).insert(db.Text(net, db.Trans(snap(centre.x), snap(centre.y))))
+        self.cell.shapes(self.layout.layer(number, PIN)).insert(box)
+
+
+# Devices
+
+def transistor(canvas, x, y, width, length, fingers=1, gate_side="top"):
+    """Diffusion, gates and contacts; returns the met1 of every diffusion column and gate pad."""
+    if length < 2 * 130 + LICON:
+        raise ValueError(f"gate length {length} nm leaves no room for the gate contact")
+    total = 2 * SD_END + fingers * length + (fingers - 1) * SD_INNER
+    diffusion = canvas.rect("diff", x, y, x + total, y + width)
+    gates = [x + SD_END + index * (length + SD_INNER) for index in range(fingers)]
+    offset = CUT_TO_GATE + LICON // 2
+    centres = [gates[0] - offset] + [gate + length + offset for gate in gates]
+
+    columns = []
+    for centre in centres:
+        area = db.Box(centre - LICON // 2, y + 100, centre + LICON // 2, y + width - 100)
+        contacts = canvas.cuts("licon", area, LICON, LICON_SPACE)
+        vias = canvas.cuts("mcon", area, MCON, MCON_SPACE)
+        covered = contacts + vias
+        canvas.rect("li", centre - LICON // 2 - 80, covered.bottom - 80, centre + LICON // 2 + 80, covered.top + 80)
+        columns.append(canvas.rect("met1", centre - WIRE // 2, vias.bottom - 60, centre + WIRE // 2, vias.top + 60))
+
+    pads = []
+    for gate in gates:
+        if gate_side == "top":
+            row_bottom = y + width + GATE_CUT_GAP
+            canvas.rect("poly", gate, y - ENDCAP, gate + length, row_bottom + LICON + 80)
+        else:
+            row_bottom = y - GATE_CUT_GAP - LICON
+            canvas.rect("poly", gate, row_bottom - 80, gate + length, y + width + ENDCAP)
+        row = db.Box(gate + 130, row_bottom, gate + length - 130, row_bottom + LICON)
+        canvas.cuts("licon", row, LICON, LICON_SPACE)
+        canvas.rect("npc", gate, row_bottom - 100, gate + length, row_bottom + LICON + 100)
+        canvas.rect("li", gate + 50, row_bottom - 80, gate + length - 50, row_bottom + LICON + 80)
+        vias = canvas.cuts("mcon", row, MCON, MCON_SPACE)
+        pads.append(canvas.rect("met1", gate + 50, vias.bottom - 60, gate + length - 50, vias.top + 60))
+    return {"box": diffusion, "columns": columns, "gates": pads}
+
+
+def tap_strip(canvas, box, implant):
+    canvas.rect("tap", box.left, box.bottom, box.right, box.top)
+    canvas.rect(implant, box.left - 125, box.bottom - 125, box.right + 125, box.top + 125)
+    inner = box.enlarged(-120, -120)
+    canvas.cuts("licon", inner, LICON, LICON_SPACE)
+    canvas.rect("li", box.left + 40, box.bottom + 40, box.right - 40, box.top - 40)
+    canvas.cuts("mcon", inner, MCON, MCON_SPACE)
+    return canvas.rect("met1", box.left, box.bottom, box.right, box.top)
+
+
+def tap_rail(canvas, x0, x1, y, implant):
+    return tap_strip(canvas, db.Box(x0, y, x1, y + TAP_HEIGHT), implant)
+
+
+def resistor_segment(canvas, centre, y, width, length):
+    """One straight res_high_po with its body from y to y + length; returns the bottom and top head met1."""
+    left, right = centre - width // 2, centre - width // 2 + width
+    canvas.rect("poly", left, y - RES_HEAD, right, y + length + RES_HEAD)
+    canvas.rect("polyres", left, y, right, y + length)
+    heads = []
+    for base, li_bottom in ((y - 2000, y - RES_HEAD), (y + length, y + length - 80)):
+        columns = max(1, round((width - 160) / 710))
+        for index in range(columns):
+            x = snap(centre + (2 * index - (columns - 1)) * 355)
+            canvas.rect("licon", x - 95, base, x + 95, base + 2000)
+        canvas.rect("li", left, li_bottom, right, li_bottom + RES_HEAD + 80)
+        vias = canvas.cuts("mcon", db.Box(left + 60, base, right - 60, base + 2000), MCON, MCON_SPACE)
+        heads.append(canvas.rect("met1", vias.left - 60, vias.bottom - 60, vias.right + 60, vias.top + 60))
+    return heads
+
+
+def resistor_array(canvas, x, y, width, length, count):
+    """count segments side by side, with one marker, implant and nitride cut over them all."""
+    pitch = width + RES_GAP
+    segments = [resistor_segment(canvas, x + width // 2 + index * pitch, y, width, length) for index in range(count)]
+    poly = db.Box(x, y - RES_HEAD, x + (count - 1) * pitch + width, y + length + RES_HEAD)
+    for layer, margin in (("rpm", 250), ("psdm", 110), ("npc", 95)):
+        grown = poly.enlarged(margin, margin)
+        canvas.rect(layer, grown.left, grown.bottom, grown.right, grown.top)
+    return segments
+
+
+def series(canvas, segments, start):
+    """Join the segments into one string from the start side (0 bottom, 1 top); returns its links and far end."""
+    links, side = [], 1 - start
+    for first, second in zip(segments, segments[1:]):
+        low, high = first[side], second[side]
+        if side:
+            links.append(canvas.rect("met1", low.left, low.top - 400, high.right, high.top))
+        else:
+            links.append(canvas.rect("met1", low.left, low.bottom, high.right, low.bottom + 400))
+        side = 1 - side
+    return links, segments[-1][side], side
+
+
+def tie_dummy(canvas, segment):
+    bottom, top = segment
+    centre = snap(bottom.center().x)
+    return canvas.rect("met1", centre - WIRE // 2, bottom.bottom, centre + WIRE // 2, top.top)
+
+
+# Wiring
+
+def via1(canvas, x, y):
+    canvas.rect("via1", x - VIA1 // 2, y - VIA1 // 2, x - VIA1 // 2 + VIA1, y - VIA1 // 2 + VIA1)
+
+
+def tracks(canvas, nets, x0, x1, y):
+    """Horizontal met2 tracks, the first at y."""
+    return {net: canvas.rect("met2", x0, y + index * TRACK_PITCH, x1, y + index * TRACK_PITCH + WIRE) for index, net in enumerate(nets)}
+
+
+def riser(canvas, box, track):
+    """A met1 strip from a column or gate pad to a track, with its via1."""
+    x = snap(box.center().x)
+    if track.bottom > box.top:
+        canvas.rect("met1", x - WIRE // 2, box.bottom, x + WIRE // 2, track.top)
+    else:
+        canvas.rect("met1", x - WIRE // 2, track.bottom, x + WIRE // 2, box.top)
+    placed = canvas.track_vias.setdefault(str(track), [])
+    near = [other for other in placed if abs(other - x) < WIRE + 280]
+    if near:
+        # Bridge to a neighbouring via of the same track, since a second one would sit too close
+        canvas.rect("met1", min(x, near[0]) - WIRE // 2, track.bottom, max(x, near[0]) + WIRE // 2, track.top)
+    else:
+        via1(canvas, x, snap(track.center().y))
+        placed.append(x)
+
+
+def drop(canvas, box, rail):
+    """A met1 strip from a column or pad down to a met1 rail."""
+    x = snap(box.center().x)
+    canvas.rect("met1", x - WIRE // 2, rail.bottom, x + WIRE // 2, box.top)
+
+
+def stack(canvas, x, y, top_metal):
+    """A 1.2 um square via stack from met1 at (x, y) up to top_metal; returns its met1."""
+    box = db.Box(x, y, x + 1200, y + 1200)
+    inner = box.enlarged(-150, -150)
+    metals = ["met1", "met2", "met3", "met4"]
+    for metal in metals[:metals.index(top_metal) + 1]:
+        canvas.rect(metal, box.left, box.bottom, box.right, box.top)
+    for cut, size, space in (("via1", VIA1, VIA1_SPACE), ("via2", VIA2, VIA2_SPACE), ("via3", VIA3, VIA3_SPACE))[:metals.index(top_metal)]:
+        canvas.cuts(cut, inner, size, space)
+    return box
+
+
+def implant(canvas, layer, boxes, margin=125):
+    extent = db.Box()
+    for box in boxes:
+        extent += box
+    grown = extent.enlarged(margin, margin)
+    return canvas.rect(layer, grown.left, grown.bottom, grown.right, grown.top)
+
+
+# Cells
+
+def draw_core(layout):
+    canvas = Canvas(layout, "zebias_core")
+    unit, mb, mc2, md, r1 = (SIZES[name] for name in ("m1", "mb", "mc2", "md", "r1"))
+    if SIZES["m2"]["units"] != 2 * unit["units"] or r1["segments"] % 2:
+        raise ValueError("M2 needs twice the units of M1 and R1 an even number of segments")
+
+    # Place the matched row, M2 M1 M2 for each M1 unit, which shares one centroid, then MB and MC2
+    roles = ["dummy"] + ["m2", "m1", "m2"] * unit["units"] + ["dummy"]
+    left = MARGIN + TAP_HEIGHT + 1000
+    x, row = left, []
+    for role in roles:
+        device = transistor(canvas, x, ROW_Y, nm(unit["w"]), nm(unit["l"]))
+        row.append((role, device))
+        x = device["box"].right + DEVICE_GAP
+    matched_right = x - DEVICE_GAP
+    bias = transistor(canvas, x, ROW_Y, nm(mb["w"]), nm(mb["l"]))
+    x = bias["box"].right + DEVICE_GAP
+    cascode = transistor(canvas, x, ROW_Y, nm(mc2["w"]), nm(mc2["l"]))
+    bottom_devices = [device for _, device in row] + [bias, cascode]
+    bottom_right = cascode["box"].right
+    implant(canvas, "nsdm", [device["box"] for device in bottom_devices])
+
+    # Stack the met2 tracks above the bottom row
+    row_top = max(device["box"].top for device in bottom_devices) + PAD_REACH
+    order = ["nc", "nd", "ncas", "nin", "nb", "S", "vss"]
+    track_y = row_top + 800
+    tracks_top = track_y + (len(order) - 1) * TRACK_PITCH + WIRE
+
+    # Place MD above the tracks and R1 beside it
+    md_y = tracks_top + 800 + PAD_REACH
+    diode = transistor(canvas, left, md_y, share(md["w"], md["fingers"], "MD finger width"), nm(md["l"]), md["fingers"], "bottom")
+    implant(canvas, "nsdm", [diode["box"]])
+    r1_width, r1_length = nm(r1["w"]), share(r1["l"], r1["segments"], "R1 segment length")
+    count = r1["segments"] + 2
+    pitch = r1_width + RES_GAP
+    r1_x = max(matched_right + 1000, diode["box"].right + 3000, bottom_right + 1500 - (count - 1) * pitch)
+    r1_y = tracks_top + 1500 + RES_HEAD
+    segments = resistor_array(canvas, r1_x, r1_y, r1_width, r1_length, count)
+    cell_right = r1_x + (count - 1) * pitch + r1_width + MARGIN
+
+    track = tracks(canvas, order, left - 600, cell_right, track_y)
+    rail = tap_rail(canvas, MARGIN, cell_right, 0, "psdm")
+
+    # Keep MD within latch-up reach of a substrate tap
+    tie = tap_strip(canvas, db.Box(MARGIN, TAP_HEIGHT, MARGIN + TAP_HEIGHT, diode["box"].top), "psdm")
+    canvas.rect("li", tie.left + 40, rail.top - 80, tie.right - 40, tie.bottom + 80)
+    side = diode["box"].right + 700
+    far_tie = tap_strip(canvas, db.Box(side, diode["box"].bottom, side + TAP_HEIGHT, diode["box"].top), "psdm")
+    riser(canvas, far_tie, track["vss"])
+
+    # Wire the matched row and its dummies
+    for role, device in row:
+        source, drain = device["columns"]
+        gate = device["gates"][0]
+        drop(canvas, source, rail)
+        if role == "dummy":
+            canvas.rect("met1", source.left, source.bottom, drain.right, gate.top)
+        else:
+            riser(canvas, gate, track["nb" if role == "m2" else "nin"])
+            riser(canvas, drain, track["nc" if role == "m2" else "nb"])
+
+    # Wire MB and MC2
+    drop(canvas, bias["columns"][0], rail)
+    riser(canvas, bias["columns"][1], track["ncas"])
+    riser(canvas, bias["gates"][0], track["ncas"])
+    riser(canvas, cascode["columns"][0], track["nc"])
+    riser(canvas, cascode["gates"][0], track["ncas"])
+    riser(canvas, cascode["columns"][1], track["nd"])
+
+    # Wire MD down to nb and S
+    for index, column in enumerate(diode["columns"]):
+        riser(canvas, column, track["S" if index % 2 else "nb"])
+    for gate in diode["gates"]:
+        riser(canvas, gate, track["S"])
+
+    # Wire R1 and its dummies
+    active = segments[1:-1]
+    series(canvas, active, 0)
+    riser(canvas, active[0][0], track["nin"])
+    riser(canvas, active[-1][0], track["nb"])
+    for dummy in (segments[0], segments[-1]):
+        tie_dummy(canvas, dummy)
+        riser(canvas, dummy[0], track["vss"])
+    drop(canvas, segments[-1][0], rail)
+
+    # Label the ports
+    for net in ("nin", "nb", "nd", "S", "ncas"):
+        box = track[net]
+        canvas.label(net, "met2", db.Box(box.left, box.bottom, box.left + WIRE, box.top))
+    canvas.label("vss", "met1", db.Box(rail.left, rail.bottom, rail.left + TAP_HEIGHT, rail.top))
+    return canvas.cell
+
+
+def draw_startup(layout):
+    canvas = Canvas(layout, "zebias_startup")
+    pull_up, sense, kick = (SIZES[name] for name in ("mpu", "msn", "mk"))
+
+    # Place the NMOS row
+    sensor = transistor(canvas, MARGIN, ROW_Y, nm(sense["w"]), nm(sense["l"]))
+    kicker = transistor(canvas, sensor["box"].right + DEVICE_GAP, ROW_Y, nm(kick["w"]), nm(kick["l"]))
+    implant(canvas, "nsdm", [sensor["box"], kicker["box"]])
+    row_top = max(sensor["box"].top, kicker["box"].top) + PAD_REACH
+    order = ["nin", "nd", "nk"]
+    track_y = row_top + 800
+    tracks_top = track_y + (len(order) - 1) * TRACK_PITCH + WIRE
+
+    # Place the PMOS in its n-well with the vdd tap above it
+    pmos_y = tracks_top + 800 + PAD_REACH
+    width = nm(pull_up["w"])
+    pmos = transistor(canvas, MARGIN, pmos_y, width, nm(pull_up["l"]), 1, "bottom")
+    implant(canvas, "psdm", [pmos["box"]])
+    cell_right = max(pmos["box"].right, kicker["box"].right + 2000) + MARGIN
+    tap_y = pmos_y + width + ENDCAP + 800
+    supply = tap_rail(canvas, MARGIN, cell_right, tap_y, "nsdm")
+    canvas.rect("nwell", MARGIN - 400, pmos_y - PAD_REACH - 400, cell_right + 400, tap_y + TAP_HEIGHT + 400)
+
+    track = tracks(canvas, order, MARGIN, cell_right, track_y)
+    rail = tap_rail(canvas, MARGIN, cell_right, 0, "psdm")
+
+    # Wire the NMOS row
+    drop(canvas, sensor["columns"][0], rail)
+    riser(canvas, sensor["gates"][0], track["nin"])
+    riser(canvas, sensor["columns"][1], track["nk"])
+    drop(canvas, kicker["columns"][0], rail)
+    riser(canvas, kicker["gates"][0], track["nk"])
+    riser(canvas, kicker["columns"][1], track["nd"])
+
+    # Wire the PMOS, with its gate strap run down to vss clear of the NMOS row
+    source, drain = pmos["columns"]
+    canvas.rect("met1", source.left, source.bottom, source.right, supply.top)
+    riser(canvas, drain, track["nk"])
+    gate = pmos["gates"][0]
+    strap_x = snap(gate.right - 600)
+    if strap_x - WIRE // 2 < kicker["box"].right + 1000:
+        raise ValueError("the MPU gate strap would cross the NMOS row; lengthen the cell")
+    canvas.rect("met1", strap_x - WIRE // 2, rail.bottom, strap_x + WIRE // 2, gate.top)
+
+    # Label the ports
+    for net in ("nin", "nd"):
+        box = track[net]
+        canvas.label(net, "met2", db.Box(box.left, box.bottom, box.left + WIRE, box.top))
+    canvas.label("vdd", "met1", db.Box(supply.left, supply.bottom, supply.left + TAP_HEIGHT, supply.top))
+    canvas.label("vss", "met1", db.Box(rail.left, rail.bottom, rail.left + TAP_HEIGHT, rail.top))
+    return canvas.cell
+
+
+def draw_filter(layout):
+    canvas = Canvas(layout, "zebias_filter")
+    string, rf, cf = SIZES["string"], SIZES["rf"], SIZES["cf"]
+    body_y = 5500
+
+    # Place the string with a dummy at each side, and RF beside it
+    string_width, string_length = nm(string["w"]), nm(string["l"])
+    chain = resistor_array(canvas, MARGIN, body_y, string_width, string_length, string["segments"] + 2)
+    string_right = MARGIN + (len(chain) - 1) * (string_width + RES_GAP) + string_width
+    rf_width, rf_length = nm(rf["w"]), share(rf["l"], rf["segments"], "RF segment length")
+    rf_x = string_right + 3000
+    feed = resistor_array(canvas, rf_x, body_y, rf_width, rf_length, rf["segments"])
+    rf_right = rf_x + (len(feed) - 1) * (rf_width + RES_GAP) + rf_width
+
+    # Place CF as an array of equal units on one bottom plate
+    count = cf["array"]
+    side_x, side_y = share(cf["w"], count, "CF unit width"), share(cf["l"], count, "CF unit length")
+    cap_x, cap_y = rf_right + 4500, 4500
+    span_x, span_y = count * side_x + (count - 1) * CAPM_GAP, count * side_y + (count - 1) * CAPM_GAP
+    for column in range(count):
+        for row in range(count):
+            x, y = cap_x + column * (side_x + CAPM_GAP), cap_y + row * (side_y + CAPM_GAP)
+            canvas.rect("capm", x, y, x + side_x, y + side_y)
+            canvas.cuts("via3", db.Box(x + 300, y + 300, x + side_x - 300, y + side_y - 300), VIA3, VIA3_SPACE)
+    top_plate = canvas.rect("met4", cap_x + 200, cap_y + 200, cap_x + span_x - 200, cap_y + span_y - 200)
+    canvas.rect("met3", cap_x - PLATE_MARGIN, 1400, cap_x + span_x + PLATE_MARGIN, cap_y + span_y + PLATE_MARGIN)
+    cell_right = cap_x + span_x + PLATE_MARGIN + MARGIN
+    rail = tap_rail(canvas, MARGIN, cell_right, 0, "psdm")
+
+    # Tie the bottom plate down to the vss rail, well clear of the capm edge
+    plate_feed = db.Box(cap_x, 1600, cap_x + span_x, 2800)
+    canvas.rect("met1", plate_feed.left, rail.bottom, plate_feed.right, plate_feed.top)
+    canvas.rect("met2", plate_feed.left, plate_feed.bottom, plate_feed.right, plate_feed.top)
+    canvas.cuts("via1", plate_feed.enlarged(-150, -150), VIA1, VIA1_SPACE)
+    canvas.cuts("via2", plate_feed.enlarged(-150, -150), VIA2, VIA2_SPACE)
+
+    # Wire the string from nb up to S, and its dummies to vss
+    active = chain[1:-1]
+    links, far_end, _ = series(canvas, active, 0)
+    for dummy in (chain[0], chain[-1]):
+        tie_dummy(canvas, dummy)
+        drop(canvas, dummy[0], rail)
+
+    # Wire RF from the tap to ng, starting on the side where the tap link lies
+    tap = string["tap"]
+    tap_side = 1 if tap % 2 else 0
+    tap_link = links[tap - 1]
+    _, rf_end, rf_end_side = series(canvas, feed, tap_side)
+    start = feed[0][tap_side]
+    if tap_side:
+        route_y = max(chain[0][1].top, feed[0][1].top) + 1000
+    else:
+        route_y = min(chain[0][0].bottom, feed[0][0].bottom) - 1000
+    for box in (tap_link, start):
+        x = snap(box.center().x)
+        y = snap(box.center().y)
+        via1(canvas, x, y)
+        canvas.rect("met2", x - WIRE // 2, min(y - WIRE // 2, route_y), x + WIRE // 2, max(y + WIRE // 2, route_y + WIRE))
+    canvas.rect("met2", snap(tap_link.center().x) - WIRE // 2, route_y, snap(start.center().x) + WIRE // 2, route_y + WIRE)
+
+    # Carry ng up to met4 and over to the top plate
+    end_x = snap(rf_end.center().x) - 600
+    end_y = rf_end.top + 400 if rf_end_side else rf_end.bottom - 1600
+    ng = stack(canvas, end_x, end_y, "met4")
+    canvas.rect("met1", rf_end.left, min(rf_end.bottom, ng.bottom), rf_end.right, max(rf_end.top, ng.top))
+    strap_y = ng.bottom
+    canvas.rect("met4", ng.left, strap_y, top_plate.left + 1200, strap_y + 1200)
+    canvas.rect("met4", top_plate.left, min(strap_y, top_plate.bottom), top_plate.left + 1200, max(strap_y + 1200, top_plate.top))
+
+    # Label the ports
+    canvas.label("nb", "met1", active[0][0])
+    canvas.label("S", "met1", far_end)
+    canvas.label("ng", "met4", db.Box(top_plate.left, top_plate.bottom, top_plate.left + 1200, top_plate.bottom + 1200))
+    canvas.label("vss", "met1", db.Box(rail.left, rail.bottom, rail.left + TAP_HEIGHT, rail.top))
+    return canvas.cell
+
+
+# Output
+
+def picture(cell, gds, png, lyp):
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    if lyp.exists():
+        view.load_layer_props(str(lyp))
+    view.max_hier()
+    box = cell.dbbox().enlarged(1, 1)
+    view.zoom_box(box)
+    view.save_image(str(png), PNG_WIDTH, round(PNG_WIDTH * box.height() / box.width()))
+
+
+def main():
+    GDS_DIR.mkdir(parents=True, exist_ok=True)
+    lyp = Path(os.environ.get("PDK_ROOT", "."), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    for draw in (draw_core, draw_startup, draw_filter):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        gds = GDS_DIR / f"{cell.name}.gds"
+        layout.write(str(gds))
+        png = ROOT / "layout" / f"{cell.name}.png"
+        picture(cell, gds, png, lyp)
+        box = cell.dbbox()
+        print(f"wrote {gds.relative_to(ROOT)} and {png.relative_to(ROOT)}: {cell.name}, {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()
