@@ -8,7 +8,7 @@ PACKAGES := build/packages.stamp
 BENCH ?= dc
 CORNER ?= tt
 
-.PHONY: all test signoff layout char tune robust crossings plots sim clean
+.PHONY: all test signoff layout char tune robust vcp crossings gate plots sim clean
 
 all: test signoff
 
@@ -37,13 +37,20 @@ tune: $(PACKAGES)
 	$(PYTHON) benches/char/tune.py --work build/tune
 
 robust: $(PACKAGES)
-	@set -e; for scan in spread headroom stack tilt retune mismatch_first long_units mismatch_long mismatch; do \
+	@set -e; for scan in spread headroom stack tilt retune long_units mismatch; do \
 		echo "scan $$scan"; \
 		$(PYTHON) benches/char/robust.py $$scan; \
 	done
 
-crossings: $(PACKAGES)
+vcp: $(PACKAGES)
+	$(PYTHON) benches/char/vcp_form.py characterise
+	$(PYTHON) benches/char/vcp_form.py attempts
+
+crossings: $(PACKAGES) layout
 	$(PYTHON) benches/char/crossings.py
+
+gate: layout
+	signoff sim benches/char/gate.toml gate --corner $(CORNER) --samples 0
 
 plots:
 	$(PYTHON) doc/plots/plot_curves.py

@@ -11,11 +11,14 @@ vo vout 0 1.2
 vm1 vout o1 0
 vm2 vout o2 0
 
-* replicas of M2, MC2 and the kick at the bias of the drawn devices, whose names the extraction
+* replicas of one M2 unit, MC2 and the kick at the bias of the drawn devices, whose names the extraction
 * does not keep; each VCVS copies a node voltage without loading it
+.param unit_w = 4
+.param unit_l = 3
 erm2g rm2g 0 xdut.nb 0 1
 erm2d rm2d 0 xdut.xcore.nc 0 1
-xrm2 rm2d rm2g 0 0 sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrm2 rm2d rm2g 0 0 sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={0.29*unit_w} as={0.29*unit_w}
++ pd={2*(unit_w + 0.29)} ps={2*(unit_w + 0.29)}
 ermc2g rmc2g 0 xdut.ncas 0 1
 ermc2d rmc2d 0 xdut.nd 0 1
 xrmc2 rmc2d rmc2g rm2d 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -46,13 +49,14 @@ save @m.xdut.xmirror.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmirror.xmp3.m
 save @m.xdut.xmirror.xmp4.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xsink1.xms.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vth]
-save @m.xrk.msky130_fd_pr__nfet_01v8[id] @m.xrm2.msky130_fd_pr__nfet_01v8[id]
+save @m.xrk.msky130_fd_pr__nfet_01v8[id] @m.xrmc2.msky130_fd_pr__nfet_01v8[id]
 tran 10n 100u 0 50n
 
 * settled currents
 meas tran iout1 find i(vm1) at=99u
 meas tran iout2 find i(vm2) at=99u
-meas tran idd find i(vsup) at=99u
+* take the supply current as a mean, since the wide mirror leaves a trapezoidal ringing on it at ss_cold
+meas tran idd avg i(vsup) from=90u to=99u
 let iout_ua = iout1*1e6
 print iout_ua
 let iout_ua = iout2*1e6
@@ -90,10 +94,10 @@ print margin_m2_mv margin_mc2_mv margin_mp1_mv margin_mp3_mv margin_mp4_mv margi
 let stack_margin_mv = min(min(min(margin_m2_mv, margin_mc2_mv), min(margin_mp1_mv, margin_mp3_mv)), min(margin_mp4_mv, margin_msc_mv))
 print stack_margin_mv
 
-* start-up kick left at the settled point, as a share of I(M2), which has eight units
+* start-up kick left at the settled point, as a share of I(M2), which MC2 carries
 meas tran i_kick find @m.xrk.msky130_fd_pr__nfet_01v8[id] at=99u
-meas tran i_m2 find @m.xrm2.msky130_fd_pr__nfet_01v8[id] at=99u
-let kick_pct = 100*abs(i_kick)/(8*i_m2)
+meas tran i_m2 find @m.xrmc2.msky130_fd_pr__nfet_01v8[id] at=99u
+let kick_pct = 100*abs(i_kick)/i_m2
 print kick_pct
 
 * loop gain from the copy, by a dc step of 40 nA about the settled point

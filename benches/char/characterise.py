@@ -32,7 +32,7 @@ VGS_STEP = 0.001
 VGS_FIXED = 0.75
 VGS_BELOW = 0.05
 SINK_AREA = 25.0
-SINK_EXTRA = ((4, 8),)
+SINK_EXTRA = ((4, 8), (47, 6))
 SINK_CORNERS = ("tt", "ss", "ff")
 
 # Nagata core

@@ -129,7 +129,8 @@ def main():
 
     # Run every bench at every crossing
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        jobs = {(bench, corner): pool.submit(run, ROOT, config, bench, corner, WORK / f"{bench}_{corner}") for corner in corners for bench in BENCHES}
+        jobs = {(bench, corner): pool.submit(run, ROOT, config, bench, corner, WORK / f"{bench}_{corner}", schematic=False)
+                for corner in corners for bench in BENCHES}
         results = {}
         for count, (key, job) in enumerate(jobs.items(), 1):
             results[key] = job.result()

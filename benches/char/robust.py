@@ -17,11 +17,12 @@ from zebias import measure  # noqa: E402
 
 CONFIG = crossings.WORK / "crossings.toml"
 
-# Cells of the first circuit, from which the scans before the attempts start
+# Cells of the first circuit, from which the scans start, and its M1 unit (W, L)
 FIRST_CIRCUIT = "70d822c"
+FIRST_UNIT = (4, 1.5)
 
-# Devices that a variant can resize: cell, instance pattern, count
-FIRST_DEVICES = {
+# Devices of the first circuit that a variant can resize: cell, instance pattern, count
+DEVICES = {
     "m1": ("zebias_core", r"xm(?:1|2a|2b) \S+ \S+ vss vss sky130_fd_pr__nfet_01v8", 3),
     "r1": ("zebias_core", r"xr1 nin nb vss sky130_fd_pr__res_high_po", 1),
     "mc2": ("zebias_core", r"xmc2 nd ncas nc vss sky130_fd_pr__nfet_01v8", 1),
@@ -31,9 +32,6 @@ FIRST_DEVICES = {
     "ms": ("zebias_sink", r"xms ns ng vss vss sky130_fd_pr__nfet_01v8", 1),
     "msc": ("zebias_sink", r"xmsc out ncas ns vss sky130_fd_pr__nfet_01v8", 1),
 }
-DEVICES = {**FIRST_DEVICES,
-           "r1": ("zebias_core", r"xr1\w \S+ \S+ vss sky130_fd_pr__res_high_po", 4),
-           "md": ("zebias_core", r"xmd\w S S nb vss sky130_fd_pr__nfet_01v8", 4)}
 
 # Group enlargement at the crossing with the widest spread, each group at about four times its area
 SPREAD_CORNERS = ["x_fs_high_85c_1v98"]
@@ -87,49 +85,47 @@ TILT = [
     ("one_unit_mirror_x4", {**STACK_CHOSEN, "mirror": mos(150, 3, 10)}),
 ]
 
-# Temperature over mismatch at the crossings that read highest, from the cells of the work tree
-MISMATCH_CORNERS = ["x_fs_high_m40c_1v98", "x_sf_low_m40c_1v62", "x_ss_low_m40c_1v62", "x_ss_high_m40c_1v98",
-                    "x_tt_high_m40c_1v98"]
-MISMATCH_FIRST = [
-    ("cascode_md_120_3", STACK_CHOSEN),
-    ("mirror_150_3", {**STACK_CHOSEN, "mirror": mos(150, 3, 10)}),
-]
-MISMATCH = [("present", {})]
-
 # Two M1 units with the long mirror: R1 and the tap against the resistor-corner tilt
-LONG_MIRROR = {**STACK_CHOSEN, "mirror": mos(150, 3, 10), "units": (2, 4, 1.5)}
+LONG_MIRROR = {**STACK_CHOSEN, "md_fingers": (4, 30, 3), "mirror": mos(150, 3, 10), "units": (2, 4, 1.5)}
 RETUNE = [
-    (f"r1_{length}_tap_{segments}", {**LONG_MIRROR, "r1": f"w=1.41 l={length:g}",
+    (f"r1_{length}_tap_{segments}", {**LONG_MIRROR, "r1_segments": (4, 1.41, length / 4),
                                      "string": (segments, 1, round(783 / segments, 2), 0.35)})
     for length in (40, 50) for segments in (29, 58, 87)
 ]
 RETUNE += [
-    (f"r1_50_tap_50_ms_{width}", {**LONG_MIRROR, "r1": "w=1.41 l=50", "string": (50, 1, 15.66, 0.35),
+    (f"r1_50_tap_50_ms_{width}", {**LONG_MIRROR, "r1_segments": (4, 1.41, 12.5), "string": (50, 1, 15.66, 0.35),
                                   "ms": mos(width, 6)})
     for width in (40, 44)
 ]
+SECOND = {**LONG_MIRROR, "r1_segments": (4, 1.41, 12.5), "string": (50, 1, 15.66, 0.35), "ms": mos(41, 6)}
 
-# Longer M1 units at the same W/L, for a quarter of the area term of M1 against M2
+# Four M1 units of L 3 at the same W/L, for half the spread of M1 against M2
 LONG_UNITS = [
-    (f"l3_r1_{length}_tap_{segments}", {"units": (4, 4, 3), "r1": f"w=1.41 l={length / 4:g}",
+    (f"l3_r1_{length}_tap_{segments}", {**SECOND, "units": (4, 4, 3), "r1_segments": (4, 1.41, length / 4),
                                         "string": (segments, 1, round(783 / segments, 2), 0.35)})
     for length in (44, 50) for segments in (28, 32, 40, 50, 60)
 ]
 
-LONG_UNITS_CHOSEN = {"units": (4, 4, 3), "r1": "w=1.41 l=12.5", "string": (30, 1, 26.1, 0.35), "ms": mos(47, 6)}
-MISMATCH_LONG = [("l3_r1_50_tap_30_ms_47", LONG_UNITS_CHOSEN)]
+# Temperature over mismatch at the crossings that read highest, for each attempt
+MISMATCH_CORNERS = ["tt", "x_fs_high_m40c_1v98", "x_sf_low_m40c_1v62", "x_ss_low_m40c_1v62", "x_ss_high_m40c_1v98",
+                    "x_tt_high_m40c_1v98"]
+MISMATCH = [
+    ("first_cascode_md", STACK_CHOSEN),
+    ("first_long_mirror", {**STACK_CHOSEN, "mirror": mos(150, 3, 10)}),
+    ("second", SECOND),
+    ("third_present", None),
+]
 
-# Variants, corners, benches with their samples, and the revision that the copies start from
+# Variants, corners, and benches with their samples; every copy starts from the first circuit's cells,
+# but for a variant of no edits, which takes the present cells
 SCANS = {
-    "spread": (SPREAD, SPREAD_CORNERS, [("temp", 30)], FIRST_CIRCUIT),
-    "headroom": (HEADROOM, HEADROOM_CORNERS, [("dc", None), ("temp", None)], FIRST_CIRCUIT),
-    "tilt": (TILT, TILT_CORNERS, [("temp", None), ("dc", None)], FIRST_CIRCUIT),
-    "stack": (STACK, ALL_CROSSINGS, [(bench, None) for bench in crossings.BENCHES], FIRST_CIRCUIT),
-    "mismatch_first": (MISMATCH_FIRST, MISMATCH_CORNERS, [("temp", 30)], FIRST_CIRCUIT),
-    "mismatch": (MISMATCH, MISMATCH_CORNERS, [("temp", 30)], None),
-    "mismatch_long": (MISMATCH_LONG, MISMATCH_CORNERS + ["tt"], [("temp", 30), ("dc", None)], None),
-    "long_units": (LONG_UNITS, TILT_CORNERS, [("temp", None), ("dc", None)], None),
-    "retune": (RETUNE, TILT_CORNERS, [("temp", None), ("dc", None)], FIRST_CIRCUIT),
+    "spread": (SPREAD, SPREAD_CORNERS, [("temp", 30)]),
+    "headroom": (HEADROOM, HEADROOM_CORNERS, [("dc", None), ("temp", None)]),
+    "stack": (STACK, ALL_CROSSINGS, [(bench, None) for bench in crossings.BENCHES]),
+    "tilt": (TILT, TILT_CORNERS, [("temp", None), ("dc", None)]),
+    "retune": (RETUNE, TILT_CORNERS, [("temp", None), ("dc", None)]),
+    "long_units": (LONG_UNITS, TILT_CORNERS, [("temp", None), ("dc", None)]),
+    "mismatch": (MISMATCH, MISMATCH_CORNERS, [("temp", 30)]),
 }
 
 
@@ -137,31 +133,71 @@ def retype_units(path, units, width, length):
     sizes = mos(width, length)
     lines = []
     for line in path.read_text().splitlines():
-        if re.match(r"xm1a? ", line):
+        if re.match(r"xm1 ", line):
             lines += [f"xm1{chr(97 + index)} nb nin vss vss sky130_fd_pr__nfet_01v8 {sizes}" for index in range(units)]
         elif re.match(r"xm2a ", line):
             lines += [f"xm2{chr(97 + index)} nc nb vss vss sky130_fd_pr__nfet_01v8 {sizes}" for index in range(2 * units)]
-        elif not re.match(r"xm[12]\w ", line):
+        elif not re.match(r"xm2\w ", line):
             lines.append(line)
     path.write_text("\n".join(lines) + "\n")
 
 
-def make_variant(work, name, edits, revision):
-    folder = copy_project(work / name, revision)
-    devices = FIRST_DEVICES if revision == FIRST_CIRCUIT else DEVICES
+def split_device(path, name, count, sizes, series):
+    """Replace one instance by count copies, in series between its two ends or in parallel."""
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0] != name:
+            lines.append(line)
+            continue
+        first, last, *rest = fields[1:fields.index(next(field for field in fields if field.startswith("w=")))]
+        model = rest[-1]
+        nodes = [first] + [f"{name[1:]}_{index}" for index in range(1, count)] + [last] if series else None
+        for index in range(count):
+            ends = f"{nodes[index]} {nodes[index + 1]}" if series else f"{first} {last}"
+            lines.append(f"{name}{chr(97 + index)} {ends} {' '.join(rest)} {sizes}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def set_replica(folder, width, length):
+    """Size the dc bench's replica of one M2 unit as the variant's unit."""
+    bench = folder / "benches" / "dc.sp"
+    text, found = re.subn(r"^\.param unit_w = .*\n\.param unit_l = .*$", f".param unit_w = {width:g}\n.param unit_l = {length:g}",
+                          bench.read_text(), flags=re.M)
+    if found != 1:
+        raise RuntimeError(f"{bench}: no unit size parameters")
+    bench.write_text(text)
+
+
+def make_variant(work, name, edits):
+    folder = copy_project(work / name, None if edits is None else FIRST_CIRCUIT)
     crossings.write_config(folder / CONFIG)
+    if edits is None:
+        return folder
+    set_replica(folder, *FIRST_UNIT)
 
     # Resize the named devices and retype the string
     for key, sizes in edits.items():
         if key == "units":
             retype_units(folder / "cells" / "zebias_core.spice", *sizes)
+            set_replica(folder, *sizes[1:])
+            continue
+        if key == "r1_segments":
+            count, width, length = sizes
+            split_device(folder / "cells" / "zebias_core.spice", "xr1", count, f"w={width:g} l={length:g}", True)
+            continue
+        if key == "md_fingers":
+            count, width, length = sizes
+            split_device(folder / "cells" / "zebias_core.spice", "xmd", count, mos(width, length), False)
             continue
         if key == "string":
             segments, tap, length, width = sizes
             (folder / "cells" / "zebias_filter.spice").write_text(make_filter.netlist(segments, tap, length, width))
             continue
-        cell, pattern, count = devices[key]
+        cell, pattern, count = DEVICES[key]
         resize(folder / "cells" / f"{cell}.spice", pattern, sizes, count)
+        if key == "m1":
+            set_replica(folder, *(float(re.search(rf"\b{name}=(\S+)", sizes).group(1)) for name in "wl"))
     return folder
 
 
@@ -210,10 +246,10 @@ def main():
     parser = argparse.ArgumentParser(description="Run the corner and mismatch scans of the present circuit form")
     parser.add_argument("scan", choices=sorted(SCANS))
     parser.add_argument("--work", default="build/robust", help="folder for the variant copies")
-    parser.add_argument("--jobs", type=int, default=2, help="signoff sim commands at once, each runs its samples")
+    parser.add_argument("--jobs", type=int, default=4, help="signoff sim commands at once; each runs its samples in parallel")
     parser.add_argument("--variants", nargs="*", help="run only these variants of the scan")
     arguments = parser.parse_args()
-    variants, corners, benches, revision = SCANS[arguments.scan]
+    variants, corners, benches = SCANS[arguments.scan]
     if arguments.variants:
         variants = [variant for variant in variants if variant[0] in arguments.variants]
     work = (ROOT / arguments.work / arguments.scan).resolve()
@@ -221,7 +257,7 @@ def main():
     # Make every variant
     folders = {}
     for name, edits in variants:
-        folders[name] = make_variant(work, name, edits, revision)
+        folders[name] = make_variant(work, name, edits)
         print(f"made {name}", flush=True)
 
     # Run the benches at each corner

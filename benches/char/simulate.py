@@ -48,8 +48,8 @@ def run(root, config, bench, corner, out, samples=None, schematic=True):
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)]
     if schematic:
         command.append("--schematic")
-    if samples is not None:
-        command += ["--samples", str(samples)]
+    # Ask for no mismatch samples unless the scan wants them, since a sampled row would add them
+    command += ["--samples", str(samples or 0)]
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
 
     # Read every printed figure from the run logs, since the summary line is cut short

@@ -3,11 +3,10 @@
 
 import argparse
 import concurrent.futures
-import re
-import subprocess
 import sys
 
-from simulate import ROOT, copy_project, mos, resize
+from robust import FIRST_CIRCUIT
+from simulate import ROOT, collect, copy_project, mos, resize, run
 
 sys.path.insert(0, str(ROOT / "cells"))
 import make_filter  # noqa: E402
@@ -40,7 +39,7 @@ VARIANTS = [
 
 def make_variant(work, name, m1_width, r1_length, segments, tap, sink_width, md_width, mirror_width, mirror_length,
                  mc2_width, mc2_length):
-    folder = copy_project(work / name)
+    folder = copy_project(work / name, FIRST_CIRCUIT)
     cells = folder / "cells"
 
     # Resize the core
@@ -61,15 +60,8 @@ def make_variant(work, name, m1_width, r1_length, segments, tap, sink_width, md_
 
 
 def run_corner(folder, corner):
-    result = subprocess.run(["signoff", "sim", "signoff/zebias.toml", "temp", "--corner", corner,
-                             "--out", f"build/signoff/temp_{corner}"],
-                            cwd=folder, capture_output=True, text=True)
-    # Accept a non-zero exit, which a missed row gives, only with the bench's figures printed
-    match = re.search(rf"^temp {corner}: (.*)$", result.stdout, flags=re.M)
-    if not match:
-        raise RuntimeError(f"{folder.name} {corner}: signoff sim failed\n{result.stdout}{result.stderr}")
-    figures = dict(item.split("=") for item in match.group(1).split(", "))
-    return float(figures["dev_pct"]), float(figures["dev_low_pct"]), float(figures["dev_high_pct"]), float(figures["iref_ua"])
+    runs = run(folder, "signoff/zebias.toml", "temp", corner, f"build/signoff/temp_{corner}")
+    return tuple(collect(runs, name, max) for name in ("dev_pct", "dev_low_pct", "dev_high_pct", "iref_ua"))
 
 
 def main():
