@@ -8,7 +8,7 @@ xm1b nb nin vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58
 xm1c nb nin vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1d nb nin vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* R1 sets the peak at gm1 R1 = 2 with Iin near 4 uA. Four equal segments as drawn, each with its own
+* R1 sets the peak at gm1 R1 = 2 with Iin near 6.6 uA. Four equal segments as drawn, each with its own
 * heads, which have no temperature coefficient.
 xr1a nin nr1 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
 xr1b nr1 nr2 vss sky130_fd_pr__res_high_po w=1.41 l=12.5

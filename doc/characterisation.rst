@@ -8,12 +8,15 @@ temperature. The gate comes from a Nagata core (M1 with R1) fed by a PMOS
 mirror. The characterisation testbenches give you the device data to size
 these three parts: the nfet cross-point against geometry and drain voltage,
 the bare Nagata core against temperature, and the VSG of the PMOS mirror
-diode. A second script then runs the whole reference on a short list of
-variants, from which the final sizes were taken.
+diode. Scan scripts then run the whole reference on lists of variants, at
+first at the three locked corners and then at the corner crossings and over
+mismatch, and the present sizes were taken from them.
 
-Every figure in this guide comes from schematic-level device runs with the
-sky130A models of the PDK in ngspice 45, at the corner named with each table.
-No layout parasitics are included. Every MOS instance has nf = 1,
+Every figure in this guide comes from ngspice 45 with the sky130A models of
+the PDK, at the corner named with each table. The device sections and the
+scans run on schematics with no layout parasitics. The gate figures and the
+corner crossings run on the extracted core, start-up and filter with the
+mirror and the sinks from their schematics, as the sign-off does. Every MOS instance has nf = 1,
 ad = as = 0.29 um x W and pd = ps = 2 (W + 0.29 um). The temperature sweeps
 run from -40 C to 85 C, and every temperature coefficient below is taken over
 that 125 K span.
@@ -123,7 +126,8 @@ Sink candidates at the corners
 ------------------------------
 
 The candidates for the output sink are the grid geometries with
-W x L >= 25 um2, together with W 4 um, L 8 um. They were run again with the ss
+W x L >= 25 um2, together with W 4 um, L 8 um and the present MS,
+W 47 um, L 6 um. They were run again with the ss
 and ff models under the same conditions. The spread is VCP at ss minus VCP at
 ff, and the tt columns repeat the tables above.
 
@@ -133,6 +137,7 @@ VDS (V)  L (um)  W (um)  W*L (um2)  VCP tt (V)  VCP ss (V)  VCP ff (V)  Spread (
 0.3      3       10      30         0.855       0.870       0.840       31           11.676     +1.45       +0.116
 0.3      6       6       36         0.846       0.861       0.830       31           11.532     +1.32       +0.116
 0.3      6       10      60         0.843       0.858       0.827       31           11.515     +1.30       +0.116
+0.3      6       47      282        0.842       0.857       0.827       30           11.555     +1.30       +0.116
 0.3      8       4       32         0.847       0.863       0.831       32           11.373     +1.29       +0.116
 0.3      12      4       48         0.846       0.862       0.830       32           11.416     +1.26       +0.116
 0.3      12      6       72         0.842       0.857       0.826       31           11.546     +1.27       +0.116
@@ -140,6 +145,7 @@ VDS (V)  L (um)  W (um)  W*L (um2)  VCP tt (V)  VCP ss (V)  VCP ff (V)  Spread (
 0.6      3       10      30         0.872       0.888       0.857       31           13.472     +0.34       +0.093
 0.6      6       6       36         0.861       0.877       0.845       32           12.999     +0.25       +0.094
 0.6      6       10      60         0.858       0.873       0.842       31           12.960     +0.24       +0.095
+0.6      6       47      282        0.857       0.872       0.842       30           13.003     +0.24       +0.095
 0.6      8       4       32         0.862       0.878       0.846       32           12.756     +0.21       +0.094
 0.6      12      4       48         0.862       0.878       0.846       32           12.807     +0.16       +0.094
 0.6      12      6       72         0.857       0.872       0.841       31           12.939     +0.18       +0.095
@@ -263,11 +269,13 @@ Run the scan from the repository root::
    make tune
 
 The make target calls ``python3 benches/char/tune.py --work build/tune``. It
-copies the project once for each variant into build/tune, resizes M1 and M2
+copies the project once for each variant into build/tune with the cells of
+the first circuit (git revision 70d822c), so that the table below can be
+made again after the cells have changed. It resizes M1 and M2
 (units of the same width), R1, MD, MC2, the mirror and the sink width in the
 copy, types the string out again with ``cells/make_filter.py`` at the
-variant's tap, and runs ``signoff sim signoff/zebias.toml temp`` at tt,
-ss_cold and ff_hot. The Headroom column names the mirror, MD and MC2 sizes:
+variant's tap, and runs ``signoff sim signoff/zebias.toml temp`` on the
+schematic at tt, ss_cold and ff_hot. The Headroom column names the mirror, MD and MC2 sizes:
 first is MD W 10 um, mirror W 60 um L 3 um, MC2 W 4 um L 1 um; second is
 MD W 30 um, mirror W 75 um L 1.5 um, MC2 W 1 um L 1 um (see below).
 All figures are from the schematic. The sinks are L = 6 um in every variant,
@@ -325,82 +333,377 @@ at ss_cold and 2/59 leaves 1.68 % at ff_hot. On the first base 1/28 came
 closest (1.59 %), but that base failed the supply row at the resistor corner
 above.
 
+Corner and mismatch scans
+-------------------------
+
+The first circuit met every row at its four sign-off corners, but a run at
+crossings outside them found cascodes out of saturation, a supply figure over
+its limit and a temperature row that mismatch pushes past 3 %. The scans
+that mended these are run by::
+
+   make robust
+
+The make target calls ``python3 benches/char/robust.py SCAN`` for the scans
+spread, headroom, stack, tilt, retune, long_units and mismatch in turn. Each
+scan copies the project once for each variant into build/robust, with the
+cells of the first circuit (git revision 70d822c), applies the variant's
+edits and runs ``signoff sim`` on the schematic at the crossings of
+``make crossings`` (named x_PROCESS_PASSIVES_TEMPERATURE_SUPPLY, for example
+x_fs_high_m40c_1v98 for fs, res and cap high, -40 C and 1.98 V). The
+variant of the mismatch scan with no edits takes the present cells instead.
+Where a scan asks for samples, the temp bench runs its 30 seeded mismatch
+samples. All figures in this section come from the last ``make robust`` and
+from the schematic. The temp bench sweeps -40 C to 85 C whatever the
+crossing's own temperature, so its figure depends only on the process, the
+passives and the supply of the crossing.
+
+Three attempts were made on the present form, in this order:
+
+1. The cascode bias and MD were resized for headroom on the first core
+   (headroom and stack scans).
+2. M1 became two units, the mirror W 150 um, L 3 um, and R1, the tap and MS
+   were retuned against the resistor-corner tilt (tilt and retune scans).
+3. M1 became four units of L 3 um for half the spread of M1 against M2, and
+   the tap and MS were retuned again (long_units scan). These are the present
+   sizes.
+
+The mismatch scan holds each attempt to the temperature row over 30 samples.
+
+Spread of the temperature row
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each group was enlarged to about four times its area at the same W/L (the
+string to sixteen times, at the same resistance) at x_fs_high_85c_1v98,
+where the first circuit read 2.41 % and up to 3.22 % over its samples.
+
+==========  ===========================================  ===========  ============  =========
+Variant     Change                                       Nominal (%)  Samples (%)   Sigma (%)
+==========  ===========================================  ===========  ============  =========
+present     none                                         2.41         1.46 to 3.22  0.387
+mirror_x4   mirror W 150 um, L 3 um                      2.47         1.65 to 3.13  0.329
+sinks_x4    MS W 44 um, L 12 um; MSC W 12 um, L 2 um     3.20         2.30 to 3.99  0.371
+string_x16  string segments w 1.41 um, l 108 um          2.40         1.40 to 3.22  0.398
+core_x4     M1 and M2 units W 8 um, L 3 um; R1 w 2.82    4.10         3.55 to 4.84  0.289
+==========  ===========================================  ===========  ============  =========
+
+Read as powers, the core (M1, M2 and R1) accounts for about 0.30 % of the
+0.39 % sigma, the mirror for about 0.24 % and the sinks for about 0.13 %.
+The string does not matter. Larger core units move the nominal figure far
+away, because their length changes the devices' temperature behaviour, so
+the core was enlarged only together with a retune (attempts 2 and 3).
+
+Cascode bias
+^^^^^^^^^^^^
+
+The headroom scan runs the dc and temp benches at the 20 crossings with a
+1.62 V supply, where the stacks are tightest, and gives the smallest margin
+(VDS minus Vdsat, mV) of each stack over them, the sinks' smallest margin
+over the temperature sweep and the range of the output current. The first
+circuit left MC2 at -103 mV (ss, 85 C, res low) because MB, long and narrow,
+ran at about 0.9 V of overdrive, so ncas rose steeply with temperature.
+
+=====================  ===============================  ====  ====  ====  ====  ======  ===============
+Variant                W/L in um                        M2    MC2   MP3   MP4   MS      iout (uA)
+=====================  ===============================  ====  ====  ====  ====  ======  ===============
+present                MC2 1/1, MB 0.5/3, MSC 6/1       92    -103  49    69    129     8.13 to 13.38
+mc2_4                  MC2 4/1                          176   -132  48    62    132     8.12 to 13.38
+mc2_4_mb_1             MC2 4/1, MB 1/1                  -13   261   54    646   -45     6.69 to 11.96
+mc2_4_mb_1_msc_40      MC2 4/1, MB 1/1, MSC 40/1        -13   261   54    646   31      7.88 to 13.00
+mc2_4_mb_06_msc_40     MC2 4/1, MB 0.6/1, MSC 40/1      42    204   50    509   67      8.04 to 13.23
+mc2_4_mb_06_msc_20     MC2 4/1, MB 0.6/1, MSC 20/1      42    204   50    509   45      8.00 to 13.20
+mc2_2_mb_1_msc_40      MC2 2/1, MB 1/1, MSC 40/1        -73   306   70    712   2       6.79 to 12.11
+mc2_2_mb_05_msc_20     MC2 2/1, MB 0.5/1, MSC 20/1      19    201   51    480   56      8.03 to 13.21
+mc2_4_mb_05_2_msc_40   MC2 4/1, MB 0.5/2, MSC 40/1      111   21    48    247   138     8.12 to 13.36
+mc2_2_mb_05_15_msc_40  MC2 2/1, MB 0.5/1.5, MSC 40/1    50    126   50    361   109     8.10 to 13.31
+mc2_3_mb_05_15_msc_40  MC2 3/1, MB 0.5/1.5, MSC 40/1    72    119   49    359   110     8.10 to 13.31
+mc2_4_mb_05_15_msc_40  MC2 4/1, MB 0.5/1.5, MSC 40/1    84    115   49    358   111     8.10 to 13.31
+mc2_2_mb_07_15_msc_40  MC2 2/1, MB 0.7/1.5, MSC 40/1    20    200   51    478   77      8.06 to 13.24
+mc2_15_mb_1_15_msc_40  MC2 1.5/1, MB 1/1.5, MSC 40/1    -60   283   72    634   27      7.31 to 12.67
+mc2_1_mb_1_2_msc_40    MC2 1/1, MB 1/2, MSC 40/1        -70   345   194   639   10      2.09 to 11.99
+=====================  ===============================  ====  ====  ====  ====  ======  ===============
+
+Every wider MB lowers ncas and takes room from M2, and a long MB keeps M2 but
+not MC2. MB of W 0.5 um, L 1.5 um with MC2 W 4 um places nc between the two,
+and MSC W 40 um gives MS its drain voltage back. MP3 stays at 49 mV, which the
+stack scan mends by MD. It runs every short bench at all 40 crossings (the
+crossings table below, for each variant):
+
+===================  ==========================  ====================  ====================  =========================
+Variant              MP3 and supply, fs, -40 C,  MC2, ss, 85 C, 1.62   M2, ff, -40 C, 1.62   Temperature, fs, -40 C,
+                     1.62 V, res low             V, res low            V, res high           1.98 V, res high
+===================  ==========================  ====================  ====================  =========================
+cascode              49 mV, 1.62 %               115 mV                84 mV                 2.50 %
+cascode_md_60_3      61 mV, 1.26 %               114 mV                84 mV                 2.40 %
+cascode_md_120_3     85 mV, 0.87 %               113 mV                84 mV                 2.47 %
+===================  ==========================  ====================  ====================  =========================
+
+"cascode" is mc2_4_mb_05_15_msc_40 on all 40 crossings, and the other two add
+MD of W 60 um or W 120 um at L 3 um. With MD at W 120 um (four fingers of
+W 30 um in the present cells) every stack keeps at least 84 mV and every row
+holds at every crossing. That is attempt 1. Sixteen crossings still read over
+1.8 % on the temperature row, with fs, -40 C, 1.98 V, res high the highest.
+
+Resistor-corner tilt
+^^^^^^^^^^^^^^^^^^^^
+
+The resistor corners tilt the output in opposite directions: res low gives a
+rising current, res high a falling one, and the tap moves every corner by the
+same slope. What a tap cannot mend is the spread of the slopes between the
+crossings, so the tilt, retune and long_units scans print the mean slope
+(85 C value minus -40 C value, over 125 K) at the crossings that read
+highest. The table gives the tt current, the slopes at tt, at
+x_sf_low_m40c_1v62 (the highest res-low slope) and at x_fs_high_m40c_1v98
+(the lowest res-high slope), the spread of the slopes over the six crossings
+and the largest deviation over all seven runs. The tilt scan adds only the
+named change to attempt 1, and the retune and long_units scans start from
+attempt 1 with the long mirror, MD in four fingers and R1 in four segments.
+
+======================  ============================================  =======  ========  ==========  ===========  ==========  =========
+Variant                 Change                                        tt (uA)  tt (%/K)  sf_low      fs_high      Spread      Worst (%)
+======================  ============================================  =======  ========  ==========  ===========  ==========  =========
+one_unit                attempt 1                                     9.95     -0.0023   +0.0322     -0.0281      0.0603      2.47
+one_unit_mirror_x4      mirror W 150 um, L 3 um                       9.99     -0.0032   +0.0312     -0.0289      0.0601      2.53
+two_units_r1_50         two M1 units, R1 l 50 um                      6.64     -0.0462   -0.0198     -0.0679      0.0481      5.48
+three_units_r1_42       three M1 units, R1 l 42 um                    5.15     -0.0685   -0.0445     -0.0891      0.0446      7.12
+r1_40_tap_29            two units, R1 40 um, tap 1/29                 7.81     -0.0283   +0.0004     -0.0511      0.0515      4.28
+r1_50_tap_58            two units, R1 50 um, tap 1/58                 5.17     +0.0080   +0.0298     -0.0102      0.0400      1.92
+r1_50_tap_87            two units, R1 50 um, tap 1/87                 4.87     +0.0290   +0.0494     +0.0120      0.0374      3.39
+r1_50_tap_50_ms_40      two units, R1 50 um, tap 1/50, MS W 40 um     9.70     -0.0021   +0.0208     -0.0213      0.0421      1.96
+l3_r1_50_tap_28         four L 3 um units, R1 50 um, tap 1/28         8.96     -0.0044   +0.0240     -0.0280      0.0520      2.38
+l3_r1_50_tap_32         four L 3 um units, R1 50 um, tap 1/32         8.54     +0.0121   +0.0394     -0.0106      0.0500      2.64
+======================  ============================================  =======  ========  ==========  ===========  ==========  =========
+
+More M1 units lower M1's overdrive and shrink the spread of the slopes from
+0.060 %/K to about 0.04 %/K, and a smaller tap and a longer R1 shrink it
+further at the cost of current, which a wider MS gives back. Attempt 2 is
+r1_50_tap_50 with MS W 41 um. The four L 3 um units of attempt 3 spread a
+little more (about 0.05 %/K) but halve the mismatch of M1 against M2, and the
+tap was set at 1/30, between the 1/28 and 1/32 runs, with MS W 47 um for
+10 uA.
+
+Temperature over mismatch
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+=================  ===================  ===========  ============  =========
+Attempt            Crossing             Nominal (%)  Samples (%)   Sigma (%)
+=================  ===================  ===========  ============  =========
+1                  tt                   0.52         0.38 to 1.29  0.245
+1                  x_fs_high_m40c_1v98  2.47         1.52 to 3.25  0.381
+1                  x_sf_low_m40c_1v62   2.02         1.60 to 2.89  0.305
+1                  x_ss_high_m40c_1v98  1.93         0.98 to 2.72  0.383
+1, long mirror     x_fs_high_m40c_1v98  2.53         1.72 to 3.17  0.323
+2                  tt                   0.49         0.38 to 1.46  0.252
+2                  x_fs_high_m40c_1v98  1.96         1.08 to 2.95  0.354
+2                  x_sf_low_m40c_1v62   1.36         0.77 to 2.08  0.242
+2                  x_ss_high_m40c_1v98  1.49         0.61 to 2.48  0.355
+3 (present cells)  tt                   0.50         0.32 to 0.84  0.115
+3 (present cells)  x_fs_high_m40c_1v98  1.69         1.22 to 2.22  0.209
+3 (present cells)  x_sf_low_m40c_1v62   2.11         1.65 to 2.62  0.206
+3 (present cells)  x_ss_low_m40c_1v62   1.34         1.05 to 1.77  0.147
+3 (present cells)  x_ss_high_m40c_1v98  1.17         0.71 to 1.71  0.210
+3 (present cells)  x_tt_high_m40c_1v98  0.92         0.44 to 1.46  0.214
+=================  ===================  ===========  ============  =========
+
+Attempt 1 leaves two samples above 3 % at x_fs_high_m40c_1v98, and attempt 2
+leaves 0.05 % of margin there. Attempt 3 keeps at least 0.38 % at every
+crossing run, and its sigma at res high is about 0.21 % against 0.35 % to
+0.38 %. Its worst crossing is now sf with res low, so the four sf products
+with res and cap low are sign-off corners, where temperature_mismatch holds
+every sample (2.51 % worst, from the extracted core in the last signoff run).
+
 Sink bias point
 ---------------
 
-The chosen sizes do not bias the sinks at their cross-point. At tt the sinks'
-gate (ng) sits at 0.677 V at 27 C and falls by 0.43 mV/K, and V(nb) falls by
-0.41 mV/K, so most of that slope comes from the core itself. The cross-point
-of MS (W 22 um, L 6 um) at its VDS of 0.40 V is 0.854 V, so the sinks run
-about 180 mV below it. There a fixed gate would give MS a coefficient of
-+0.53 %/K, and each millivolt of gate moves its current by 1.26 % at 27 C.
-The falling gate cancels the rising sink current. These figures come from two
-exploratory ngspice runs on the schematic at tt, which no script of the
-project repeats: the tt temp bench deck of ``make signoff`` with V(ng) and
-V(nb) saved, and MS alone at VDS = 0.396 V swept in gate voltage at -40 C,
-27 C and 85 C.
+The present sizes do not bias the sinks at their cross-point. At tt the
+sinks' gate (ng) sits at 0.623 V at 27 C and falls by 0.55 mV/K, and V(nb)
+falls by 0.52 mV/K, so most of that slope comes from the core itself. The
+cross-point of MS (W 47 um, L 6 um) is 0.842 V at a VDS of 0.3 V and 0.857 V
+at 0.6 V (the sink candidates table), and MS runs at a VDS of 0.34 V, so the
+sinks sit about 0.22 V below it. The falling gate cancels the rising sink
+current, which makes the output sensitive to any drift of the gate. This is
+why the tap is set so finely, why the resistor corners decide the worst case
+and why the stretch row is missed. The gate figures come from
+``make gate`` (``benches/char/gate.sp`` at tt, with the extracted core,
+start-up and filter).
 
-This balance makes the output sensitive to any drift of the gate, which is why
-f is set so finely and why the resistor corners decide the worst case. The
-stretch row is missed with it. Biasing the sinks at their cross-point, as the
-plan intends, needs a gate that is flat in temperature at every corner, and
-no variant of the scans above reached that.
+The form that the specification asks for, with the sinks at their
+cross-point, was built as well. It is run by::
+
+   make vcp
+
+which calls ``python3 benches/char/vcp_form.py characterise`` and
+``python3 benches/char/vcp_form.py attempts``. The script types out the cells
+of each attempt into copies under build/vcp that take the benches and the
+configuration of the first circuit (git revision 70d822c), and runs
+``signoff sim`` on the schematic at nine corners, four of them sign-off
+corners of the first circuit and five crossings. It also runs the first
+circuit ("present" in its table) at the same corners. All figures in this
+subsection come from the last ``make vcp``.
+
+The characterisation step runs the bare core with an ideal mirror at tt and
+extrapolates V(nb) linearly from -40 C and 85 C to 0 K:
+
+===================  ========  =========  =========  ============  ===========
+M1                   Iin (uA)  27 C (V)   0 K (V)    Slope (mV/K)  VGS(MD) 0 K
+===================  ========  =========  =========  ============  ===========
+W 4 um, L 1.5 um     6.25      0.654      0.779      -0.41         0.889
+W 12 um, L 4.5 um    6.24      0.624      0.744      -0.39         0.875
+W 32 um, L 1.5 um    2.11      0.498      0.750      -0.84         0.844
+W 128 um, L 1.5 um   2.01      0.438      0.742      -1.01         0.831
+===================  ========  =========  =========  ============  ===========
+
+Against a sink VCP of 0.854 V to 0.866 V at tt (W 9.6 um, L 12 um and
+W 4.6 um, L 6 um at a VDS of 0.45 V to 0.55 V), the intercept alone leaves a
+gap of 75 mV to 115 mV. A lift proportional to temperature (a resistor RL
+carrying a copy of the loop current) sets the slope, and a tap fraction f of
+VGS(MD) raises the intercept. Solved for a flat gate at VCP at tt and then
+held, RL/R1 of 1.4 to 6.4 and f of 0.07 to 0.15 place the gate within 7 mV
+of VCP at the process and resistor corners, so the form was worth building.
+The same solution shows its floor: the gate bows by 2.2 mV to 2.7 mV at 27 C,
+because I·R1 is slightly more than proportional to temperature in moderate
+inversion, and that alone leaves 1.1 % to 1.3 % at tt.
+
+Three attempts were made:
+
+1. As planned, M1 W 128 um, L 1.5 um in weak inversion, RL of 11 R1
+   segments from nb to M1's drain carrying I(MP3), f = 4/24, MS W 9.6 um,
+   L 12 um and the start-up sense built from an M1 unit. The supply row
+   missed at all nine corners (2.07 % to 3.39 %), because every change of
+   I(MP3) over the supply range reaches the gate through RL.
+2. A wider and longer mirror (W 300 um, L 3 um) and a wider MD gave MP3
+   more drain voltage, and a 48-segment string finer taps. The supply row
+   still missed at six corners (up to 2.29 %), and the sink margin fell to
+   92 mV.
+3. RL moved in series above M1's gate, so that RL and R1 carry the whole M1
+   current and no single mirror ratio sets the lift, with MSC W 80 um. This
+   meets every row at the nine corners, and draws about 8 uA at tt.
+
+The largest temperature deviation over 30 samples of attempt 3, against the
+present cells at the same conditions (the present figures are the
+temperature_mismatch row of the last signoff run where the corner is a
+sign-off corner, and the mismatch scan of ``make robust`` otherwise), is:
+
+======================================  ===========  ================
+Corner                                  Present (%)  VCP, attempt 3 (%)
+======================================  ===========  ================
+tt                                      0.78         2.25
+ss_cold                                 1.51         2.27
+ff_hot                                  1.94         2.25
+ss_reslow_cold                          1.68         2.88
+fs, 85 C, 1.98 V, res high              2.22         2.54
+sf, 85 C, 1.62 V, res low               2.51         2.08
+======================================  ===========  ================
+
+The form with the sinks at VCP therefore does not beat the present form at
+every sign-off corner, and its nominal figures (1.25 % to 1.90 %) sit on the
+floor that the bow sets. It also needs far more area (four 192 um\ :sup:`2`
+M1 units, four 900 um\ :sup:`2` mirror devices and twelve resistor
+segments). The present form stays, with the sinks below their cross-point,
+which is a departure from the bias point of the specification. The README
+states it beside its results table.
 
 Sizes taken from these runs
 ---------------------------
 
-======  ======================  ========================================================================
-Device  Size                    Reason
-======  ======================  ========================================================================
-M1      W 4 um, L 1.5 um        short for a low mobility exponent, wide for a small overdrive
-M2      2 units of M1           K2/K1 = 4/(1 + m) with m = 1 puts the loop on the peak
-R1      w 1.41 um, l 71 um      gm1 R1 = 2 at Iin near 6 uA
-MC2     W 1 um, L 1 um          narrow, to take the headroom that M2 does not need
-MD      W 30 um, L 1.5 um       low VGS, because the MP3 stack is the tightest at ss with res low
-String  29 x (w 0.35, l 27 um)  the tap at f = 1/29 balances the ss_cold and ff_hot tilts above
-MS      W 22 um, L 6 um         long for a low coefficient, W/L 3.7 for 10 uA at the gate the core gives
-MP0     W 75 um, L 1.5 um       W/L 50, a low VSG, which leaves the MP3 and MC2 stacks room at ss and -40 C
-======  ======================  ========================================================================
+The present sizes come from the tuning above and from the corner and
+mismatch scans below.
+
+======  ===========================  ==========================================================================
+Device  Size                         Reason
+======  ===========================  ==========================================================================
+M1      4 units of W 4 um, L 3 um    a low overdrive for a small resistor-corner tilt, and area against mismatch
+M2      8 units of M1                K2/K1 = 4/(1 + m) with m = 1 puts the loop on the peak
+R1      4 x (w 1.41 um, l 12.5 um)   gm1 R1 = 2 with the sinks near 10 uA at tt
+MC2     W 4 um, L 1 um               a low Vdsat, which leaves M2 and MC2 room at every crossing
+MD      4 x (W 30 um, L 3 um)        a low VGS, because the MP3 stack is the tightest at fs with res low
+MB      W 0.5 um, L 1.5 um           ncas between the needs of M2 and MC2 at every crossing
+String  30 x (w 0.35 um, l 26.1 um)  the tap at f = 1/30 balances the resistor-corner tilts
+RF      20 x (w 0.35 um, l 35 um)    about 0.7 Mohm, a time constant that meets the start-up row
+CF      4 x (13.5 um x 13.5 um)      about 1.5 pF, traded between start-up and noise
+MS      W 47 um, L 6 um              long for a low coefficient, W/L 7.8 for 10 uA at the gate the core gives
+MSC     W 40 um, L 1 um              a VGS near threshold, which gives MS its drain voltage from a low ncas
+MP0     W 150 um, L 3 um             W/L 50 for a low VSG, and L 3 um for matching and supply rejection
+======  ===========================  ==========================================================================
 
 Corner crossings
 ----------------
 
 The locked corners pair slow process with cold, high resistance and low
-supply, and fast process with hot, low resistance and high supply. Five more
-pairings were run. The first, ss_reslow_cold, is where the supply row once
-failed, so it is now a corner of the sign-off configuration and every row is
-judged there in CI. The other four are kept in
-``benches/char/crossings.toml``, which includes the sign-off configuration
-and adds them. ``make crossings`` runs the dc, temp, supply and startup
-benches at each of its corners (ss_reslow_cold included) with ``signoff sim``
-and prints one line a run. CI does not run it, and the sign-off gates
-nothing on those four corners. The table gives figures from the schematic,
-from the last run of ``make crossings`` on the sizes above. The dc and
-startup benches run at the corner's own temperature, the temp bench sweeps
--40 C to 85 C and the supply bench runs at -40 C and 85 C.
+supply, and fast process with hot, low resistance and high supply. Run every
+other pairing from the repository root::
 
-===================  =======  ===  ====  ====  =======  ========  ==========  ========  ===========  ===========  ===========  ===========
-Corner               Process  C    Res   VDD   dc (uA)  temp (%)  supply (%)  MS (mV)   M2 (mV)      MC2 (mV)     MP3 (mV)     t90 1.98 V
-===================  =======  ===  ====  ====  =======  ========  ==========  ========  ===========  ===========  ===========  ===========
-ss_reslow_cold       ss       -40  low   1.62  12.87    1.98      1.11        236       167          20           70           6.8 us
-ff_reshigh_hot       ff       85   high  1.62  8.13     1.61      0.30        129       171          200          309          10.9 us
-ff_hot_low_supply    ff       85   low   1.62  12.04    1.65      0.48        183       239          19           231          7.0 us
-ss_hot               ss       85   high  1.62  9.02     1.68      0.52        171       222          98           230          10.3 us
-ff_cold_high_supply  ff       -40  low   1.98  11.75    1.60      0.48        186       139          457          502          7.3 us
-===================  =======  ===  ====  ====  =======  ========  ==========  ========  ===========  ===========  ===========  ===========
+   make crossings
 
-The MS column is the sinks' smallest margin over the temperature sweep, and
-the M2, MC2 and MP3 columns are VDS minus Vdsat at the dc point. Every row
-limit holds at these crossings. The MC2 stack is the tightest (about 20 mV at
-1.62 V with res low, at -40 C on slow and at 85 C on fast process), and
-the ss_reslow_cold supply figure (1.11 %) is the largest. With the first
-headroom sizes (mirror W 60 um L 3 um, MD W 10 um, MC2 W 4 um) the MP3 stack
-had 7 mV at ss_reslow_cold and the supply figure was 4.1 %, above the 1.5 %
-limit; that is why the mirror, MD and MC2 have their present sizes.
+The make target builds the layout and calls
+``python3 benches/char/crossings.py``, which types out the 40 products of
+process (tt, ss, ff, sf, fs), resistor and capacitor corner (low, high),
+temperature (-40 C, 85 C) and supply (1.62 V, 1.98 V) as corners of
+build/crossings/crossings.toml, a configuration that includes the sign-off
+one, and runs the dc, temp, supply, vout, noise and startup benches at each
+with ``signoff sim``, with the core, the start-up and the filter from their
+extracted layouts. CI does not run it. The dc and startup benches run at the
+crossing's own temperature and supply, the temp bench sweeps -40 C to 85 C,
+the supply bench sweeps 1.62 V to 1.98 V at -40 C and at 85 C, and the vout
+bench sweeps each output from 0.9 V to the supply. A crossing becomes a
+sign-off corner when it fails a row, leaves a stack under 50 mV or reads more
+than 1.8 % on the temperature row, which leaves about 1.2 % for mismatch.
 
-An exploratory run with MC2 replaced by a short (a copy of the project, not
-kept; the dc bench cannot run on it, since it measures MC2) gave supply
-figures of 0.41 % at ss_cold and 1.11 % at ss_reslow_cold against 0.52 % and
-1.11 % with MC2, and temperature figures within 0.07 %-point of those with
-MC2. MC2 therefore buys little on these rows; it stays because its stack keeps
-more than the 50 mV at ss_cold below which the plan removes it.
+The table comes from the last ``make crossings``. The stack column is the
+smallest VDS minus Vdsat at the dc point with its device, MS the sinks'
+smallest margin over the temperature sweep, gain the magnitude of the loop
+gain and kick the start-up kick at the settled point as a share of I(M2). The
+noise is the larger output's density at 100 kHz, and t90 the slower of the
+1 us and 1 ms ramps.
+
+=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ========  ==========  =======  =====  ========  ======================
+Process  Passives  T (C)  VDD (V)  iout (uA)  temp (%)  supply (%)  vout (%)  noise (pA)  t90 (us)  end (uA)  stack (mV)  MS (mV)  gain   kick (%)  verdict
+=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ========  ==========  =======  =====  ========  ======================
+tt       low       -40    1.62     12.04      1.44      0.19        0.016     10.33       11.67     12.04     142 MC2     205      0.091  9.7e-10   holds
+tt       low       -40    1.98     12.07      1.41      0.19        0.048     10.35       11.67     12.07     157 M2      207      0.096  1.9e-09   holds
+tt       low       85     1.62     12.39      1.44      0.19        0.008     10.08       11.28     12.39     141 MC2     205      0.091  1.2e-05   holds
+tt       low       85     1.98     12.41      1.41      0.19        0.020     10.09       11.28     12.41     244 M2      207      0.095  1.6e-05   holds
+tt       high      -40    1.62     8.62       0.86      0.12        0.021     7.07        17.20     8.62      122 M2      169      0.121  1.7e-09   holds
+tt       high      -40    1.98     8.63       0.92      0.12        0.065     7.08        17.20     8.63      125 M2      170      0.127  4.5e-09   holds
+tt       high      85     1.62     8.53       0.86      0.12        0.011     6.72        16.56     8.53      182 M2      169      0.142  1.9e-05   holds
+tt       high      85     1.98     8.54       0.92      0.12        0.029     6.73        16.56     8.54      185 M2      170      0.146  3.0e-05   holds
+ss       low       -40    1.62     12.65      1.34      0.25        0.014     10.81       11.30     12.72     107 MC2     226      0.090  3.9e-10   holds
+ss       low       -40    1.98     12.76      1.30      0.25        0.043     10.84       11.30     12.76     178 M2      227      0.094  7.2e-10   holds
+ss       low       85     1.62     13.06      1.34      0.25        0.008     10.53       10.96     13.06     89 MC2      226      0.088  6.4e-06   holds
+ss       low       85     1.98     13.08      1.30      0.25        0.017     10.54       10.96     13.08     279 M2      227      0.091  8.6e-06   holds
+ss       high      -40    1.62     9.24       1.10      0.16        0.018     7.45        16.67     9.12      140 M2      186      0.122  6.7e-10   holds
+ss       high      -40    1.98     9.14       1.17      0.16        0.058     7.46        16.67     9.14      143 M2      187      0.127  1.7e-09   holds
+ss       high      85     1.62     9.00       1.10      0.16        0.010     7.06        16.09     8.99      209 M2      186      0.141  1.0e-05   holds
+ss       high      85     1.98     9.00       1.17      0.16        0.025     7.06        16.09     9.00      213 M2      187      0.145  1.6e-05   holds
+ff       low       -40    1.62     11.39      1.59      0.14        0.017     9.85        12.04     11.39     135 M2      187      0.091  2.4e-09   holds
+ff       low       -40    1.98     11.41      1.54      0.14        0.054     9.86        12.04     11.41     138 M2      188      0.096  4.8e-09   holds
+ff       low       85     1.62     11.75      1.59      0.14        0.009     9.64        11.62     11.75     186 MC2     187      0.095  2.1e-05   holds
+ff       low       85     1.98     11.77      1.54      0.14        0.022     9.65        11.62     11.77     216 M2      188      0.099  3.0e-05   holds
+ff       high      -40    1.62     8.14       0.59      0.10        0.023     6.70        17.77     8.14      107 M2      154      0.119  4.1e-09   holds
+ff       high      -40    1.98     8.15       0.64      0.10        0.072     6.70        17.77     8.15      110 M2      155      0.125  1.2e-08   holds
+ff       high      85     1.62     8.09       0.59      0.10        0.012     6.40        17.06     8.09      159 M2      154      0.143  3.6e-05   holds
+ff       high      85     1.98     8.10       0.64      0.10        0.032     6.40        17.06     8.10      163 M2      155      0.148  5.7e-05   holds
+sf       low       -40    1.62     11.43      2.11      0.12        0.016     9.98        11.62     11.42     117 MC2     196      0.090  3.6e-09   temperature over 1.8 %
+sf       low       -40    1.98     11.44      2.07      0.12        0.051     9.99        11.62     11.44     145 M2      197      0.095  6.4e-09   temperature over 1.8 %
+sf       low       85     1.62     11.90      2.11      0.12        0.009     9.82        11.20     11.89     116 MC2     196      0.092  2.8e-05   temperature over 1.8 %
+sf       low       85     1.98     11.91      2.07      0.12        0.021     9.83        11.20     11.91     231 M2      197      0.096  3.7e-05   temperature over 1.8 %
+sf       high      -40    1.62     8.19       0.43      0.08        0.022     6.79        17.13     8.13      111 M2      160      0.120  5.9e-09   holds
+sf       high      -40    1.98     8.14       0.41      0.08        0.070     6.79        17.13     8.14      114 M2      160      0.125  1.4e-08   holds
+sf       high      85     1.62     8.16       0.43      0.08        0.011     6.52        16.44     8.16      170 M2      160      0.142  4.5e-05   holds
+sf       high      85     1.98     8.16       0.41      0.08        0.031     6.52        16.44     8.16      173 M2      160      0.146  6.6e-05   holds
+fs       low       -40    1.62     12.67      0.99      0.32        0.015     10.67       11.69     12.67     136 MP3     215      0.091  2.7e-10   holds
+fs       low       -40    1.98     12.72      0.94      0.32        0.045     10.70       11.69     12.72     169 M2      217      0.096  5.6e-10   holds
+fs       low       85     1.62     12.90      0.99      0.32        0.008     10.35       11.34     12.90     166 MC2     215      0.091  5.0e-06   holds
+fs       low       85     1.98     12.92      0.94      0.32        0.019     10.36       11.34     12.92     257 M2      217      0.094  7.0e-06   holds
+fs       high      -40    1.62     9.13       1.59      0.19        0.019     7.35        17.25     9.12      134 M2      179      0.123  4.7e-10   holds
+fs       high      -40    1.98     9.14       1.69      0.19        0.060     7.37        17.25     9.14      137 M2      180      0.128  1.7e-09   holds
+fs       high      85     1.62     8.92       1.59      0.19        0.010     6.93        16.67     8.92      194 M2      179      0.142  8.4e-06   holds
+fs       high      85     1.98     8.93       1.69      0.19        0.027     6.94        16.67     8.93      198 M2      180      0.146  1.4e-05   holds
+=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ========  ==========  =======  =====  ========  ======================
+
+Every row holds at every crossing. The four sf products with res low read
+2.07 % to 2.11 % on the temperature row, so they are sign-off corners, where
+temperature_mismatch holds them over 30 samples. The slowest start-up is
+17.8 us (ff, -40 C, res and cap high, where the filter is slowest) and the
+tightest stack 89 mV (MC2 at ss,
+85 C, 1.62 V, res low). ss_reslow_cold stays a sign-off corner because the
+supply row once failed there.

@@ -2,12 +2,16 @@ Design review
 =============
 
 The plan of Zebias was reviewed twice by hand calculation before any circuit
-was built, and a third set of cases came from a later reading of the plan
-and the specification. This table keeps each finding with its failing case,
-its severity, what was done about it and the test or run that now covers it.
-"signoff run" means ``make signoff`` (``signoff run signoff/zebias.toml``) on
-the schematic, and the row names are those of the sign-off configuration.
-Tests are in ``tests/test_measure.py``.
+was built. The first circuit was then run at corner crossings outside its
+sign-off corners, and the revised plan was read a third time. These tables
+keep each finding with its failing case, its severity, what was done about it
+and the test or run that now covers it. "signoff run" means ``make signoff``
+(``signoff run signoff/zebias.toml``), which simulates the extracted netlists
+of the core, the start-up and the filter with the mirror and the sinks from
+their schematics, and the row names are those of the sign-off configuration.
+The first two tables were written for the first circuit, and their figures
+come from signoff runs of that circuit on the schematic. Tests are in
+``tests/test_measure.py``.
 
 First reading
 -------------
@@ -149,8 +153,96 @@ Second reading
      - startup_time at ss_cold with the 1 us ramp (10.5 us) and the noise
        row (11.4 pA/rtHz worst) in signoff run.
 
+Cases run on the first circuit
+------------------------------
+
+The first case came from a run of a copy of the first circuit. The others
+came from ``signoff sim`` runs of the first circuit at crossings added to a
+copy of the configuration, and ``make crossings`` repeats them on all 40
+products of process, resistor and capacitor corner, temperature and supply.
+The figures of the fixes come from the last ``make crossings`` (schematic)
+and the signoff run named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ss_cold at 1.98 V with the 1 us ramp: a start-up sense on nb reads
+       low again past the peak, so the kick can hold the loop at excess
+       current. A run of a copy with the sense moved to nb showed it: the
+       kick stayed on, V(nb) rested at 0.25 V and the outputs at 36 pA, at
+       1.62 V as well as at 1.98 V.
+     - Blocks startup_final.
+     - The start-up circuit senses nin, whose voltage rises with the loop
+       current.
+     - The project's startup_cold_high_supply_time and
+       startup_cold_high_supply_final rows (16.7 us, 9.14 uA in the last
+       signoff run), and the planted fault
+       ``tests/faults/startup_senses_nb.patch``, which the signoff run's
+       fault check catches on the second of those rows.
+   * - C2
+     - fs, -40 C, 1.62 V, res low: the supply row read 1.63 %, with 49 mV
+       on the MP3 stack.
+     - Blocks the supply row there.
+     - MD is four fingers of W 30 um, L 3 um. At L 3 um its threshold is
+       lower than at 1.5 um, and the wider device runs at a lower VGS, so
+       V(S) falls. The long mirror (L 3 um) then took the supply figure
+       down further.
+     - The supply row at every sign-off corner (0.25 % worst) and
+       ``make crossings`` (0.32 % at this crossing, 136 mV on MP3).
+   * - C3
+     - sf, 85 C, 1.62 V, res low: the MC2 stack read -72 mV, and with ss
+       at the same point -101 mV. MB (W 0.5 um, L 3 um) ran at about 0.9 V
+       of overdrive, so ncas rose by about 1.6 mV/K and pushed nc up.
+     - Cascode in triode.
+     - MB is W 0.5 um, L 1.5 um and MC2 W 4 um, L 1 um, which places V(nc)
+       between the needs of M2 and MC2 at every crossing. MSC is W 40 um,
+       L 1 um, so that its VGS sits near threshold and MS keeps its drain
+       voltage from the lower ncas (finding 16).
+     - The project's stack_margin row at every sign-off corner (107 mV
+       worst, at ss_reslow_cold) and ``make crossings`` (89 mV worst, MC2
+       at ss, 85 C, 1.62 V, res low). The ``make robust`` headroom and stack
+       scans record the sizes that were tried.
+   * - C4
+     - ss_reslow_cold and ff, 85 C, 1.62 V, res low: the MC2 stack kept
+       20 mV and 19 mV.
+     - Under the 50 mV of the plan.
+     - As for C3.
+     - stack_margin at ss_reslow_cold (107 mV) and ``make crossings``
+       (186 mV for MC2 at the ff crossing).
+   * - C5
+     - fs, 85 C, 1.98 V, res high: the temperature row read 2.41 %, and
+       1.46 % to 3.22 % over 30 mismatch samples, 2 of them above 3 %.
+     - Blocks the temperature row over mismatch.
+     - Enlarging one group at a time (the ``make robust`` spread scan)
+       found the core's M1 and M2 first and the mirror second, and the
+       string and the sinks of little weight. M1 is four units of
+       W 4 um, L 3 um (M2 eight), and the mirror W 150 um, L 3 um. Four
+       units also lower M1's overdrive, which reduces the tilt of the
+       resistor corners, and the tap was retuned to 1/30.
+     - temperature_mismatch at every sign-off corner (2.51 % worst, at
+       sf_reslow_cold, in the last signoff run) and the mismatch scan of
+       ``make robust`` (1.22 % to 2.22 % over 30 samples at this crossing).
+   * - C6
+     - sf, 85 C, 1.62 V, res low: the temperature row read 2.05 %, up to
+       2.89 % over 30 samples.
+     - Little margin on the temperature row over mismatch.
+     - As for C5. This crossing now reads 2.11 % nominal, the highest of
+       the 40, so the four sf products with res low are sign-off corners.
+     - temperature_mismatch at sf_reslow_cold, sf_reslow_cold_high_supply,
+       sf_reslow_hot and sf_reslow_hot_high_supply (2.51 % worst).
+
 Third reading
 -------------
+
+The revised plan was read again by hand calculation, with an EKV estimate
+that reproduces the operating point of the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -162,15 +254,91 @@ Third reading
      - Fix
      - Covered by
    * - 15
-     - ss_cold at 1.98 V with the 1 us ramp: a start-up sense on nb reads
-       low again past the peak, so the kick can hold the loop at excess
-       current. A run of a copy with the sense moved to nb showed it: the
-       kick stayed on, V(nb) rested at 0.25 V and the outputs at 36 pA, at
-       1.62 V as well as at 1.98 V.
-     - Blocks startup_final.
-     - The start-up circuit senses nin, whose voltage rises with the loop
-       current.
-     - The project's startup_cold_high_supply_time and
-       startup_cold_high_supply_final rows (10.5 us, 9.29 uA), and the
-       planted fault ``tests/faults/startup_senses_nb.patch``, which the
-       signoff run's fault check catches on the second of those rows.
+     - tt, sinks at VCP on V(nb) plus a lift proportional to temperature:
+       such a lift adds nothing to the 0 K intercept of the gate, so the
+       gate is flat near 0.77 V, 60 mV to 80 mV under the sinks' VCP.
+     - Defeats the sinks-at-VCP form as first written.
+     - The characterisation prints the core's 0 K intercept beside each
+       sink candidate's VCP, and the form with the sinks at VCP was built
+       with a threshold fraction that raises the intercept. See "The sink
+       bias point" below for the choice.
+     - ``make vcp`` (``benches/char/vcp_form.py``), recorded in the
+       characterisation guide.
+   * - 16
+     - ss_cold: a higher VDS(MS) taken from ncas takes MC2 out of
+       saturation.
+     - Blocks stack_margin.
+     - VDS(MS) comes from a wide MSC (W 40 um, L 1 um), and ncas is low
+       enough for MC2. MC2 stays.
+     - stack_margin (107 mV worst) and sink_margin (184 mV worst) at every
+       sign-off corner in signoff run.
+   * - 17
+     - ss_cold: with M1 in weak inversion a small sense MSN on nin cannot
+       sink the pull-up, so the kick stays on.
+     - Start-up never turns off.
+     - The present M1 sits in moderate inversion and MSN turns the kick
+       off. The project's startup_off row holds the residual kick.
+     - startup_off at every sign-off corner (3.7e-5 % of I(M2) worst) and
+       the startup_kick_off row of the drawn start-up cell alone
+       (``signoff/zebias_layout.toml``).
+   * - 18
+     - The corner plan left out the tt products and mismatch at the
+       crossings, and took the MS margin at one temperature.
+     - temperature_mismatch never judged where it fails.
+     - ``make crossings`` runs all 40 products with the dc, temp, supply,
+       vout, noise and startup benches. A crossing that fails a row, leaves
+       a stack under 50 mV or reads more than 1.8 % on the temperature row
+       becomes a sign-off corner. sink_margin takes the smallest MS margin
+       over the temperature sweep.
+     - ``make crossings`` (recorded in the characterisation guide), the
+       sign-off corners in ``signoff/zebias.toml`` and temperature_mismatch
+       at each of them.
+   * - 19
+     - tt, sinks at VCP with the lift: every fractional error of the loop
+       current reaches the gate, so 6 um\ :sup:`2` core units fail
+       temperature_mismatch.
+     - Mismatch and noise of the sinks-at-VCP form.
+     - Applies to the sinks-at-VCP form, which was built with larger
+       units. In the present form the core units were enlarged to
+       12 um\ :sup:`2` each (four M1 units, eight M2 units).
+     - temperature_mismatch in signoff run, and ``make vcp``.
+
+The sink bias point
+-------------------
+
+The plan allowed two forms: the sinks at their cross-point, with M1 in weak
+inversion and a lift proportional to temperature, or the present point made
+robust. Both were built and run, each in three recorded attempts, and the
+figures of both are in the characterisation guide under "Corner and mismatch
+scans" and "Sink bias point".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Case
+     - Sinks at VCP (``make vcp``, attempt 3, schematic)
+     - Present point made robust (attempt 3, the present cells)
+   * - Flat gate against VCP
+     - Within 7 mV of VCP at the process and resistor corners, with a bow of
+       about 2.5 mV at 27 C that leaves 1.1 % to 1.3 % at tt.
+     - The gate sits about 0.22 V under VCP and falls by 0.55 mV/K.
+   * - Temperature over 30 samples
+     - 2.25 % at tt, 2.27 % at ss_cold, 2.25 % at ff_hot, 2.88 % at
+       ss_reslow_cold, 2.08 % at sf, 85 C, 1.62 V, res low.
+     - 0.78 %, 1.51 %, 1.94 %, 1.68 % and 2.51 % at the same conditions
+       (signoff run, extracted core).
+   * - Other rows
+     - All met at nine corners. Supply current about 8 uA at tt.
+     - All met at the eight sign-off corners and the 40 crossings. Supply
+       current 27.2 uA at tt.
+   * - Area
+     - Four 192 um\ :sup:`2` M1 units, four 900 um\ :sup:`2` mirror devices,
+       twelve resistor segments, none drawn.
+     - Core 3596 um\ :sup:`2`, start-up 236 um\ :sup:`2` and filter
+       3886 um\ :sup:`2`, drawn.
+
+The form with the sinks at VCP does not beat the present form on
+temperature_mismatch at every sign-off corner, so the present form stays.
+The departure from the specification's bias point is stated beside the
+README's results table, and the 1.5 % stretch row stays missed and pending.

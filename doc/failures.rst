@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first circuit was built, with its cause and its
-fix. All were seen on the schematic in ngspice.
+Each failure met while the circuit was built and drawn, with its cause and its
+fix. The circuit failures were seen on the schematic in ngspice, and the
+layout failures in the signoff checks of the drawn cells.
 
 Start-up pull-up rejected by the model
 --------------------------------------
@@ -77,3 +78,70 @@ fault with the start-up sense on nb showed it, since the fault check needs a
 row that goes from pass to fail. The measurement now exits cleanly with the
 final current printed, and the failure line stays in the run's log, so the
 startup_final rows fail on the measured current.
+
+MC2 left saturation at 85 C and low supply
+------------------------------------------
+
+At 1.62 V and 85 C with res_high_po at its low corner, the MC2 stack read
+-40 mV at tt, -73 mV at sf and -101 mV at ss (``make crossings``). MB,
+W 0.5 um and L 3 um, ran at about 0.9 V of overdrive, so ncas rose with
+temperature by about 1.6 mV/K while the mirror diode left less room. MB is
+W 0.5 um, L 1.5 um, and MC2 is W 4 um for a lower Vdsat. With the lower ncas
+the sinks lost drain voltage, so MSC is W 40 um, whose VGS sits near its
+threshold. The worst stack now keeps 89 mV over the 40 crossings.
+
+Supply row missed at fs with res low
+------------------------------------
+
+At fs, -40 C, 1.62 V with res low, the supply deviation was 1.63 % with
+49 mV on the MP3 stack. V(S) sits one MD diode above nb, and MD ran at a
+threshold near its cold, slow value. MD is now four fingers of W 30 um at
+L 3 um, which has a lower threshold than L 1.5 um, and the figure fell to
+0.87 %. The long mirror of the third attempt brought it to 0.32 %.
+
+Temperature row over mismatch at the resistor corners
+-----------------------------------------------------
+
+At fs, -40 C, 1.98 V with res high, the temperature deviation was 2.41 %
+nominal and up to 3.22 % over 30 mismatch samples. The sinks sit below
+their cross-point, where every millivolt of gate moves the current by about
+1.3 %, and the resistor corners tilt the gate in opposite directions.
+Enlarging one group at a time showed that the spread of M1 against M2 came
+first and the mirror second. M1 is four units of W 4 um, L 3 um (M2 eight),
+which halves the area term and lowers M1's overdrive, the mirror is
+W 150 um, L 3 um, and the tap was retuned. The worst sample over the sign-off
+corners now reads 2.51 %.
+
+Segmented resistors simulated high
+----------------------------------
+
+R1 drawn as four equal segments of the single 71 um resistor of the
+schematic simulated 5.0 % higher, and RF drawn as twenty segments 2.5 %
+higher, because the kit's model adds the head resistance of every instance
+and the heads have no temperature coefficient. The schematics now list the
+segments as drawn, and R1's length was set again with the segments in place.
+
+Device probes lost in the extracted netlists
+--------------------------------------------
+
+Once the core and the start-up were simulated from their extracted netlists,
+the dc bench's probes of M2, MC2 and the kick by instance name found nothing,
+because the extraction renumbers the devices. The bench now reads Vdsat and
+the currents from replicas of those devices, biased by voltage-controlled
+sources at the drawn devices' node voltages, which the extraction keeps.
+
+Planted R1 fault no longer reached the simulation
+-------------------------------------------------
+
+Once the core was drawn, the planted fault that narrows R1 in the schematic
+no longer applied to the present netlist, and a narrowed schematic alone
+would only fail LVS, since the sign-off simulates the extracted core. The
+fault now narrows R1 in the schematic and in the layout script alike, and the
+sign-off rebuilds the layout of its copy before it runs iout_typical.
+
+Latch-up spacing at the wide threshold diode
+--------------------------------------------
+
+Magic's rule LU.2 (n-diffusion within 15 um of a p-tap) failed at the far
+side of MD once its fingers grew to W 30 um at L 3 um. The core has a second
+p-tap strip on the far side of MD, tied to the vss track.
