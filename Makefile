@@ -5,6 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PACKAGES := build/packages.stamp
+GDS := build/gds/zebias_core.gds build/gds/zebias_startup.gds build/gds/zebias_filter.gds
 BENCH ?= dc
 CORNER ?= tt
 
@@ -21,7 +22,10 @@ $(PACKAGES): requirements.txt
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-layout:
+layout: $(GDS)
+
+# Draw the three cells in one run, and again only when the script changes
+$(GDS) &: layout/zebias_layout.py
 	$(LAYOUT_PYTHON) layout/zebias_layout.py
 
 signoff: $(PACKAGES) layout

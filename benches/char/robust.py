@@ -8,7 +8,7 @@ import statistics
 import sys
 
 import crossings
-from simulate import ROOT, collect, copy_project, mos, resize, run
+from simulate import FIRST_CIRCUIT, FIRST_UNIT, ROOT, collect, copy_project, mos, resize, run
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells"))
@@ -16,10 +16,6 @@ import make_filter  # noqa: E402
 from zebias import measure  # noqa: E402
 
 CONFIG = crossings.WORK / "crossings.toml"
-
-# Cells of the first circuit, from which the scans start, and its M1 unit (W, L)
-FIRST_CIRCUIT = "70d822c"
-FIRST_UNIT = (4, 1.5)
 
 # Devices of the first circuit that a variant can resize: cell, instance pattern, count
 DEVICES = {

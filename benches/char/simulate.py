@@ -6,6 +6,11 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+
+# Cells of the first circuit, from which the scans start, and its M1 unit (W, L)
+FIRST_CIRCUIT = "70d822c"
+FIRST_UNIT = (4, 1.5)
+
 COPIED = ["cells", "benches", "signoff", "zebias"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 DIFFUSION = 0.29

@@ -5,8 +5,7 @@ import argparse
 import concurrent.futures
 import sys
 
-from robust import FIRST_CIRCUIT
-from simulate import ROOT, collect, copy_project, mos, resize, run
+from simulate import FIRST_CIRCUIT, ROOT, collect, copy_project, mos, resize, run
 
 sys.path.insert(0, str(ROOT / "cells"))
 import make_filter  # noqa: E402
