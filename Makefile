@@ -6,10 +6,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PACKAGES := build/packages.stamp
 GDS := build/gds/zebias_core.gds build/gds/zebias_startup.gds build/gds/zebias_filter.gds
+OSDI := build/model/zebias.osdi
 BENCH ?= dc
 CORNER ?= tt
 
-.PHONY: all test signoff layout char tune robust vcp crossings gate plots sim clean
+.PHONY: all test model signoff release layout char tune robust vcp crossings gate plots datasheet sim clean
 
 all: test signoff
 
@@ -24,11 +25,18 @@ test: $(PACKAGES)
 
 layout: $(GDS)
 
+model: $(OSDI)
+
+# Compile the behavioural model for ngspice
+$(OSDI): model/zebias.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # Draw the three cells in one run, and again only when the script changes
 $(GDS) &: layout/zebias_layout.py
 	$(LAYOUT_PYTHON) layout/zebias_layout.py
 
-signoff: $(PACKAGES) layout
+signoff: $(PACKAGES) layout model
 	@set -e; for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config; \
@@ -56,7 +64,19 @@ crossings: $(PACKAGES) layout
 gate: layout
 	signoff sim benches/char/gate.toml gate --corner $(CORNER) --samples 0
 
+release: $(PACKAGES) layout model
+	@set -e; for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run --release $$config"; \
+		signoff run $$config --release; \
+	done
+
 plots:
+	$(PYTHON) doc/plots/plot_curves.py
+
+# Write the datasheet tables, the README results, the model cards and the plots from the last make signoff
+datasheet: $(PACKAGES)
+	$(PYTHON) doc/tables.py
+	$(PYTHON) model/cards.py
 	$(PYTHON) doc/plots/plot_curves.py
 
 sim: layout

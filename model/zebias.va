@@ -1,0 +1,97 @@
+// Zebias behavioural model
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module zebias(vdd, vss, iout1, iout2);
+    inout vdd, vss, iout1, iout2;
+    electrical vdd, vss, iout1, iout2;
+
+    // Supply seen through the filter, and the noise of the shared gate
+    electrical supply_filtered, gate_noise;
+
+    // Output current at tnom, vnom and vref
+    parameter real inom = 10e-6 from (0:inf);
+    parameter real tnom = 27;
+    parameter real vnom = 1.8;
+    parameter real vref = 1.2;
+
+    // Temperature, supply and output terms
+    parameter real tc1 = 0;
+    parameter real tc2 = 0;
+    parameter real ksup = 0;
+    parameter real ksup2 = 0;
+    parameter real ksup3 = 0;
+    parameter real kout = 0;
+
+    // Supply ripple: the share of the supply term that passes the pole, and the feedthrough to
+    // each output, in A per V/s
+    parameter real supply_share = 0 from [0:1];
+    parameter real supply_pole = 1e5 from (0:inf);
+    parameter real csup = 0 from [0:inf);
+    parameter real cout = 0 from [0:inf);
+
+    // Noise densities in A/rtHz, the flicker terms at 1 Hz
+    parameter real own_white = 0 from [0:inf);
+    parameter real own_flicker = 0 from [0:inf);
+    parameter real own_exponent = 1 from (0:2];
+    parameter real shared_white = 0 from [0:inf);
+    parameter real shared_flicker = 0 from [0:inf);
+    parameter real shared_exponent = 1 from (0:2];
+    parameter real shared_pole = 1e5 from (0:inf);
+
+    // Supply current, without the outputs
+    parameter real idd = 0 from [0:inf);
+    parameter real idd_tc = 0;
+
+    // Turn-off below the supply range and knee below the output range
+    parameter real vdd_half = 1.2 from (0:inf);
+    parameter real vdd_edge = 0.03 from (0:inf);
+    parameter real vknee = 0.05 from (0:inf);
+
+    real dtemp, dsupply, temperature_term, supply_term, on_term;
+    real iout, knee1, knee2;
+
+    analog begin
+        dtemp = $temperature - (tnom + `P_CELSIUS0);
+        dsupply = (1 - supply_share) * V(vdd, vss) + supply_share * V(supply_filtered, vss) - vnom;
+
+        // Output current
+        temperature_term = 1 + tc1 * dtemp + tc2 * dtemp * dtemp;
+        supply_term = 1 + ksup * dsupply + ksup2 * pow(dsupply, 2) + ksup3 * pow(dsupply, 3);
+        on_term = 1 / (1 + limexp((vdd_half - V(vdd, vss)) / vdd_edge));
+        iout = inom * temperature_term * supply_term * on_term;
+        knee1 = tanh(V(iout1, vss) / vknee);
+        knee2 = tanh(V(iout2, vss) / vknee);
+        I(iout1, vss) <+ iout * (1 + kout * (V(iout1, vss) - vref)) * knee1;
+        I(iout2, vss) <+ iout * (1 + kout * (V(iout2, vss) - vref)) * knee2;
+
+        // Supply through the filter pole, equal to V(vdd) at dc
+        I(supply_filtered, vss) <+ V(supply_filtered, vss) - V(vdd, vss);
+        I(supply_filtered, vss) <+ ddt(V(supply_filtered, vss)) / (2 * `M_PI * supply_pole);
+
+        // Ripple feedthrough through the sinks' gates, and the output capacitance
+        I(iout1, vss) <+ csup * ddt(V(vdd, vss));
+        I(iout2, vss) <+ csup * ddt(V(vdd, vss));
+        I(iout1, vss) <+ ddt(cout * V(iout1, vss));
+        I(iout2, vss) <+ ddt(cout * V(iout2, vss));
+
+        // Supply current
+        I(vdd, vss) <+ idd * (1 + idd_tc * dtemp) * on_term;
+
+        // Own noise of each output, which stops with its current
+        I(iout1, vss) <+ white_noise(pow(own_white * on_term * knee1, 2), "own_white");
+        I(iout1, vss) <+ flicker_noise(pow(own_flicker * on_term * knee1, 2), own_exponent, "own_flicker");
+        I(iout2, vss) <+ white_noise(pow(own_white * on_term * knee2, 2), "own_white");
+        I(iout2, vss) <+ flicker_noise(pow(own_flicker * on_term * knee2, 2), own_exponent, "own_flicker");
+
+        // Shared gate noise through the filter pole, 1 V per A on a 1 ohm node. Keep every branch of
+        // the node against vss: written as I(gate_noise) alone, its ddt() term was lost in .noise.
+        I(gate_noise, vss) <+ V(gate_noise, vss);
+        I(gate_noise, vss) <+ ddt(V(gate_noise, vss)) / (2 * `M_PI * shared_pole);
+        I(gate_noise, vss) <+ white_noise(pow(shared_white * on_term, 2), "shared_white");
+        I(gate_noise, vss) <+ flicker_noise(pow(shared_flicker * on_term, 2), shared_exponent, "shared_flicker");
+        I(iout1, vss) <+ V(gate_noise, vss) * knee1;
+        I(iout2, vss) <+ V(gate_noise, vss) * knee2;
+    end
+endmodule
