@@ -3,7 +3,8 @@ Design review
 
 The plan of Zebias was reviewed twice by hand calculation before any circuit
 was built. The first circuit was then run at corner crossings outside its
-sign-off corners, and the revised plan was read a third time. These tables
+sign-off corners, the revised plan was read a third time, and the model was
+reviewed once its first cut ran. These tables
 keep each finding with its failing case, its severity, what was done about it
 and the test or run that now covers it. "signoff run" means ``make signoff``
 (``signoff run signoff/zebias.toml``), which simulates the extracted netlists
@@ -11,7 +12,7 @@ of the core, the start-up and the filter with the mirror and the sinks from
 their schematics, and the row names are those of the sign-off configuration.
 The first two tables were written for the first circuit, and their figures
 come from signoff runs of that circuit on the schematic. Tests are in
-``tests/test_measure.py``.
+``tests/test_measure.py`` and ``tests/test_fit.py``.
 
 First reading
 -------------
@@ -342,3 +343,118 @@ The form with the sinks at VCP does not beat the present form on
 temperature_mismatch at every sign-off corner, so the present form stays.
 The departure from the specification's bias point is stated beside the
 README's results table, and the 1.5 % stretch row stays missed and pending.
+
+Review of the model
+-------------------
+
+The first cut of the model, its fit and its testbench were read against the
+specification and the plan by a reviewer who had no part in them, who ran
+the model testbench at the eight sign-off corners and scratch decks of the
+transistors and of the compiled model outside them. The first cut had the
+temperature, supply and output terms, a noise term of each output and a
+shared one, and a fixed turn-off and output knee. Every figure in the Fix
+and Covered by columns comes from the signoff run of ``make signoff`` that
+wrote the datasheet, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A 1 us supply ramp at tt and ss_cold: the model reaches 90 % as the
+       supply passes 1.62 V, the transistors 14 us and 17 us later.
+     - Power-up sequencing of the radio would be wrong.
+     - None in the model, which has no start-up dynamics. The datasheet
+       says so and sends power-up to the transistors.
+     - startup_time and startup_cold_high_supply_time on the transistors,
+       and the limits of the model in the datasheet.
+   * - 21
+     - A supply under 1.62 V: a fixed 30 mV turn-off edge left the model
+       32 % high at 1.16 V at tt.
+     - Brown-out simulations get the wrong current.
+     - vdd_half and vdd_edge are fitted to a falling supply sweep, and the
+       edge is bounded so that it takes under 1e-5 of the current at
+       1.62 V. The logistic term still misses the transistors' long tail
+       by 16 % to 31 % of the 1.62 V current.
+     - turn_off_error_pct, printed by the model testbench and listed in
+       the datasheet, with no row. model_supply holds the bound inside the
+       range (0.042 % worst).
+   * - 22
+     - .ac of the supply: the first model gave a flat 36 nA/V, against 632
+       and 8390 nA/V on the transistors at 10 MHz and 100 MHz.
+     - Supply ripple and VCO pushing onto the bias understated by up to
+       230 times.
+     - A share of the supply term passes a fitted pole, a fitted csup
+       carries dV(vdd)/dt into each sink, and the cubic supply term is held
+       to the transistors' small-signal slope.
+     - model_ripple, 1 Hz to 10 MHz (1.85 dB worst, sf_reslow_cold).
+       Above 10 MHz the ripple is not compared, which the datasheet says.
+   * - 23
+     - The correlation of the two outputs' noise was never compared: a
+       model with the shared noise reversed on iout2 met every model row.
+     - Circuits biased from both outputs get the wrong correlated noise.
+     - The testbench compares the noise of the difference of the outputs
+       too.
+     - model_noise_difference (0.36 % worst).
+   * - 24
+     - At 0.6 V of supply the model gave 8.3 pA/rtHz of noise on no
+       current.
+     - Outside the operating range only.
+     - The noise terms scale with the turn-off and knee factors.
+     - No row. The datasheet states the scaling.
+   * - 25
+     - The model drew no supply current (27.2 uA at tt on the transistors).
+     - The radio's supply budget would be wrong.
+     - idd and idd_tc are fitted from the temperature sweep.
+     - idd_error_pct, printed (0.60 % worst), with no row.
+   * - 26
+     - The model had no output capacitance (about 40 fF on the
+       transistors).
+     - Small against a mirror's input node.
+     - cout is fitted from .ac of the output.
+     - The fitted cout in the datasheet (36 fF to 43 fF), with no row.
+   * - 27
+     - Below 0.9 V at the output, the fixed 50 mV knee left the model
+       1.3 uA high at 0.05 V at tt.
+     - Outside the operating range only.
+     - vknee is fitted to a 0 V to 0.9 V sweep.
+     - knee_error_pct, printed (1.53 % of the 0.9 V current worst), with
+       no row.
+   * - 28
+     - Transistor tables scaled by 1e-7 (a loop at zero) gave a 1 pA model
+       that met every model row.
+     - A dead model card would be written.
+     - The testbench fails when the fitted current lies outside 5 uA to
+       20 uA.
+     - ``test_bench_fails_on_a_dead_circuit`` in ``tests/test_fit.py``.
+   * - 29
+     - At tt the transistors move by only 0.5 % over temperature, so
+       model_agreement passes a model with no temperature terms (0.50 %) or
+       with tc1 reversed (0.68 %).
+     - A wrong temperature term would pass at tt.
+     - The project's model_temperature row holds the same figure to 0.3 %,
+       a tenth of the temperature row.
+     - model_temperature (0.043 % worst).
+   * - 30
+     - The planted mirror fault (MP4 at W 15 um) meets model_noise at
+       ss_cold (9.26 %) and misses it at tt (21.3 %).
+     - None. One corner is enough to catch it.
+     - None.
+     - The [[fault]] entry in ``signoff/zebias.toml``. In the faults check
+       of the signoff run it misses model_noise at four of the eight
+       corners, by up to 21.3 % at tt. A wide restart search of the noise
+       fit reached the same 21.3 %, so the miss comes from the model's
+       form, not from the optimizer.
+
+The reviewer found the cross terms sound. The supply sweep at the other
+temperature end stayed within 0.138 % of the 1.8 V current at tt, ss_cold,
+ss_reslow_cold and sf_reslow_hot, and the temperature sweep at the other
+supply within 0.155 %. ngspice restores the deck temperature after a
+``dc temp`` sweep, so the later sweeps of both decks run at the corner's
+temperature. The reviewer did not run ``signoff run``, the dc or start-up
+benches, mismatch samples or the 1 ms ramp.

@@ -145,3 +145,49 @@ Latch-up spacing at the wide threshold diode
 Magic's rule LU.2 (n-diffusion within 15 um of a p-tap) failed at the far
 side of MD once its fingers grew to W 30 um at L 3 um. The core has a second
 p-tap strip on the far side of MD, tied to the vss track.
+
+Filtered noise term flat in the model
+-------------------------------------
+
+The first model wrote the shared gate noise on an internal node as
+``I(gate_noise) <+ ...`` with a ``ddt()`` term for the filter pole. The
+compiled model gave the right AC response, but in ``.noise`` the term came
+out unfiltered at every frequency. The node's branches are now written
+against vss (``I(gate_noise, vss)``), and .noise then follows the pole.
+
+Noise fit with 1/f flicker terms
+--------------------------------
+
+The first noise fit took both flicker terms as exactly 1/f. At tt it met the
+transistors within 3 % at 100 kHz but missed them by 22 % at 1 Hz and 12 %
+at 250 Hz, because the kit's flicker noise falls as about f^-0.85. Each
+flicker term now has its own fitted exponent, and the fit then meets the
+transistors within 1 % from 1 Hz to 10 MHz at every sign-off corner.
+
+Linear supply term of the model
+-------------------------------
+
+With a linear supply term the model missed the transistors by 0.14 % at
+ss_reslow_cold, just under the 0.15 % of the model_supply row, because the
+mirror's output conductance bends the current near 1.62 V. A quadratic term
+brought this to 0.073 %, but its slope at a corner's own supply missed the
+small-signal slope of the transistors by 9 % at sf_reslow_cold (1.62 V),
+the end of the fitted range. The supply term is now cubic, with its slope at
+the corner's supply held to that of the ``.ac`` run.
+
+Turn-off term inside the supply range
+-------------------------------------
+
+Fitted freely to the falling supply sweep, the logistic turn-off term took
+an edge of 107 mV at tt and cut the current at 1.62 V by 0.65 %, so the
+model's supply error rose from 0.005 % to 0.65 %. The edge is now bounded so
+that the term takes less than 1e-5 of the current at 1.62 V.
+
+Ripple feedthrough of the wrong sign
+------------------------------------
+
+The first ripple term was a capacitor from the supply to each output, which
+takes current out of the output as the supply rises. The transistors' output
+current rises instead, because the supply reaches the sinks' gates, so the
+fit drove the capacitor to zero and missed the ripple by a factor of 20 at
+10 MHz. The term is now a current of csup times dV(vdd)/dt into each sink.

@@ -14,45 +14,74 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_reslow_cold", "sf_reslow_cold", "sf_reslow_cold_high_supply",
            "sf_reslow_hot", "sf_reslow_hot_high_supply"]
-VIEW = "extracted core, start-up and filter, signoff run"
+COLORS = dict(zip(CORNERS, plt.get_cmap("tab10").colors))
+TRANSISTORS = "Transistors: extracted core, start-up and filter, schematic mirror and sinks"
+
+
+class TableError(Exception):
+    pass
 
 
 def load(path):
     if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run make signoff first")
-    return np.loadtxt(path, skiprows=1)
+        raise TableError(f"{path} is missing; run make signoff first")
+    rows = [line for line in path.read_text().splitlines()[1:] if line.strip()]
+    if not rows:
+        raise TableError(f"{path} has no rows")
+    try:
+        table = np.loadtxt(rows, ndmin=2)
+    except ValueError as error:
+        raise TableError(f"{path} cannot be read: {error}") from None
+    if table.shape[1] < 2:
+        raise TableError(f"{path} has fewer than two columns")
+    return table
 
 
-def finish(figure, axes, title, path):
+def value_at(x, y, point, path):
+    # np.interp clamps outside the sweep, which would hide a short table
+    if not x[0] <= point <= x[-1] or np.any(np.diff(x) <= 0):
+        raise TableError(f"{path} does not sweep through {point:g} in rising order")
+    return np.interp(point, x, y)
+
+
+def limit_panels():
+    figure, (axes, detail) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 4.4), dpi=100, height_ratios=[1.2, 1])
+    return figure, axes, detail
+
+
+def zoom(axes, detail):
+    # The curves sit far inside the limit band, so the lower panel repeats them scaled to the data
+    for line in axes.get_lines():
+        detail.plot(*line.get_data(), color=line.get_color(), linestyle=line.get_linestyle())
+    detail.set_ylabel("Zoomed (%)")
+    detail.grid(alpha=0.3)
+
+
+def finish(figure, axes, title, path, legend=None):
     axes.set_title(title, fontsize=10)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, **(legend or {}))
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
+    plt.close(figure)
     print(f"wrote {path}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Plot the output current against temperature and supply")
-    parser.add_argument("--runs", default="build/signoff/zebias/spec", help="spec folder of a signoff run")
-    parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
-    arguments = parser.parse_args()
-    runs = ROOT / arguments.runs
-    out = ROOT / arguments.out
-
-    # Plot the deviation from 27 C
+def plot_temperature(runs, out, run):
     figure, axes = plt.subplots(figsize=(6.5, 4.2), dpi=100)
     for corner in CORNERS:
-        table = load(runs / "temp" / corner / "temp.txt")
+        path = runs / "temp" / corner / "temp.txt"
+        table = load(path)
         temp, current = table[:, 0], table[:, 1]
-        reference = np.interp(27.0, temp, current)
+        reference = value_at(temp, current, 27.0, path)
         axes.plot(temp, 100 * (current / reference - 1), label=f"{corner} ({reference * 1e6:.2f} uA)")
     axes.axhspan(-3, 3, color="0.93", zorder=0)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("iout1 change from 27 C (%)")
-    finish(figure, axes, f"Output against temperature\n{VIEW}", out / "iout_temperature.png")
+    finish(figure, axes, f"Output against temperature, {run}\n{TRANSISTORS}", out / "iout_temperature.png")
 
-    # Plot the start-up at ss_cold
+
+def plot_startup(runs, out, run):
     figure, axes = plt.subplots(figsize=(5.5, 3.5), dpi=100)
     for folder in ["ss_cold_tramp_1u", "ss_cold_tramp_1u_vdd_1.98"]:
         table = load(runs / "startup" / folder / "startup.txt")
@@ -60,7 +89,145 @@ def main():
     axes.set_xlim(0, 40)
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("iout1 (uA)")
-    finish(figure, axes, f"Start-up at ss_cold, 1 us ramp\n{VIEW}", out / "startup_ss_cold.png")
+    finish(figure, axes, f"Start-up at ss_cold, 1 us ramp, {run}\n{TRANSISTORS}", out / "startup_ss_cold.png")
+
+
+def plot_supply(runs, out, run):
+    figure, axes = plt.subplots(figsize=(6.5, 4.2), dpi=100)
+    styles = {-40: "-", 85: "--"}
+
+    # Read both temperature ends of every corner
+    sweeps = {}
+    for corner in CORNERS:
+        sweeps[corner] = {}
+        for temp in styles:
+            path = runs / "supply" / f"{corner}_temp_{temp}" / "supply.txt"
+            sweeps[corner][temp] = (load(path), path)
+
+    # Merge corners whose sweeps are identical
+    # The supply testbench sets its own temperature and sweeps the supply, so corners that differ only in
+    # those two give the same tables. They are drawn once to avoid hiding curves under each other.
+    groups = []
+    for corner in CORNERS:
+        for group in groups:
+            if all(np.array_equal(sweeps[corner][temp][0], sweeps[group[0]][temp][0]) for temp in styles):
+                group.append(corner)
+                break
+        else:
+            groups.append([corner])
+
+    for group in groups:
+        worst = 0.0
+        for temp, style in styles.items():
+            table, path = sweeps[group[0]][temp]
+            supply, current = table[:, 0], table[:, 1]
+            change = 100 * (current / value_at(supply, current, 1.8, path) - 1)
+            worst = max(worst, np.abs(change).max())
+            axes.plot(supply, change, style, color=COLORS[group[0]])
+        names = [", ".join(group[start:start + 2]) for start in range(0, len(group), 2)]
+        label = ",\n".join(names) + f" ({worst:.2f} %)"
+        axes.plot([], [], color=COLORS[group[0]], label=label)
+    for temp, style in styles.items():
+        axes.plot([], [], style, color="0.3", label=f"{temp} C")
+
+    axes.axhspan(-1.5, 1.5, color="0.93", zorder=0)
+    axes.set_xlabel("Supply (V)")
+    axes.set_ylabel("iout1 change from 1.8 V (%)")
+    finish(figure, axes, f"iout1 against supply at -40 and 85 C, {run}\n{TRANSISTORS}", out / "iout_supply.png",
+           legend={"loc": "lower right"})
+
+
+def plot_vout(runs, out, run):
+    figure, axes, detail = limit_panels()
+    for corner in CORNERS:
+        path = runs / "vout" / corner / "vout.txt"
+        table = load(path)
+        voltage, current = table[:, 0], table[:, 1]
+        reference = value_at(voltage, current, 1.2, path)
+        change = 100 * (current / reference - 1)
+        axes.plot(voltage, change, color=COLORS[corner],
+                  label=f"{corner} ({reference * 1e6:.2f} uA, {np.abs(change).max():.3f} %)")
+    axes.axhspan(-1, 1, color="0.93", zorder=0)
+    axes.set_ylabel("iout1 change\nfrom 1.2 V (%)")
+    detail.set_xlabel("Output voltage (V)")
+    zoom(axes, detail)
+    finish(figure, axes, f"iout1 against output voltage, {run}\n{TRANSISTORS}", out / "iout_vout.png",
+           legend={"loc": "upper center", "ncol": 2})
+
+
+def plot_noise(runs, out, run):
+    figure, axes = plt.subplots(figsize=(6.5, 4.2), dpi=100)
+
+    # Plot the transistors at every corner
+    at_100k = {}
+    for corner in CORNERS:
+        path = runs / "model" / corner / "transistors_noise.txt"
+        table = load(path)
+        frequency, density = table[:, 0], table[:, 1] * 1e12
+        at_100k[corner] = value_at(frequency, density, 1e5, path)
+        axes.loglog(frequency, density, color=COLORS[corner], label=f"{corner} ({at_100k[corner]:.2f})")
+
+    # Overlay the model at tt and at the noisiest corner
+    noisiest = max(CORNERS, key=at_100k.get)
+    for corner in dict.fromkeys(["tt", noisiest]):
+        path = runs / "model" / corner / "model_noise.txt"
+        table = load(path)
+        frequency, density = table[:, 0], table[:, 1] * 1e12
+        model = value_at(frequency, density, 1e5, path)
+        axes.loglog(frequency, density, "--", color="black", dashes=(3, 3), linewidth=1.0,
+                    label=f"model, {corner} ({model:.2f})")
+
+    axes.axvline(1e5, color="0.5", linewidth=0.8)
+    axes.axhline(15, color="tab:red", linewidth=0.8)
+    axes.text(1.2e5, 16, "15 pA/rtHz at 100 kHz", color="tab:red", fontsize=7)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("iout1 noise density (pA/rtHz)")
+    title = f"iout1 noise, {run}\n{TRANSISTORS}\nModel (dashed) at tt and {noisiest}"
+    finish(figure, axes, title, out / "noise.png",
+           legend={"loc": "lower left", "ncol": 2, "title": "at 100 kHz (pA/rtHz)", "title_fontsize": 7})
+
+
+def plot_model_temperature(runs, out, run):
+    figure, axes, detail = limit_panels()
+    for corner in CORNERS:
+        folder = runs / "model" / corner
+        transistors = load(folder / "transistors_temp.txt")
+        model = load(folder / "model_temp.txt")
+        temp = transistors[:, 0]
+        reference = value_at(temp, transistors[:, 1], 27.0, folder / "transistors_temp.txt")
+        value_at(model[:, 0], model[:, 1], 27.0, folder / "model_temp.txt")
+        difference = 100 * (np.interp(temp, model[:, 0], model[:, 1]) - transistors[:, 1]) / reference
+        axes.plot(temp, difference, color=COLORS[corner],
+                  label=f"{corner} ({np.abs(difference).max():.3f} %)")
+    axes.axhspan(-1, 1, color="0.93", zorder=0)
+    axes.set_ylabel("Model minus\ntransistors (%)")
+    detail.set_xlabel("Temperature (C)")
+    zoom(axes, detail)
+    title = (f"Model minus transistors (iout1), {run}\n"
+             f"In % of the transistors' 27 C current, Verilog-A model fitted at each corner\n{TRANSISTORS}")
+    finish(figure, axes, title, out / "model_temperature.png", legend={"loc": "upper center", "ncol": 2})
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plot the datasheet curves of a signoff run")
+    parser.add_argument("--runs", default="build/signoff/zebias/spec", help="spec folder of a signoff run")
+    parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
+    arguments = parser.parse_args()
+    runs = ROOT / arguments.runs
+    out = ROOT / arguments.out
+    run = f"signoff run {arguments.runs}"
+    print(f"reading {runs}")
+
+    try:
+        plot_temperature(runs, out, run)
+        plot_startup(runs, out, run)
+        plot_supply(runs, out, run)
+        plot_vout(runs, out, run)
+        plot_noise(runs, out, run)
+        plot_model_temperature(runs, out, run)
+    except TableError as error:
+        print(f"plot_curves: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
