@@ -163,8 +163,10 @@ The noise density comes from ``.noise`` on the transistors from 1 Hz to
 10 MHz, which the model testbench runs at every sign-off corner. The model's
 density is drawn over it. The core's noise, carried through the filter to
 both sinks, sets the density up to a few hundred kilohertz, and the sinks'
-own noise sets the floor above (2.4 pA/rtHz at tt in the fit). The filter
-pole in the fit lies near 50 kHz at every sign-off corner.
+own noise sets the floor above (2.4 pA/rtHz at tt in the fit). The fitted
+filter pole lies between 41 kHz and 59 kHz at the sign-off corners. Between
+1 kHz and 30 kHz the density at tt falls from 29 pA/rtHz to 16 pA/rtHz, above
+the 15 pA/rtHz that the specification sets at 100 kHz.
 
 .. image:: plots/startup_ss_cold.png
 

@@ -347,9 +347,9 @@ README's results table, and the 1.5 % stretch row stays missed and pending.
 Review of the model
 -------------------
 
-The first cut of the model, its fit and its testbench were read against the
-specification and the plan by a reviewer who had no part in them, who ran
-the model testbench at the eight sign-off corners and scratch decks of the
+The first cut of the model, its fit and its testbench were reviewed against
+the specification and the plan apart from their design. The review ran the
+model testbench at the eight sign-off corners, and scratch decks of the
 transistors and of the compiled model outside them. The first cut had the
 temperature, supply and output terms, a noise term of each output and a
 shared one, and a fixed turn-off and output knee. Every figure in the Fix
@@ -451,10 +451,10 @@ wrote the datasheet, unless the row says otherwise.
        fit reached the same 21.3 %, so the miss comes from the model's
        form, not from the optimizer.
 
-The reviewer found the cross terms sound. The supply sweep at the other
+The review found the cross terms sound. The supply sweep at the other
 temperature end stayed within 0.138 % of the 1.8 V current at tt, ss_cold,
 ss_reslow_cold and sf_reslow_hot, and the temperature sweep at the other
 supply within 0.155 %. ngspice restores the deck temperature after a
 ``dc temp`` sweep, so the later sweeps of both decks run at the corner's
-temperature. The reviewer did not run ``signoff run``, the dc or start-up
+temperature. The review did not run ``signoff run``, the dc or start-up
 benches, mismatch samples or the 1 ms ramp.
