@@ -181,9 +181,9 @@ The netlist is ``cells/zebias.spice`` (subcircuit ``zebias vdd vss iout1
 iout2``) with its five blocks, ``cells/zebias_core.spice``,
 ``zebias_mirror.spice``, ``zebias_startup.spice``, ``zebias_filter.spice``
 and ``zebias_sink.spice``. Include all six with the kit's models, for
-example::
+example as below, with PDK_ROOT replaced by the folder of your kit::
 
-   .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+   .lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
    .include cells/zebias_core.spice
    .include cells/zebias_mirror.spice
    .include cells/zebias_startup.spice
