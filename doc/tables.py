@@ -53,23 +53,12 @@ class TableError(Exception):
     pass
 
 
-def rows_of(config):
-    """Return the [[spec]] rows of a configuration and of the files that it includes, in order."""
-    path = ROOT / config
-    with open(path, "rb") as handle:
+def entries_of(config, key):
+    """Return the [[key]] entries of a configuration and of the files that it includes, in order."""
+    with open(ROOT / config, "rb") as handle:
         data = tomllib.load(handle)
-    rows = []
-    if "include" in data:
-        rows += rows_of(data["include"])
-    return rows + data.get("spec", [])
-
-
-def corners_of(config):
-    path = ROOT / config
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    corners = corners_of(data["include"]) if "include" in data else []
-    return corners + [corner["name"] for corner in data.get("corner", [])]
+    entries = entries_of(data["include"], key) if "include" in data else []
+    return entries + data.get(key, [])
 
 
 def read_run(folder):
@@ -109,31 +98,25 @@ def limit_text(row):
     return f"at most {number(row['max'])}"
 
 
+def worst(row, values):
+    """Return the (where, value) pair furthest from the row's limit, or from the middle of two."""
+    if "max" in row and "min" not in row:
+        return max(values, key=lambda item: item[1])
+    if "min" in row and "max" not in row:
+        return min(values, key=lambda item: item[1])
+    middle = (row["min"] + row["max"]) / 2
+    return max(values, key=lambda item: abs(item[1] - middle))
+
+
 def typical(row, values):
-    at_tt = [value for where, value in values if where == "tt" or where.startswith(("tt ", "tt,"))]
-    if not at_tt:
-        return None
-    if "max" in row and "min" not in row:
-        return max(at_tt)
-    if "min" in row and "max" not in row:
-        return min(at_tt)
-    middle = (row["min"] + row["max"]) / 2
-    return max(at_tt, key=lambda value: abs(value - middle))
-
-
-def worst_where(row, values):
-    if "max" in row and "min" not in row:
-        return max(values, key=lambda item: item[1])[0]
-    if "min" in row and "max" not in row:
-        return min(values, key=lambda item: item[1])[0]
-    middle = (row["min"] + row["max"]) / 2
-    return max(values, key=lambda item: abs(item[1] - middle))[0]
+    at_tt = [item for item in values if item[0] == "tt" or item[0].startswith(("tt ", "tt,"))]
+    return worst(row, at_tt)[1] if at_tt else None
 
 
 def characteristics(config, folder):
     values, status = read_run(folder)
     lines = []
-    for row in rows_of(config):
+    for row in entries_of(config, "spec"):
         name = row["name"]
         if name not in values:
             raise TableError(f"{folder}: no values of the row {name}")
@@ -141,16 +124,17 @@ def characteristics(config, folder):
         if about not in status:
             raise TableError(f"{folder}/table.md: no line for the row {name}")
         figures = [value for _, value in values[name]]
+        typical_value = typical(row, values[name])
         source = MODEL if name.startswith("model") else (CELL if config.endswith("layout.toml") else TRANSISTORS)
         lines.append({
             "name": name,
             "about": about,
             "limit": limit_text(row),
             "least": number(min(figures)),
-            "typical": "" if typical(row, values[name]) is None else number(typical(row, values[name])),
+            "typical": "" if typical_value is None else number(typical_value),
             "greatest": number(max(figures)),
             "unit": row.get("unit", ""),
-            "where": worst_where(row, values[name]),
+            "where": worst(row, values[name])[0],
             "status": status[about].replace(" on the schematic", ""),
             "source": source,
         })
@@ -197,7 +181,7 @@ def main():
         print(f"reading {runs}")
         main_rows = characteristics(CONFIGS["zebias"], runs / "zebias" / "spec")
         cell_rows = characteristics(CONFIGS["zebias_layout"], runs / "zebias_layout" / "spec")
-        corners = corners_of(CONFIGS["zebias"])
+        corners = [corner["name"] for corner in entries_of(CONFIGS["zebias"], "corner")]
         parameters = model_parameters(runs / "zebias" / "spec", corners)
     except (TableError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"tables: {error}", file=sys.stderr)

@@ -268,7 +268,7 @@ def transistor_tables(folder, tc1=120e-6, tc2=0.5e-6, scale=1.0):
 
 def test_bench_fits_known_tables(tmp_path):
     transistor_tables(tmp_path)
-    parameters, _ = model_bench.fitted_parameters(tmp_path, 1.8)
+    parameters = model_bench.fitted_parameters(tmp_path, 1.8)
 
     assert parameters["inom"] == pytest.approx(10e-6, rel=1e-9)
     assert parameters["tc1"] == pytest.approx(120e-6, rel=1e-3)
@@ -297,7 +297,7 @@ def test_bench_fails_on_a_dead_circuit(tmp_path):
 
 def test_bench_refers_the_current_to_the_nominal_supply(tmp_path):
     transistor_tables(tmp_path)
-    parameters, _ = model_bench.fitted_parameters(tmp_path, 1.62)
+    parameters = model_bench.fitted_parameters(tmp_path, 1.62)
     assert parameters["inom"] == pytest.approx(10e-6 / (1 + 0.004 * (1.62 - 1.8)), rel=1e-6)
 
 

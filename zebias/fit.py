@@ -71,6 +71,28 @@ def _curve_fit(function, x, y, start):
     return result.x
 
 
+def _best_fit(residuals, starts, max_nfev):
+    """Run least squares from every start and keep the lowest cost, or None if none converged."""
+    best = None
+    for start in starts:
+        result = optimize.least_squares(residuals, start, method="lm", max_nfev=max_nfev)
+        if result.success and np.all(np.isfinite(result.x)) and (best is None or result.cost < best.cost):
+            best = result
+    return best
+
+
+def _within(frequency, top):
+    return frequency <= (top if top is not None else frequency[-1])
+
+
+def _paired(sweep, model, transistors):
+    sweep, model = _sweep_and_currents(sweep, model)
+    _, transistors = _sweep_and_currents(sweep, transistors)
+    if model.shape != transistors.shape:
+        raise FitError(f"the model has {model.shape[0]} outputs, the transistors {transistors.shape[0]}")
+    return sweep, model, transistors
+
+
 def ratio_fit(sweep, currents, reference, order, slope=None):
     """Fit i = iref (1 + k1 dx + k2 dx^2 + ...) with dx = x - reference to every output at once.
 
@@ -151,12 +173,8 @@ def noise_fit(frequency, output, difference):
     own = densities[1] / np.sqrt(2)
     shared = np.sqrt(np.maximum(densities[0] ** 2 - own**2, (0.01 * densities[0]) ** 2))
     start = [own[-1], own[0] * np.sqrt(frequency[0]), shared[0], shared[0] * np.sqrt(frequency[0])]
-    best = None
-    for pole in POLE_STARTS:
-        values = np.concatenate([np.log(start + [pole]), [1.0, 1.0]])
-        result = optimize.least_squares(residuals, values, method="lm", max_nfev=20000)
-        if result.success and np.all(np.isfinite(result.x)) and (best is None or result.cost < best.cost):
-            best = result
+    starts = [np.concatenate([np.log(start + [pole]), [1.0, 1.0]]) for pole in POLE_STARTS]
+    best = _best_fit(residuals, starts, 20000)
     if best is None:
         raise FitError("the noise fit did not converge")
     return parameters(best.x)
@@ -165,10 +183,7 @@ def noise_fit(frequency, output, difference):
 def largest_error(sweep, model, transistors, reference):
     """Return the largest difference between model and transistors, in percent of the
     transistors' current at the reference, over every output."""
-    sweep, model = _sweep_and_currents(sweep, model)
-    _, transistors = _sweep_and_currents(sweep, transistors)
-    if model.shape != transistors.shape:
-        raise FitError(f"the model has {model.shape[0]} outputs, the transistors {transistors.shape[0]}")
+    sweep, model, transistors = _paired(sweep, model, transistors)
     iref = _reference_currents(sweep, transistors, reference)
     return float((np.abs(model - transistors) / iref[:, None]).max() * 100)
 
@@ -176,10 +191,7 @@ def largest_error(sweep, model, transistors, reference):
 def relative_error(frequency, model, transistors, at):
     """Return the largest difference of model and transistor densities at one frequency, in
     percent of the transistors' density, over every output."""
-    frequency, model = _sweep_and_currents(frequency, model)
-    _, transistors = _sweep_and_currents(frequency, transistors)
-    if model.shape != transistors.shape:
-        raise FitError(f"the model has {model.shape[0]} outputs, the transistors {transistors.shape[0]}")
+    frequency, model, transistors = _paired(frequency, model, transistors)
     index = int(np.argmin(np.abs(np.log(frequency / at))))
     if not np.isclose(frequency[index], at, rtol=1e-6):
         raise FitError(f"the noise sweep has no point at {at:g} Hz")
@@ -191,10 +203,7 @@ def relative_error(frequency, model, transistors, at):
 def band_error(frequency, model, transistors):
     """Return the largest difference of model and transistor densities over the whole sweep, in
     percent of the transistors' density, over every output."""
-    frequency, model = _sweep_and_currents(frequency, model)
-    _, transistors = _sweep_and_currents(frequency, transistors)
-    if model.shape != transistors.shape:
-        raise FitError(f"the model has {model.shape[0]} outputs, the transistors {transistors.shape[0]}")
+    frequency, model, transistors = _paired(frequency, model, transistors)
     if not np.all(transistors > 0):
         raise FitError("the transistors' noise density is not positive")
     return float((np.abs(model / transistors - 1)).max() * 100)
@@ -221,7 +230,7 @@ def ripple_fit(frequency, real, imaginary, static, top=None):
     """Fit the share, pole and csup of ripple_response to an ac sweep of the output current against
     the supply up to the frequency top, with the static slope (A/V) given. Returns (share, pole, csup)."""
     frequency, response = _complex_table(frequency, real, imaginary)
-    within = frequency <= (top if top is not None else frequency[-1])
+    within = _within(frequency, top)
     frequency, response = frequency[within], response[within]
     scale = np.abs(response)
 
@@ -233,13 +242,9 @@ def ripple_fit(frequency, real, imaginary, static, top=None):
         return np.concatenate([error.real, error.imag])
 
     # Start the feedthrough from the top of the sweep, and try several poles
-    top = max(response[-1].imag, 0.0) / (2 * np.pi * frequency[-1])
-    best = None
-    for pole in POLE_STARTS:
-        start = np.array([0.0, np.log(pole), np.log(max(top, 1e-18))])
-        result = optimize.least_squares(residuals, start, method="lm", max_nfev=5000)
-        if result.success and np.all(np.isfinite(result.x)) and (best is None or result.cost < best.cost):
-            best = result
+    feedthrough = max(response[-1].imag, 0.0) / (2 * np.pi * frequency[-1])
+    starts = [np.array([0.0, np.log(pole), np.log(max(feedthrough, 1e-18))]) for pole in POLE_STARTS]
+    best = _best_fit(residuals, starts, 5000)
     if best is None:
         raise FitError("the ripple fit did not converge")
     return tuple(float(value) for value in unpack(best.x))
@@ -297,19 +302,22 @@ def knee_fit(vout, current, kout):
     return float(abs(knee))
 
 
+def _paired_responses(frequency, model, transistors, top):
+    frequency, model = _complex_table(frequency, model.real, model.imag)
+    _, transistors = _complex_table(frequency, transistors.real, transistors.imag)
+    within = _within(frequency, top)
+    return model[within], transistors[within]
+
+
 def response_error(frequency, model, transistors, top=None):
     """Return the largest magnitude of the model's complex error in percent of the transistors'
     response, up to the frequency top."""
-    frequency, model = _complex_table(frequency, model.real, model.imag)
-    _, transistors = _complex_table(frequency, transistors.real, transistors.imag)
-    within = frequency <= (top if top is not None else frequency[-1])
-    return float((np.abs(model - transistors) / np.abs(transistors))[within].max() * 100)
+    model, transistors = _paired_responses(frequency, model, transistors, top)
+    return float((np.abs(model - transistors) / np.abs(transistors)).max() * 100)
 
 
 def magnitude_error_db(frequency, model, transistors, top=None):
     """Return the largest difference in dB between the magnitudes of the model's and the
     transistors' responses, up to the frequency top."""
-    frequency, model = _complex_table(frequency, model.real, model.imag)
-    _, transistors = _complex_table(frequency, transistors.real, transistors.imag)
-    within = frequency <= (top if top is not None else frequency[-1])
-    return float(np.abs(20 * np.log10(np.abs(model[within]) / np.abs(transistors[within]))).max())
+    model, transistors = _paired_responses(frequency, model, transistors, top)
+    return float(np.abs(20 * np.log10(np.abs(model) / np.abs(transistors))).max())

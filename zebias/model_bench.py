@@ -192,7 +192,7 @@ def response(folder, name):
 
 def fitted_parameters(folder, vdd):
     temp_table = read_table(folder / "transistors_temp.txt")
-    temp, temp_currents = currents(folder, "transistors_temp.txt")
+    temp, (_, temp_currents) = temp_table.scale, temp_table.outputs()
     supply, supply_currents = currents(folder, "transistors_supply.txt")
     vout, vout_currents = currents(folder, "transistors_vout.txt")
     knee, knee_current = currents(folder, "transistors_knee.txt")
@@ -200,11 +200,12 @@ def fitted_parameters(folder, vdd):
     frequency, output, difference = densities(folder, "transistors")
     admittance_frequency, admittance = response(folder, "transistors_admittance.txt")
 
-    # Fit each term at the corner, then refer the current to the nominal supply
-    i27, (tc1, tc2) = fit.ratio_fit(temp, temp_currents, TNOM, 2)
-    # Hold the supply term's slope at the corner to the ripple's low-frequency end, so that the
-    # model's small-signal supply response starts where the transistors' does
     ripple_frequency, ripple = response(folder, "transistors_ripple.txt")
+
+    # Fit each term at the corner, then refer the current to the nominal supply. Hold the supply
+    # term's slope at the corner to the ripple's low-frequency end, so that the model's
+    # small-signal supply response starts where the transistors' does.
+    i27, (tc1, tc2) = fit.ratio_fit(temp, temp_currents, TNOM, 2)
     i18 = supply_currents[:, fit.reference_index(supply, VNOM)].mean()
     _, (ksup, ksup2, ksup3) = fit.ratio_fit(supply, supply_currents, VNOM, 3,
                                             slope=(vdd, ripple[0].real / i18))
@@ -235,7 +236,7 @@ def fitted_parameters(folder, vdd):
         "vdd_half": vdd_half, "vdd_edge": vdd_edge,
         "vknee": fit.knee_fit(knee, knee_current, kout),
     }
-    return parameters, noise
+    return parameters
 
 
 def same_sweep(name, transistors, model):
@@ -316,7 +317,7 @@ def main():
 
         # Sweep the transistors and fit the model to them
         ngspice(folder, "transistors", transistor_deck(header, netlist, vdd))
-        parameters, _ = fitted_parameters(folder, vdd)
+        parameters = fitted_parameters(folder, vdd)
         (folder / "zebias_model.txt").write_text(model_card(parameters) + "\n")
 
         # Sweep the compiled model the same way and compare
