@@ -18,6 +18,8 @@ vcas ncas 0 1.0
 xsink1 out ng ncas 0 zebias_sink
 xsink2 out ng ncas 0 zebias_sink
 
+.options method=gear
+
 .control
 set num_threads=1
 save v(ng) v(nt0)

@@ -41,6 +41,8 @@ vlo lo1 0 1.2
 vlo2 lo2 0 1.2
 iinj lnd 0 0
 
+.options method=gear
+
 .control
 set num_threads=1
 save i(vm1) i(vm2) i(vsup) i(vml2) v(xdut.ncas) v(xdut.xcore.nc) v(xdut.nd) v(xdut.nin) v(xdut.s) v(o1) v(xdut.xsink1.ns) v(xdut.xsink2.ns) v(vdd)
@@ -55,8 +57,7 @@ tran 10n 100u 0 50n
 * settled currents
 meas tran iout1 find i(vm1) at=99u
 meas tran iout2 find i(vm2) at=99u
-* take the supply current as a mean, since the wide mirror leaves a trapezoidal ringing on it at ss_cold
-meas tran idd avg i(vsup) from=90u to=99u
+meas tran idd find i(vsup) at=99u
 let iout_ua = iout1*1e6
 print iout_ua
 let iout_ua = iout2*1e6

@@ -11,6 +11,8 @@ vo vout 0 1.2
 vm1 vout o1 0
 vm2 vout o2 0
 
+.options method=gear
+
 .control
 set num_threads=1
 save i(vm1) i(vm2)

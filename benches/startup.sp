@@ -23,6 +23,8 @@ cl2 o2 0 1p
 * cap the step near 50 ns
 .tran 10n {tstop} 0 50n
 
+.options method=gear
+
 .control
 set num_threads=1
 save i(vm1) i(vm2) v(nt0)

@@ -238,6 +238,63 @@ def test_stuck_at_zero(tmp_path, capsys):
     assert figures["iout_end_ua"] == pytest.approx([1e-6, 10.0])
 
 
+# Settling within 1%
+
+def test_band_settling_exponential(tmp_path, capsys):
+    time = np.linspace(0, 40e-6, 4001)
+    t0 = 3e-6
+    tau = 2e-6
+    current = 10e-6 * (1 - np.exp(-np.clip(time - t0, 0, None) / tau))
+    code, figures, err = startup(tmp_path, capsys, time, t0, current, 1.5 * current)
+
+    # Compare with the analytic 1% point, tau ln 100 after t0
+    assert code == 0, err
+    assert figures["settle_us"] == [pytest.approx(tau * math.log(100) * 1e6, rel=0.01)] * 2
+
+
+@pytest.mark.parametrize("above, t90", [(True, 10 + 0.2 / 1.8 * 5 - 1), (False, 1 + 9 / 11.5 * 4 - 1)])
+def test_band_settling_ringing(tmp_path, capsys, above, t90):
+    time = np.array([0, 1, 5, 10, 15, 20, 25, 30, 60]) * 1e-6
+    swing = np.array([-10, -10, 1.5, -1.2, 0.6, 0.3, -0.05, 0, 0])
+    if not above:
+        swing[3:] = -swing[3:]
+    current = (10 + swing) * 1e-6
+    code, figures, err = startup(tmp_path, capsys, time, 1e-6, current, current)
+
+    # Leave the band last at 20 us on either side, and enter it at 22.86 us
+    assert code == 0, err
+    assert figures["settle_us"] == [pytest.approx(20 + 0.2 / 0.35 * 5 - 1, abs=1e-6)] * 2
+    assert figures["t90_us"] == [pytest.approx(t90, abs=1e-6)] * 2
+
+
+def test_band_settling_lasting_ringing(tmp_path, capsys):
+    time = np.arange(0, 101) * 1e-6
+    current = np.where(np.arange(time.size) % 2, 10.2e-6, 9.8e-6)
+    current[:2] = 0
+    code, figures, err = startup(tmp_path, capsys, time, 1e-6, current, current)
+
+    # Ringing of 2% to the end of the run never settles, so the figure runs to the last step
+    assert code == 0, err
+    assert figures["settle_us"] == [pytest.approx(99 + 0.302 / 0.4 - 1, abs=1e-6)] * 2
+    assert figures["t90_us"] == [pytest.approx(0.9, abs=1e-6)] * 2
+
+
+def test_band_settling_before_t0(tmp_path, capsys):
+    time = np.linspace(0, 20e-6, 201)
+    current = np.interp(time, [0, 2e-6], [0, 10e-6])
+    code, figures, err = startup(tmp_path, capsys, time, 5e-6, current, current)
+    assert code == 0, err
+    assert figures["settle_us"] == [0.0, 0.0]
+
+
+def test_startup_without_t0(tmp_path, capsys):
+    time = np.linspace(0, 20e-6, 21)
+    path = write_table(tmp_path / "startup.txt", ["time", "iout1", "iout2"], time, time, time)
+    code, figures, err = run("startup", path, capsys)
+    assert_error(code, figures, err)
+    assert "t0" in err
+
+
 @pytest.mark.parametrize("t0", [-1e-6, 60e-6])
 def test_t0_outside_run(tmp_path, capsys, t0):
     time = np.linspace(0, 50e-6, 51)
@@ -245,6 +302,66 @@ def test_t0_outside_run(tmp_path, capsys, t0):
     code, figures, err = startup(tmp_path, capsys, time, t0, current, current)
     assert_error(code, figures, err)
     assert "outside the run" in err
+
+
+# Output floor
+
+def knee(voltage, corner):
+    return 10e-6 * (1 - np.exp(-np.asarray(voltage) / corner))
+
+
+@pytest.mark.parametrize("descending", [True, False])
+def test_floor_known_answer(tmp_path, capsys, descending):
+    voltage = np.round(np.arange(0, 1.8001, 0.005), 6)
+    if descending:
+        voltage = voltage[::-1]
+    figures = drift(tmp_path, capsys, voltage, knee(voltage, 0.05), knee(voltage, 0.1), kind="floor")
+
+    # Within 1% above corner ln 100, so a doubled corner doubles the floor
+    assert figures["floor_v"] == [pytest.approx(0.05 * math.log(100), abs=2e-3),
+                                  pytest.approx(0.1 * math.log(100), abs=2e-3)]
+
+
+@pytest.mark.parametrize("rise", [True, False])
+def test_floor_leaves_band_either_side(tmp_path, capsys, rise):
+    voltage = np.array([1.2, 1.0, 0.8, 0.6, 0.4, 0.2, 0.0])
+    error = np.array([0, 0.002, 0.005, 0.008, 0.018, 0.05, 1.0]) * (1 if rise else -1)
+    figures = drift(tmp_path, capsys, voltage, 10e-6 * (1 + error), kind="floor")
+
+    # Cross 1% between 0.6 and 0.4 V, at 0.56 V
+    assert figures["floor_v"] == [pytest.approx(0.56, abs=1e-9)]
+
+
+def test_floor_dip_above_knee(tmp_path, capsys):
+    voltage = np.array([1.2, 1.0, 0.8, 0.6, 0.4, 0.2, 0.0])
+    current = 10e-6 * (1 + np.array([0, -0.02, 0, 0, 0, -0.5, -1.0]))
+    figures = drift(tmp_path, capsys, voltage, current, kind="floor")
+
+    # Take the first exit below 1.2 V, not the knee further down
+    assert figures["floor_v"] == [pytest.approx(1.1, abs=1e-9)]
+
+
+def test_floor_never_reached(tmp_path, capsys):
+    voltage = np.array([1.2, 1.0, 0.8, 0.6])
+    path = write_table(tmp_path / "floor.txt", ["v-sweep", "iout1"], voltage, np.full(4, 10e-6))
+    code, figures, err = run("floor", path, capsys)
+    assert_error(code, figures, err)
+    assert "never reaches" in err
+
+
+def test_floor_without_reference(tmp_path, capsys):
+    voltage = np.array([1.25, 1.0, 0.5, 0.0])
+    path = write_table(tmp_path / "floor.txt", ["v-sweep", "iout1"], voltage, knee(voltage, 0.05))
+    code, figures, err = run("floor", path, capsys)
+    assert_error(code, figures, err)
+    assert "reference 1.2" in err
+
+
+@pytest.mark.parametrize("case", ["truncated row", "NaN", "no iout column"])
+def test_floor_garbled_table(tmp_path, capsys, case):
+    path = tmp_path / "garbled.txt"
+    path.write_text(GARBLED[case].replace("temp-sweep", "v-sweep"))
+    assert_error(*run("floor", path, capsys))
 
 
 # Command line

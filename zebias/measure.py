@@ -9,8 +9,11 @@ from dataclasses import dataclass
 import numpy as np
 
 REFERENCES = {"temp": 27.0, "supply": 1.8, "vout": 1.2}
+KINDS = ("temp", "supply", "vout", "floor", "startup")
 REFERENCE_TOLERANCE = 1e-6
 SETTLED_FRACTION = 0.9
+SETTLED_BAND = 0.01
+FLOOR_BAND = 0.01
 MIN_FINAL_CURRENT = 5e-6
 OUTPUT_NAME = re.compile(r"iout\d+")
 
@@ -163,6 +166,57 @@ def settling_time(time, current, t0):
     return max(crossing - t0, 0.0)
 
 
+def band_settling_time(time, current, t0):
+    """Return the time in seconds from t0 until the current stays within 1% of its final value."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_run(time, t0)
+
+    # Find the last sample outside the band
+    final = current[-1]
+    if final <= 0:
+        raise MeasureError(f"the final current is not positive ({final:g} A)")
+    outside = np.flatnonzero(np.abs(current - final) > SETTLED_BAND * final)
+    if outside.size == 0:
+        return 0.0
+    index = outside[-1]
+
+    # Interpolate where it enters the band, from above or below
+    edge = final * (1 + SETTLED_BAND if current[index] > final else 1 - SETTLED_BAND)
+    fraction = (edge - current[index]) / (current[index + 1] - current[index])
+    crossing = time[index] + fraction * (time[index + 1] - time[index])
+    return max(crossing - t0, 0.0)
+
+
+def output_floor(voltage, current, reference=REFERENCES["vout"]):
+    """Return the lowest output voltage down to which the current stays within 1% of its 1.2 V value."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if current.shape != voltage.shape:
+        raise MeasureError("the current and the sweep differ in length")
+    check_monotonic(voltage, "sweep")
+
+    # Order the sweep from the reference down
+    order = np.argsort(voltage)[::-1]
+    voltage, current = voltage[order], current[order]
+    start = reference_index(voltage, reference)
+    iref = current[start]
+    if iref <= 0:
+        raise MeasureError(f"the reference current is not positive ({iref:g} A)")
+    voltage, error = voltage[start:], current[start:] / iref - 1.0
+
+    # Find the first point below the reference outside the band
+    outside = np.flatnonzero(np.abs(error) > FLOOR_BAND)
+    if outside.size == 0:
+        raise MeasureError(f"the current stays within the band down to {voltage[-1]:g} V, so the sweep never reaches the floor")
+    index = outside[0]
+
+    # Interpolate where it leaves the band
+    edge = FLOOR_BAND if error[index] > 0 else -FLOOR_BAND
+    fraction = (edge - error[index - 1]) / (error[index] - error[index - 1])
+    return voltage[index - 1] + fraction * (voltage[index] - voltage[index - 1])
+
+
 def drift_figures(table, reference):
     _, currents = table.outputs()
     iref, percent = deviation(table.scale, currents, reference)
@@ -199,15 +253,23 @@ def startup_figures(table):
             )
             continue
         figures.append(("t90_us", settling_time(table.scale, current, t0) * 1e6))
+        figures.append(("settle_us", band_settling_time(table.scale, current, t0) * 1e6))
     return figures, failures
 
 
+def floor_figures(table):
+    _, currents = table.outputs()
+    return [("floor_v", float(output_floor(table.scale, current))) for current in currents]
+
+
 def measure(kind, path):
-    if kind not in REFERENCES and kind != "startup":
-        raise MeasureError(f"unknown kind {kind}, expected temp, supply, vout or startup")
+    if kind not in KINDS:
+        raise MeasureError(f"unknown kind {kind}, expected {', '.join(KINDS)}")
     table = read_table(path)
     if kind == "startup":
         return startup_figures(table)
+    if kind == "floor":
+        return floor_figures(table), []
     return drift_figures(table, REFERENCES[kind]), []
 
 
@@ -219,7 +281,7 @@ def format_value(value):
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     if len(arguments) != 2:
-        print("usage: python3 -m zebias.measure {temp,supply,vout,startup} FILE", file=sys.stderr)
+        print(f"usage: python3 -m zebias.measure {{{','.join(KINDS)}}} FILE", file=sys.stderr)
         return EXIT_ERROR
     kind, name = arguments
 
