@@ -20,6 +20,8 @@ SIZES = {
     "string": {"w": 0.35, "l": 26.1, "segments": 30, "tap": 1},  # l of one segment
     "rf": {"w": 0.35, "l": 700.0, "segments": 20},
     "cf": {"w": 27.0, "l": 27.0, "array": 2},  # array x array equal units
+    "ms": {"w": 47.0, "l": 6.0, "units": 4},  # each of MS1 and MS2; the row dummies are one unit
+    "msc": {"w": 40.0, "l": 1.0, "fingers": 4},  # each of MSC1 and MSC2
 }
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -484,6 +486,70 @@ def draw_filter(layout):
     return canvas.cell
 
 
+def draw_sinks(layout):
+    canvas = Canvas(layout, "zebias_sinks")
+    ms, msc = SIZES["ms"], SIZES["msc"]
+    if ms["units"] % 4 or msc["fingers"] % 4:
+        raise ValueError("MS needs a multiple of four units and MSC a multiple of four fingers")
+
+    # Place MS1 and MS2 as drain-sharing pairs, A B B A, in one diffusion with a dummy at each end
+    pairs = ["ms1", "ms2", "ms2", "ms1"] * (ms["units"] // 4)
+    roles = ["dummy"] + [role for pair in pairs for role in (pair, pair)] + ["dummy"]
+    left = MARGIN + 600
+    row = transistor(canvas, left, ROW_Y, share(ms["w"], ms["units"], "MS unit width"), nm(ms["l"]), len(roles))
+
+    # Place MSC1 and MSC2 beside them as two-finger devices, A B B A, each with its drain in the middle
+    finger = share(msc["w"], msc["fingers"], "MSC finger width")
+    x, cascodes = row["box"].right + DEVICE_GAP, []
+    for role in ["msc1", "msc2", "msc2", "msc1"] * (msc["fingers"] // 4):
+        device = transistor(canvas, x, ROW_Y, finger, nm(msc["l"]), 2)
+        cascodes.append((role, device))
+        x = device["box"].right + DEVICE_GAP
+    devices = [row] + [device for _, device in cascodes]
+    implant(canvas, "nsdm", [device["box"] for device in devices])
+
+    # Run the met2 tracks above the row and the tap rail below it
+    cell_right = x - DEVICE_GAP + MARGIN
+    row_top = max(device["box"].top for device in devices) + PAD_REACH
+    track = tracks(canvas, ["ns1", "ns2", "ng", "ncas", "out1", "out2"], MARGIN, cell_right, row_top + 800)
+    rail = tap_rail(canvas, MARGIN, cell_right, 0, "psdm")
+
+    # Wire the matched row, with vss on the odd columns and each pair's drain between them
+    columns, gates = row["columns"], row["gates"]
+    for index, column in enumerate(columns):
+        if index % 2 or index in (0, len(columns) - 1):
+            drop(canvas, column, rail)
+        else:
+            riser(canvas, column, track["ns1" if roles[index] == "ms1" else "ns2"])
+    for index, role in enumerate(roles):
+        if role != "dummy":
+            riser(canvas, gates[index], track["ng"])
+            continue
+
+        # Strap a dummy gate to its outer column only, since a met1 block over the whole dummy
+        # would be wide metal, which needs 0.28 um to the next gate pad
+        gate, outer = gates[index], columns[0 if index == 0 else -1]
+        canvas.rect("met1", outer.left, outer.bottom, outer.right, gate.top)
+        canvas.rect("met1", min(outer.left, gate.left), gate.bottom, max(outer.right, gate.right), gate.top)
+
+    # Wire the cascodes
+    for role, device in cascodes:
+        source, drain, other = device["columns"]
+        ns = track["ns1" if role == "msc1" else "ns2"]
+        riser(canvas, source, ns)
+        riser(canvas, other, ns)
+        riser(canvas, drain, track["out1" if role == "msc1" else "out2"])
+        for gate in device["gates"]:
+            riser(canvas, gate, track["ncas"])
+
+    # Label the ports
+    for net in ("out1", "out2", "ng", "ncas"):
+        box = track[net]
+        canvas.label(net, "met2", db.Box(box.left, box.bottom, box.left + WIRE, box.top))
+    canvas.label("vss", "met1", db.Box(rail.left, rail.bottom, rail.left + TAP_HEIGHT, rail.top))
+    return canvas.cell
+
+
 # Output
 
 def picture(cell, gds, png, lyp):
@@ -500,7 +566,7 @@ def picture(cell, gds, png, lyp):
 def main():
     GDS_DIR.mkdir(parents=True, exist_ok=True)
     lyp = Path(os.environ.get("PDK_ROOT", "."), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-    for draw in (draw_core, draw_startup, draw_filter):
+    for draw in (draw_core, draw_startup, draw_filter, draw_sinks):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
