@@ -1,6 +1,6 @@
 Zebias block_filter: settling of the sink gate after a step on S
 .include $ROOT/cells/zebias_filter.spice
-.include $ROOT/cells/zebias_sink.spice
+.include $ROOT/cells/zebias_sinks.spice
 
 * nb held, S stepped from 0.65 V to 1.35 V through 1 kohm
 .param tstep = 1u
@@ -12,11 +12,10 @@ xdut S nb ng 0 zebias_filter
 * step time, carried as a voltage
 vt0 nt0 0 {tstep}
 
-* two sinks load ng, outputs at 1.2 V and cascode gates at 1.0 V
+* the sink pair loads ng, outputs at 1.2 V and cascode gates at 1.0 V
 vout out 0 1.2
 vcas ncas 0 1.0
-xsink1 out ng ncas 0 zebias_sink
-xsink2 out ng ncas 0 zebias_sink
+xsinks out out ng ncas 0 zebias_sinks
 
 .options method=gear
 

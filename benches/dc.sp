@@ -11,8 +11,9 @@ vo vout 0 1.2
 vm1 vout o1 0
 vm2 vout o2 0
 
-* replicas of one M2 unit, MC2 and the kick at the bias of the drawn devices, whose names the extraction
-* does not keep; each VCVS copies a node voltage without loading it
+* replicas of the drawn devices at their bias, because the extraction keeps no device names: one M2
+* unit, MC2, the kick, one finger of MP1, MP3 and MP4, and one unit of MS and MSC of the first sink.
+* Each VCVS copies a node voltage without loading it.
 .param unit_w = 4
 .param unit_l = 3
 erm2g rm2g 0 xdut.nb 0 1
@@ -25,6 +26,26 @@ xrmc2 rmc2d rmc2g rm2d 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 erkg rkg 0 xdut.xstartup.nk 0 1
 xrk rmc2d rkg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+.param finger_w = 15
+ermvdd rmvdd 0 vdd 0 1
+ermpd rmpd 0 xdut.nd 0 1
+ermp1 rmp1 0 xdut.nin 0 1
+ermp3 rmp3 0 xdut.s 0 1
+ermp4 rmp4 0 xdut.ncas 0 1
+xrmp1 rmp1 rmpd rmvdd rmvdd sky130_fd_pr__pfet_01v8 w={finger_w} l=3 nf=1 ad={0.29*finger_w} as={0.29*finger_w}
++ pd={2*(finger_w + 0.29)} ps={2*(finger_w + 0.29)}
+xrmp3 rmp3 rmpd rmvdd rmvdd sky130_fd_pr__pfet_01v8 w={finger_w} l=3 nf=1 ad={0.29*finger_w} as={0.29*finger_w}
++ pd={2*(finger_w + 0.29)} ps={2*(finger_w + 0.29)}
+xrmp4 rmp4 rmpd rmvdd rmvdd sky130_fd_pr__pfet_01v8 w={finger_w} l=3 nf=1 ad={0.29*finger_w} as={0.29*finger_w}
++ pd={2*(finger_w + 0.29)} ps={2*(finger_w + 0.29)}
+
+ermsg rmsg 0 xdut.ng 0 1
+ermsd rmsd 0 xdut.xsinks.ns1 0 1
+ermscg rmscg 0 xdut.ncas 0 1
+ermsco rmsco 0 o1 0 1
+xrms rmsd rmsg 0 0 sky130_fd_pr__nfet_01v8 w=11.75 l=6 nf=1 ad=3.34875 as=3.34875 pd=12.32 ps=12.32
+xrmsc rmsco rmscg rmsd 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.85 as=5.4 pd=10.57 ps=21.08
+
 * loop-gain copy of the top level, broken at the mirror diode: an ammeter carries I(M2) into nd and a
 * current step adds to the diode current, so T = dI(M2) / (dI(M2) + step). Its supply is a dc source,
 * because the dc sweep below starts from the source's dc value.
@@ -35,8 +56,7 @@ vml2 lnd lndc 0
 xlcore lnin lnb lndc lS lncas 0 zebias_core
 xlstartup vddl lnin lnd 0 zebias_startup
 xlfilter lS lnb lng 0 zebias_filter
-xlsink1 lo1 lng lncas 0 zebias_sink
-xlsink2 lo2 lng lncas 0 zebias_sink
+xlsinks lo1 lo2 lng lncas 0 zebias_sinks
 vlo lo1 0 1.2
 vlo2 lo2 0 1.2
 iinj lnd 0 0
@@ -45,12 +65,12 @@ iinj lnd 0 0
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) i(vsup) i(vml2) v(xdut.ncas) v(xdut.xcore.nc) v(xdut.nd) v(xdut.nin) v(xdut.s) v(o1) v(xdut.xsink1.ns) v(xdut.xsink2.ns) v(vdd)
+save i(vm1) i(vm2) i(vsup) i(vml2) v(xdut.ncas) v(xdut.xcore.nc) v(xdut.nd) v(xdut.nin) v(xdut.s) v(o1) v(xdut.xsinks.ns1) v(vdd)
 save @m.xrm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xrmc2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xmirror.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmirror.xmp3.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xmirror.xmp4.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xsink1.xms.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vth]
+save @m.xrmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xrmp3.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xrmp4.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xrms.msky130_fd_pr__nfet_01v8[vdsat] @m.xrmsc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xrmsc.msky130_fd_pr__nfet_01v8[vth]
 save @m.xrk.msky130_fd_pr__nfet_01v8[id] @m.xrmc2.msky130_fd_pr__nfet_01v8[id]
 tran 10n 100u 0 50n
 
@@ -72,15 +92,15 @@ meas tran vds_mc2 find v(xdut.nd) at=99u
 meas tran vdsat_mc2 find @m.xrmc2.msky130_fd_pr__nfet_01v8[vdsat] at=99u
 meas tran vdd_pin find v(vdd) at=99u
 meas tran v_nin find v(xdut.nin) at=99u
-meas tran vdsat_mp1 find @m.xdut.xmirror.xmp1.msky130_fd_pr__pfet_01v8[vdsat] at=99u
+meas tran vdsat_mp1 find @m.xrmp1.msky130_fd_pr__pfet_01v8[vdsat] at=99u
 meas tran v_s find v(xdut.s) at=99u
-meas tran vdsat_mp3 find @m.xdut.xmirror.xmp3.msky130_fd_pr__pfet_01v8[vdsat] at=99u
+meas tran vdsat_mp3 find @m.xrmp3.msky130_fd_pr__pfet_01v8[vdsat] at=99u
 meas tran v_ncas find v(xdut.ncas) at=99u
-meas tran vdsat_mp4 find @m.xdut.xmirror.xmp4.msky130_fd_pr__pfet_01v8[vdsat] at=99u
-meas tran vds_ms find v(xdut.xsink1.ns) at=99u
-meas tran vdsat_ms find @m.xdut.xsink1.xms.msky130_fd_pr__nfet_01v8[vdsat] at=99u
-meas tran vdsat_msc find @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vdsat] at=99u
-meas tran vth_msc find @m.xdut.xsink1.xmsc.msky130_fd_pr__nfet_01v8[vth] at=99u
+meas tran vdsat_mp4 find @m.xrmp4.msky130_fd_pr__pfet_01v8[vdsat] at=99u
+meas tran vds_ms find v(xdut.xsinks.ns1) at=99u
+meas tran vdsat_ms find @m.xrms.msky130_fd_pr__nfet_01v8[vdsat] at=99u
+meas tran vdsat_msc find @m.xrmsc.msky130_fd_pr__nfet_01v8[vdsat] at=99u
+meas tran vth_msc find @m.xrmsc.msky130_fd_pr__nfet_01v8[vth] at=99u
 let margin_m2_mv = (vds_m2 - vdsat_m2)*1e3
 let margin_mc2_mv = (vds_mc2 - vds_m2 - vdsat_mc2)*1e3
 let margin_mp1_mv = (vdd_pin - v_nin - abs(vdsat_mp1))*1e3

@@ -4,6 +4,5 @@ xmirror vdd nd nin S ncas zebias_mirror
 xcore nin nb nd S ncas vss zebias_core
 xstartup vdd nin nd vss zebias_startup
 xfilter S nb ng vss zebias_filter
-xsink1 iout1 ng ncas vss zebias_sink
-xsink2 iout2 ng ncas vss zebias_sink
+xsinks iout1 iout2 ng ncas vss zebias_sinks
 .ends zebias

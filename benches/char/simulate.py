@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[2]
 FIRST_CIRCUIT = "70d822c"
 FIRST_UNIT = (4, 1.5)
 
+# Benches and configuration of the last revision with one cell per sink, which those cells need
+SINGLE_SINK = "c2e0423"
+
 COPIED = ["cells", "benches", "signoff", "zebias"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 DIFFUSION = 0.29
@@ -31,7 +34,7 @@ def resize(path, pattern, sizes, count):
 
 
 def copy_project(folder, revision=None):
-    """Copy the circuit, benches and sign-off files, with the cells of a git revision if one is given."""
+    """Copy the circuit, benches and sign-off files, or the cells of a git revision with benches that suit them."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -40,11 +43,13 @@ def copy_project(folder, revision=None):
     if revision is None:
         return folder
 
-    # Unpack the revision's cells, which keeps a recorded scan repeatable after the cells change
-    shutil.rmtree(folder / "cells")
-    archive = subprocess.run(["git", "archive", "--format=tar", revision, "cells"], cwd=ROOT,
-                             capture_output=True, check=True).stdout
-    subprocess.run(["tar", "-x", "-C", str(folder)], input=archive, check=True)
+    # Unpack the revision's cells with the benches that drive them, which keeps a recorded scan
+    # repeatable after the cells change
+    for item, source in (("cells", revision), ("benches", SINGLE_SINK), ("signoff", SINGLE_SINK)):
+        shutil.rmtree(folder / item)
+        archive = subprocess.run(["git", "archive", "--format=tar", source, item], cwd=ROOT,
+                                 capture_output=True, check=True).stdout
+        subprocess.run(["tar", "-x", "-C", str(folder)], input=archive, check=True)
     return folder
 
 
