@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PACKAGES := build/packages.stamp
-GDS := build/gds/zebias_core.gds build/gds/zebias_startup.gds build/gds/zebias_filter.gds
+GDS := build/gds/zebias_core.gds build/gds/zebias_mirror.gds build/gds/zebias_startup.gds build/gds/zebias_filter.gds
 OSDI := build/model/zebias.osdi
 BENCH ?= dc
 CORNER ?= tt
@@ -32,7 +32,7 @@ $(OSDI): model/zebias.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# Draw the three cells in one run, and again only when the script changes
+# Draw the cells in one run, and again only when the script changes
 $(GDS) &: layout/zebias_layout.py
 	$(LAYOUT_PYTHON) layout/zebias_layout.py
 

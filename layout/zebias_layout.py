@@ -20,6 +20,7 @@ SIZES = {
     "string": {"w": 0.35, "l": 26.1, "segments": 30, "tap": 1},  # l of one segment
     "rf": {"w": 0.35, "l": 700.0, "segments": 20},
     "cf": {"w": 27.0, "l": 27.0, "array": 2},  # array x array equal units
+    "mirror": {"w": 18.75, "l": 3.0, "fingers": 8},  # fingers of each of MP0, MP1, MP3 and MP4
 }
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,6 +58,8 @@ RES_HEAD = 2080       # poly head beyond the body; it holds the 2.0 um contact
 RES_GAP = 650
 CAPM_GAP = 1200
 PLATE_MARGIN = 500
+RING_GAP = 600        # n-tap ring to the PMOS diffusion
+WELL_MARGIN = 400
 
 
 def nm(microns):
@@ -144,12 +147,15 @@ def transistor(canvas, x, y, width, length, fingers=1, gate_side="top"):
     return {"box": diffusion, "columns": columns, "gates": pads}
 
 
-def tap_strip(canvas, box, implant):
+def tap_strip(canvas, box, implant, metal=True):
+    """A contacted tap; returns its met1, or its li where metal is False."""
     canvas.rect("tap", box.left, box.bottom, box.right, box.top)
     canvas.rect(implant, box.left - 125, box.bottom - 125, box.right + 125, box.top + 125)
     inner = box.enlarged(-120, -120)
     canvas.cuts("licon", inner, LICON, LICON_SPACE)
-    canvas.rect("li", box.left + 40, box.bottom + 40, box.right - 40, box.top - 40)
+    local = canvas.rect("li", box.left + 40, box.bottom + 40, box.right - 40, box.top - 40)
+    if not metal:
+        return local
     canvas.cuts("mcon", inner, MCON, MCON_SPACE)
     return canvas.rect("met1", box.left, box.bottom, box.right, box.top)
 
@@ -237,6 +243,12 @@ def drop(canvas, box, rail):
     """A met1 strip from a column or pad down to a met1 rail."""
     x = snap(box.center().x)
     canvas.rect("met1", x - WIRE // 2, rail.bottom, x + WIRE // 2, box.top)
+
+
+def climb(canvas, box, rail):
+    """A met1 strip from a column or pad up to a met1 rail."""
+    x = snap(box.center().x)
+    canvas.rect("met1", x - WIRE // 2, box.bottom, x + WIRE // 2, rail.top)
 
 
 def stack(canvas, x, y, top_metal):
@@ -484,6 +496,75 @@ def draw_filter(layout):
     return canvas.cell
 
 
+def draw_mirror(layout):
+    canvas = Canvas(layout, "zebias_mirror")
+    mirror = SIZES["mirror"]
+    if mirror["fingers"] % 8:
+        raise ValueError("the mirror needs fingers in multiples of eight, so that each row holds whole ABCD DCBA blocks")
+    width, length = nm(mirror["w"]), nm(mirror["l"])
+
+    # Order the drain pairs of MP0, MP1, MP3 and MP4 as ABCD DCBA blocks, which are symmetric about the row centre
+    order = ["nd", "nin", "S", "ncas"]
+    pairs = (order + order[::-1]) * (mirror["fingers"] // 8)
+    count = 2 * len(pairs) + 2
+
+    # Place two equal rows with their gate pads facing the tracks between them
+    ring_x = ring_y = WELL_MARGIN
+    row_x = ring_x + TAP_HEIGHT + RING_GAP
+    lower = transistor(canvas, row_x, ring_y + TAP_HEIGHT + RING_GAP, width, length, count, "top")
+    track_y = lower["box"].top + PAD_REACH + 400
+    tracks_top = track_y + (len(order) - 1) * TRACK_PITCH + WIRE
+    upper = transistor(canvas, row_x, tracks_top + 400 + PAD_REACH, width, length, count, "bottom")
+    for row in (lower, upper):
+        implant(canvas, "psdm", [row["box"]])
+
+    # Close the n-tap ring around both rows
+    ring_right = lower["box"].right + RING_GAP + TAP_HEIGHT
+    ring_top = upper["box"].top + RING_GAP + TAP_HEIGHT
+    bottom = tap_rail(canvas, ring_x, ring_right, ring_y, "nsdm")
+    top = tap_rail(canvas, ring_x, ring_right, ring_top - TAP_HEIGHT, "nsdm")
+    sides = [tap_strip(canvas, db.Box(x, bottom.top, x + TAP_HEIGHT, top.bottom), "nsdm") for x in (ring_x, ring_right - TAP_HEIGHT)]
+    for side in sides:
+        for rail in (bottom, top):
+            y = rail.top if rail is bottom else rail.bottom
+            canvas.rect("li", side.left + 40, y - 80, side.right - 40, y + 80)
+
+    # Tap the well between the rows too, since the far edge of each row lies beyond the 15 um latch-up reach of
+    # the ring. The tap stays on li, so that the risers can cross it on met1.
+    middle_y = snap((track_y + tracks_top - TAP_HEIGHT) // 2)
+    middle = tap_strip(canvas, db.Box(sides[0].right, middle_y, sides[1].left, middle_y + TAP_HEIGHT), "nsdm", metal=False)
+    for x in (sides[0].right, sides[1].left):
+        canvas.rect("li", x - 80, middle.bottom, x + 80, middle.top)
+
+    cell_right, cell_top = ring_right + WELL_MARGIN, ring_top + WELL_MARGIN
+    canvas.rect("nwell", 0, 0, cell_right, cell_top)
+    track = tracks(canvas, order, 0, cell_right, track_y)
+
+    # Wire both rows: sources and dummies to the ring, drains and gates to the tracks
+    for row, rail in ((lower, bottom), (upper, top)):
+        columns, gates = row["columns"], row["gates"]
+        strap = drop if rail is bottom else climb
+        for column in columns[1::2] + [columns[0], columns[-1]]:
+            strap(canvas, column, rail)
+        for index, net in enumerate(pairs):
+            riser(canvas, columns[2 * index + 2], track[net])
+        for gate in gates[1:-1]:
+            riser(canvas, gate, track["nd"])
+
+        # Tie each dummy gate to its outer column with a bent strip, since a plate over the whole dummy would
+        # be wide metal and need 0.28 um to the next gate pad
+        for outer, gate in ((columns[0], gates[0]), (columns[-1], gates[-1])):
+            canvas.rect("met1", outer.left, min(outer.bottom, gate.bottom), outer.right, max(outer.top, gate.top))
+            canvas.rect("met1", min(outer.left, gate.left), gate.bottom, max(outer.right, gate.right), gate.top)
+
+    # Label the ports
+    for net in order:
+        box = track[net]
+        canvas.label(net, "met2", db.Box(box.left, box.bottom, box.left + WIRE, box.top))
+    canvas.label("vdd", "met1", db.Box(bottom.left, bottom.bottom, bottom.left + TAP_HEIGHT, bottom.top))
+    return canvas.cell
+
+
 # Output
 
 def picture(cell, gds, png, lyp):
@@ -500,7 +581,7 @@ def picture(cell, gds, png, lyp):
 def main():
     GDS_DIR.mkdir(parents=True, exist_ok=True)
     lyp = Path(os.environ.get("PDK_ROOT", "."), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-    for draw in (draw_core, draw_startup, draw_filter):
+    for draw in (draw_core, draw_mirror, draw_startup, draw_filter):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
