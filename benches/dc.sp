@@ -26,7 +26,7 @@ xrmc2 rmc2d rmc2g rm2d 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 erkg rkg 0 xdut.xstartup.nk 0 1
 xrk rmc2d rkg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.param finger_w = 15
+.param finger_w = 18.75
 ermvdd rmvdd 0 vdd 0 1
 ermpd rmpd 0 xdut.nd 0 1
 ermp1 rmp1 0 xdut.nin 0 1
