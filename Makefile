@@ -5,7 +5,8 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PACKAGES := build/packages.stamp
-GDS := build/gds/zebias_core.gds build/gds/zebias_mirror.gds build/gds/zebias_startup.gds build/gds/zebias_filter.gds build/gds/zebias_sinks.gds
+GDS := build/gds/zebias_core.gds build/gds/zebias_mirror.gds build/gds/zebias_startup.gds build/gds/zebias_filter.gds build/gds/zebias_sinks.gds build/gds/zebias.gds
+LVS := build/lvs/zebias.spice
 OSDI := build/model/zebias.osdi
 BENCH ?= dc
 CORNER ?= tt
@@ -23,7 +24,7 @@ $(PACKAGES): requirements.txt
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-layout: $(GDS)
+layout: $(GDS) $(LVS)
 
 model: $(OSDI)
 
@@ -35,6 +36,11 @@ $(OSDI): model/zebias.va
 # Draw the cells in one run, and again only when the script changes
 $(GDS) &: layout/zebias_layout.py
 	$(LAYOUT_PYTHON) layout/zebias_layout.py
+
+# The macro's schematic for LVS: the top schematic without the ideal capacitors that stand for its straps
+$(LVS): cells/zebias.spice
+	@mkdir -p $(dir $@)
+	grep -v '^cw_' $< > $@
 
 signoff: $(PACKAGES) layout model
 	@set -e; for config in $(SIGNOFF_CONFIGS); do \

@@ -631,6 +631,168 @@ def draw_mirror(layout):
     return canvas.cell
 
 
+# The macro
+
+LEAF_GAP = 2000       # between leaf cells
+LEAF_X = 6500         # left edge of the leaf column, right of the bus channel
+BUS, BUS_PITCH = 400, 800
+BUSES = ["out1", "out2", "nb", "S", "ncas", "nin", "nd"]  # met3 buses of the left channel, from the edge in
+PAD = 2000            # the output pins, met3 under met4
+SPINE = 1600          # the vss spine and the vdd strap, on met4
+STRAP_STACKS = 6      # stacks from the mirror's top ring rail up to the vdd strap
+
+
+def shape_at(cell, metal, x, y):
+    """The largest drawn box of metal in cell that holds the point (x, y), in the cell's own coordinates."""
+    layer = cell.layout().layer(*LAYERS[metal])
+    found = [shape.box for shape in cell.shapes(layer).each() if shape.is_box() and shape.box.contains(db.Point(x, y))]
+    if not found:
+        raise ValueError(f"{cell.name}: no {metal} at ({x}, {y})")
+    return max(found, key=lambda box: box.area())
+
+
+def port(cell, net):
+    """The drawn box of a labelled port: the largest metal box under its label."""
+    for metal in ("met1", "met2", "met4"):
+        layer = cell.layout().layer(LAYERS[metal][0], TEXT)
+        for shape in cell.shapes(layer).each():
+            if shape.is_text() and shape.text_string == net:
+                return metal, shape_at(cell, metal, shape.text_pos.x, shape.text_pos.y)
+    raise ValueError(f"{cell.name}: no port {net}")
+
+
+class Placed:
+    """A leaf placed in the macro with its bounding box's lower left corner at (x, y)."""
+
+    def __init__(self, top, leaf, x, y):
+        self.leaf, box = leaf, leaf.bbox()
+        self.shift = db.Trans(x - box.left, y - box.bottom)
+        top.insert(db.CellInstArray(leaf.cell_index(), self.shift))
+        self.box = box.transformed(self.shift)
+
+    def port(self, net):
+        return port(self.leaf, net)[1].transformed(self.shift)
+
+    def shape(self, metal, x, y):
+        """The largest box of metal in the leaf at the macro's point (x, y)."""
+        point = self.shift.inverted() * db.Point(x, y)
+        return shape_at(self.leaf, metal, point.x, point.y).transformed(self.shift)
+
+
+def via2_at(canvas, x, y):
+    canvas.rect("via2", x - VIA2 // 2, y - VIA2 // 2, x - VIA2 // 2 + VIA2, y - VIA2 // 2 + VIA2)
+
+
+def spur(canvas, bus, track, right):
+    """A met2 spur from a met3 bus to a track or port at the track's height, with its via2 on the bus."""
+    y = snap(track.center().y)
+    canvas.rect("met2", bus.left, y - WIRE // 2, right, y + WIRE // 2)
+    via2_at(canvas, snap(bus.center().x), y)
+    return y
+
+
+def pad(canvas, x, y, met3_top):
+    """An output pin: met4 over met3 with a via3 array, met3 reaching up to met3_top."""
+    canvas.rect("met3", x, y, x + PAD, met3_top)
+    canvas.cuts("via3", db.Box(x, y, x + PAD, y + PAD).enlarged(-150, -150), VIA3, VIA3_SPACE)
+    return canvas.rect("met4", x, y, x + PAD, y + PAD)
+
+
+def draw_macro(layout):
+    leaves = {draw.__name__[5:]: draw(layout) for draw in (draw_core, draw_mirror, draw_startup, draw_filter, draw_sinks)}
+    canvas = Canvas(layout, "zebias")
+    top = canvas.cell
+
+    # Stack the leaves from the bottom: filter, sinks, core, and the mirror with the start-up to its right, placed so
+    # that their nd tracks line up
+    filter_ = Placed(top, leaves["filter"], LEAF_X, PAD + 1000)
+    sinks = Placed(top, leaves["sinks"], LEAF_X, filter_.box.top + LEAF_GAP)
+    core = Placed(top, leaves["core"], LEAF_X, sinks.box.top + LEAF_GAP)
+    mirror = Placed(top, leaves["mirror"], LEAF_X, core.box.top + LEAF_GAP)
+    nd_rise = mirror.port("nd").bottom - port(leaves["startup"], "nd")[1].bottom
+    startup = Placed(top, leaves["startup"], mirror.box.right + LEAF_GAP, nd_rise + leaves["startup"].bbox().bottom)
+
+    # Run one met3 bus for each inter-block net up the left channel, with a met2 spur into each leaf's port
+    ends = {
+        "out1": [sinks.port("out1")], "out2": [sinks.port("out2")],
+        "nb": [filter_.port("nb"), core.port("nb")], "S": [filter_.port("S"), core.port("S"), mirror.port("S")],
+        "ncas": [sinks.port("ncas"), core.port("ncas"), mirror.port("ncas")],
+        "nin": [core.port("nin"), mirror.port("nin")], "nd": [core.port("nd"), mirror.port("nd")],
+    }
+    lows, highs = {}, {}
+    for index, net in enumerate(BUSES):
+        x = 500 + index * BUS_PITCH
+        bus = db.Box(x, 0, x + BUS, 0)
+        heights = []
+        for end in ends[net]:
+            if end.height() > 4 * WIRE:
+                # A resistor head of the filter, on met1: enter it on a via1 off its centre, nb above and S below
+                y = snap(end.center().y) + (400 if net == "nb" else -400)
+                heights.append(spur(canvas, bus, db.Box(end.left, y - WIRE // 2, end.right, y + WIRE // 2), end.right))
+                via1(canvas, snap(end.center().x), y)
+            else:
+                heights.append(spur(canvas, bus, end, end.left + WIRE))
+        lows[net], highs[net] = min(heights) - BUS // 2, max(heights) + BUS // 2
+        canvas.rect("met3", x, lows[net], x + BUS, highs[net])
+
+    # Bring the outputs down to their pins at the bottom edge; iout2 jogs over the iout1 pin
+    iout1 = pad(canvas, 500, 0, PAD)
+    canvas.rect("met3", 500, 0, 500 + BUS, lows["out1"])
+    jog = PAD + 300
+    iout2 = pad(canvas, 3000, 0, jog + BUS)
+    canvas.rect("met3", 500 + BUS_PITCH, jog, 3000 + PAD, jog + BUS)
+    canvas.rect("met3", 500 + BUS_PITCH, jog, 500 + BUS_PITCH + BUS, lows["out2"])
+
+    # Join nd straight across to the start-up, and jog nin down to it on met3
+    mirror_nd, startup_nd = mirror.port("nd"), startup.port("nd")
+    canvas.rect("met2", mirror_nd.right - WIRE, mirror_nd.bottom, startup_nd.left + WIRE, mirror_nd.top)
+    mirror_nin, startup_nin = mirror.port("nin"), startup.port("nin")
+    turn = mirror.box.right + 700
+    canvas.rect("met2", mirror_nin.right - WIRE, mirror_nin.bottom, turn + BUS // 2, mirror_nin.top)
+    canvas.rect("met2", turn - BUS // 2, startup_nin.bottom, startup_nin.left + WIRE, startup_nin.top)
+    canvas.rect("met3", turn - BUS // 2, startup_nin.bottom - 40, turn + BUS // 2, mirror_nin.top + 40)
+    via2_at(canvas, turn, snap(mirror_nin.center().y))
+    via2_at(canvas, turn, snap(startup_nin.center().y))
+
+    # Carry ng from the filter's met4 strap straight up over the sinks to their ng track
+    sinks_ng = sinks.port("ng")
+    riser_x, landing_y = filter_.port("ng").left, snap(sinks_ng.center().y) - 600
+    strap = filter_.shape("met4", riser_x + 600, filter_.box.top - 600)
+    canvas.rect("met4", riser_x, strap.top - 1200, riser_x + 1200, landing_y + 1200)
+    canvas.rect("met3", riser_x, landing_y, riser_x + 1200, landing_y + 1200)
+    canvas.cuts("via3", db.Box(riser_x, landing_y, riser_x + 1200, landing_y + 1200).enlarged(-150, -150), VIA3, VIA3_SPACE)
+    canvas.cuts("via2", db.Box(riser_x + 150, sinks_ng.bottom + 60, riser_x + 1050, sinks_ng.top - 60), VIA2, VIA2_SPACE)
+
+    # Join every vss rail to one met4 spine at the right, from the vss pin at the bottom edge to the start-up
+    spine_x = max(filter_.box.right, sinks.box.right, core.box.right) + 1000
+    spine_top = startup.port("vss").top
+    vss = canvas.rect("met4", spine_x, 0, spine_x + SPINE, spine_top)
+    for leaf in (filter_, sinks, core, startup):
+        rail = leaf.port("vss")
+        if rail.right < spine_x:
+            canvas.rect("met1", rail.left, rail.bottom, spine_x + SPINE, rail.top)
+        stack(canvas, spine_x + (SPINE - 1200) // 2, rail.top - 1200, "met4")
+
+    # Join the mirror's n-tap ring and the start-up's vdd rail to one met4 strap along the top edge
+    ring = mirror.shape("met1", mirror.box.center().x, mirror.box.top - WELL_MARGIN - TAP_HEIGHT // 2)
+    right = max(startup.box.right, vss.right)
+    vdd = canvas.rect("met4", 500, ring.bottom, right, ring.bottom + SPINE)
+    step = (ring.width() - 1200) // (STRAP_STACKS - 1)
+    for index in range(STRAP_STACKS):
+        stack(canvas, snap(ring.left + index * step), ring.bottom, "met4")
+    startup_vdd = startup.port("vdd")
+    climb_x = snap(startup_vdd.right - 2400)
+    stack(canvas, climb_x, startup_vdd.top - TAP_HEIGHT, "met4")
+    canvas.rect("met4", climb_x, startup_vdd.top - TAP_HEIGHT, climb_x + 1200, vdd.top)
+
+    # Label the pins on met4 at the edges
+    canvas.label("iout1", "met4", iout1)
+    canvas.label("iout2", "met4", iout2)
+    canvas.label("vss", "met4", db.Box(vss.left, 0, vss.right, SPINE))
+    canvas.label("vdd", "met4", db.Box(500, vdd.bottom, 500 + SPINE, vdd.top))
+    return top
+
+
 # Output
 
 def picture(cell, gds, png, lyp):
@@ -647,7 +809,7 @@ def picture(cell, gds, png, lyp):
 def main():
     GDS_DIR.mkdir(parents=True, exist_ok=True)
     lyp = Path(os.environ.get("PDK_ROOT", "."), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-    for draw in (draw_core, draw_mirror, draw_startup, draw_filter, draw_sinks):
+    for draw in (draw_core, draw_mirror, draw_startup, draw_filter, draw_sinks, draw_macro):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
