@@ -15,6 +15,7 @@ README_END = "<!-- end of results -->"
 TRANSISTORS = "T"
 MODEL = "M"
 CELL = "C"
+MACRO = "L"
 
 # Fitted parameters that the model bench prints, in the order of the datasheet
 PARAMETERS = [
@@ -125,7 +126,12 @@ def characteristics(config, folder):
             raise TableError(f"{folder}/table.md: no line for the row {name}")
         figures = [value for _, value in values[name]]
         typical_value = typical(row, values[name])
-        source = MODEL if name.startswith("model") else (CELL if config.endswith("layout.toml") else TRANSISTORS)
+        if name.startswith("model"):
+            source = MODEL
+        elif row.get("cell") == "zebias":
+            source = MACRO
+        else:
+            source = CELL if config.endswith("layout.toml") else TRANSISTORS
         lines.append({
             "name": name,
             "about": about,

@@ -14,7 +14,7 @@ PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 PASSIVES = ["low", "high"]
 TEMPERATURES = [-40, 85]
 SUPPLIES = [1.62, 1.98]
-BENCHES = ["dc", "temp", "supply", "vout", "noise", "startup"]
+BENCHES = ["dc", "temp", "supply", "vout", "noise", "startup", "floor"]
 STACKS = ["m2", "mc2", "mp1", "mp3", "mp4", "msc"]
 
 # Row limits, and the rule that adds a crossing to the sign-off corners
@@ -25,6 +25,8 @@ SUPPLY_MAX = 1.5
 VOUT_MAX = 1.0
 NOISE_MAX = 15.0
 T90_MAX = 20.0
+SETTLE_MAX = 40.0
+FLOOR_MAX = 0.5
 FINAL_MIN = 5.0
 STACK_MIN = 50.0
 SINK_MIN = 100.0
@@ -68,6 +70,9 @@ def summarise(results, corner):
         "t90": collect(results["startup", corner], "t90_us", max) if any(
             "t90_us" in figures for _, figures in results["startup", corner]) else float("inf"),
         "final": collect(results["startup", corner], "iout_end_ua", min),
+        "settle": collect(results["startup", corner], "settle_us", max) if any(
+            "settle_us" in figures for _, figures in results["startup", corner]) else float("inf"),
+        "floor": collect(results["floor", corner], "floor_v", max),
     }
     margins = {stack: collect(dc, f"margin_{stack}_mv", min) for stack in STACKS}
     summary["stack"] = min(margins.values())
@@ -81,7 +86,8 @@ def verdict(summary):
         misses.append("iout")
     for key, limit, name in [("temp", TEMPERATURE_MAX, "temperature"), ("supply", SUPPLY_MAX, "supply"),
                              ("vout", VOUT_MAX, "output voltage"), ("noise", NOISE_MAX, "noise"),
-                             ("t90", T90_MAX, "start-up time"), ("loop_gain", LOOP_GAIN_MAX, "loop gain"),
+                             ("t90", T90_MAX, "start-up time"), ("settle", SETTLE_MAX, "settling time"),
+                             ("floor", FLOOR_MAX, "output floor"), ("loop_gain", LOOP_GAIN_MAX, "loop gain"),
                              ("kick_pct", KICK_MAX, "kick")]:
         if summary[key] > limit:
             misses.append(name)
@@ -100,7 +106,7 @@ def report(results, corners):
     # Print one line for each crossing
     print()
     print(f"{'crossing':24} {'iout uA':>13} {'temp %':>7} {'supply %':>8} {'vout %':>7} {'noise pA':>8} "
-          f"{'t90 us':>7} {'end uA':>7} {'stack mV':>12} {'MS mV':>6} {'gain':>6} {'kick %':>8}  verdict")
+          f"{'t90 us':>7} {'settle us':>9} {'floor V':>7} {'end uA':>7} {'stack mV':>12} {'MS mV':>6} {'gain':>6} {'kick %':>8}  verdict")
     flagged = []
     for corner in corners:
         summary = summarise(results, corner)
@@ -110,7 +116,7 @@ def report(results, corners):
         stack = f"{summary['stack']:.0f} {summary['stack_name']}"
         print(f"{corner:24} {summary['iout_min']:6.2f}-{summary['iout_max']:<6.2f} {summary['temp']:7.2f} "
               f"{summary['supply']:8.2f} {summary['vout']:7.3f} {summary['noise']:8.2f} {summary['t90']:7.2f} "
-              f"{summary['final']:7.2f} {stack:>12} {summary['sink']:6.0f} {summary['loop_gain']:6.3f} "
+              f"{summary['settle']:9.2f} {summary['floor']:7.3f} {summary['final']:7.2f} {stack:>12} {summary['sink']:6.0f} {summary['loop_gain']:6.3f} "
               f"{summary['kick_pct']:8.1e}  {', '.join(misses) or 'holds'}")
     print()
     print(f"{len(flagged)} of {len(corners)} crossings join the sign-off corners: {' '.join(flagged) or 'none'}")
