@@ -634,7 +634,7 @@ def draw_mirror(layout):
 # The macro
 
 LEAF_GAP = 2000       # between leaf cells
-LEAF_X = 6500         # left edge of the leaf column, right of the bus channel
+LEAF_X = 6000         # left edge of the leaf column, right of the bus channel
 BUS, BUS_PITCH = 400, 800
 BUSES = ["out1", "out2", "nb", "S", "ncas", "nin", "nd"]  # met3 buses of the left channel, from the edge in
 PAD = 2000            # the output pins, met3 under met4
@@ -721,7 +721,7 @@ def draw_macro(layout):
     }
     lows, highs = {}, {}
     for index, net in enumerate(BUSES):
-        x = 500 + index * BUS_PITCH
+        x = index * BUS_PITCH
         bus = db.Box(x, 0, x + BUS, 0)
         heights = []
         for end in ends[net]:
@@ -736,12 +736,12 @@ def draw_macro(layout):
         canvas.rect("met3", x, lows[net], x + BUS, highs[net])
 
     # Bring the outputs down to their pins at the bottom edge; iout2 jogs over the iout1 pin
-    iout1 = pad(canvas, 500, 0, PAD)
-    canvas.rect("met3", 500, 0, 500 + BUS, lows["out1"])
+    iout1 = pad(canvas, 0, 0, PAD)
+    canvas.rect("met3", 0, 0, BUS, lows["out1"])
     jog = PAD + 300
-    iout2 = pad(canvas, 3000, 0, jog + BUS)
-    canvas.rect("met3", 500 + BUS_PITCH, jog, 3000 + PAD, jog + BUS)
-    canvas.rect("met3", 500 + BUS_PITCH, jog, 500 + BUS_PITCH + BUS, lows["out2"])
+    iout2 = pad(canvas, PAD + 500, 0, jog + BUS)
+    canvas.rect("met3", BUS_PITCH, jog, 2 * PAD + 500, jog + BUS)
+    canvas.rect("met3", BUS_PITCH, jog, BUS_PITCH + BUS, lows["out2"])
 
     # Join nd straight across to the start-up, and jog nin down to it on met3
     mirror_nd, startup_nd = mirror.port("nd"), startup.port("nd")
@@ -776,7 +776,7 @@ def draw_macro(layout):
     # Join the mirror's n-tap ring and the start-up's vdd rail to one met4 strap along the top edge
     ring = mirror.shape("met1", mirror.box.center().x, mirror.box.top - WELL_MARGIN - TAP_HEIGHT // 2)
     right = max(startup.box.right, vss.right)
-    vdd = canvas.rect("met4", 500, ring.bottom, right, ring.bottom + SPINE)
+    vdd = canvas.rect("met4", 0, ring.bottom, right, ring.bottom + SPINE)
     step = (ring.width() - 1200) // (STRAP_STACKS - 1)
     for index in range(STRAP_STACKS):
         stack(canvas, snap(ring.left + index * step), ring.bottom, "met4")
@@ -789,7 +789,7 @@ def draw_macro(layout):
     canvas.label("iout1", "met4", iout1)
     canvas.label("iout2", "met4", iout2)
     canvas.label("vss", "met4", db.Box(vss.left, 0, vss.right, SPINE))
-    canvas.label("vdd", "met4", db.Box(500, vdd.bottom, 500 + SPINE, vdd.top))
+    canvas.label("vdd", "met4", db.Box(0, vdd.bottom, SPINE, vdd.top))
     return top
 
 
