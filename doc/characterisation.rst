@@ -14,10 +14,12 @@ mismatch, and the present sizes were taken from them.
 
 Every figure in this guide comes from ngspice 45 with the sky130A models of
 the PDK, at the corner named with each table. The device sections and the
-scans run on schematics with no layout parasitics. The gate figures and the
-corner crossings run on the extracted core, start-up and filter with the
-mirror and the sinks from their schematics, as the sign-off does. Every MOS instance has nf = 1,
-ad = as = 0.29 um x W and pd = ps = 2 (W + 0.29 um). The temperature sweeps
+scans run on schematics with no layout parasitics. The gate figures ran on
+the extracted core, start-up and filter with the mirror and the sinks from
+their schematics, as the sign-off then did, and the corner crossings on all
+five cells extracted, as the sign-off does now. Every MOS instance in the
+schematics of the scans has nf = 1, ad = as = 0.29 um x W and
+pd = ps = 2 (W + 0.29 um). The temperature sweeps
 run from -40 C to 85 C, and every temperature coefficient below is taken over
 that 125 K span.
 
@@ -509,7 +511,8 @@ leaves 0.05 % of margin there. Attempt 3 keeps at least 0.38 % at every
 crossing run, and its sigma at res high is about 0.21 % against 0.35 % to
 0.38 %. Its worst crossing is now sf with res low, so the four sf products
 with res and cap low are sign-off corners, where temperature_mismatch holds
-every sample (2.51 % worst, from the extracted core in the last signoff run).
+every sample (2.40 % worst in the release run with all five cells extracted;
+2.51 % when only the core, start-up and filter were extracted).
 
 Sink bias point
 ---------------
@@ -580,18 +583,19 @@ Three attempts were made:
 
 The largest temperature deviation over 30 samples of attempt 3, against the
 present cells at the same conditions (the present figures are the
-temperature_mismatch row of the last signoff run where the corner is a
-sign-off corner, and the mismatch scan of ``make robust`` otherwise), is:
+temperature_mismatch row of the release run, all five cells extracted, where
+the corner is a sign-off corner, and the mismatch scan of ``make robust``
+otherwise), is:
 
 ======================================  ===========  ================
 Corner                                  Present (%)  VCP, attempt 3 (%)
 ======================================  ===========  ================
-tt                                      0.78         2.25
-ss_cold                                 1.51         2.27
-ff_hot                                  1.94         2.25
-ss_reslow_cold                          1.68         2.88
+tt                                      0.79         2.25
+ss_cold                                 1.26         2.27
+ff_hot                                  1.89         2.25
+ss_reslow_cold                          1.76         2.88
 fs, 85 C, 1.98 V, res high              2.22         2.54
-sf, 85 C, 1.62 V, res low               2.51         2.08
+sf, 85 C, 1.62 V, res low               2.40         2.08
 ======================================  ===========  ================
 
 The form with the sinks at VCP therefore does not beat the present form at
@@ -639,10 +643,10 @@ The make target builds the layout and calls
 process (tt, ss, ff, sf, fs), resistor and capacitor corner (low, high),
 temperature (-40 C, 85 C) and supply (1.62 V, 1.98 V) as corners of
 build/crossings/crossings.toml, a configuration that includes the sign-off
-one, and runs the dc, temp, supply, vout, noise and startup benches at each
-with ``signoff sim``, with the core, the start-up and the filter from their
-extracted layouts. CI does not run it. The dc and startup benches run at the
-crossing's own temperature and supply, the temp bench sweeps -40 C to 85 C,
+one, and runs the dc, temp, supply, vout, noise, startup and floor benches at
+each with ``signoff sim``, with all five cells from their extracted layouts
+and the top schematic with its strap capacitance. CI does not run it. The dc
+and startup benches run at the crossing's own temperature and supply, the temp bench sweeps -40 C to 85 C,
 the supply bench sweeps 1.62 V to 1.98 V at -40 C and at 85 C, and the vout
 bench sweeps each output from 0.9 V to the supply. A crossing becomes a
 sign-off corner when it fails a row, leaves a stack under 50 mV or reads more
@@ -652,58 +656,61 @@ The table comes from the last ``make crossings``. The stack column is the
 smallest VDS minus Vdsat at the dc point with its device, MS the sinks'
 smallest margin over the temperature sweep, gain the magnitude of the loop
 gain and kick the start-up kick at the settled point as a share of I(M2). The
-noise is the larger output's density at 100 kHz, and t90 the slower of the
-1 us and 1 ms ramps.
+noise is the larger output's density at 100 kHz, t90 and settle the slower
+of the 1 us and 1 ms ramps (settle to within 1 % of the final current), and
+floor the output floor of the floor bench.
 
-=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ========  ==========  =======  =====  ========  ======================
-Process  Passives  T (C)  VDD (V)  iout (uA)  temp (%)  supply (%)  vout (%)  noise (pA)  t90 (us)  end (uA)  stack (mV)  MS (mV)  gain   kick (%)  verdict
-=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ========  ==========  =======  =====  ========  ======================
-tt       low       -40    1.62     12.04      1.44      0.19        0.016     10.33       11.67     12.04     142 MC2     205      0.091  9.7e-10   holds
-tt       low       -40    1.98     12.07      1.41      0.19        0.048     10.35       11.67     12.07     157 M2      207      0.096  1.9e-09   holds
-tt       low       85     1.62     12.39      1.44      0.19        0.008     10.08       11.28     12.39     141 MC2     205      0.091  1.2e-05   holds
-tt       low       85     1.98     12.41      1.41      0.19        0.020     10.09       11.28     12.41     244 M2      207      0.095  1.6e-05   holds
-tt       high      -40    1.62     8.62       0.86      0.12        0.021     7.07        17.20     8.62      122 M2      169      0.121  1.7e-09   holds
-tt       high      -40    1.98     8.63       0.92      0.12        0.065     7.08        17.20     8.63      125 M2      170      0.127  4.5e-09   holds
-tt       high      85     1.62     8.53       0.86      0.12        0.011     6.72        16.56     8.53      182 M2      169      0.142  1.9e-05   holds
-tt       high      85     1.98     8.54       0.92      0.12        0.029     6.73        16.56     8.54      185 M2      170      0.146  3.0e-05   holds
-ss       low       -40    1.62     12.65      1.34      0.25        0.014     10.81       11.30     12.72     107 MC2     226      0.090  3.9e-10   holds
-ss       low       -40    1.98     12.76      1.30      0.25        0.043     10.84       11.30     12.76     178 M2      227      0.094  7.2e-10   holds
-ss       low       85     1.62     13.06      1.34      0.25        0.008     10.53       10.96     13.06     89 MC2      226      0.088  6.4e-06   holds
-ss       low       85     1.98     13.08      1.30      0.25        0.017     10.54       10.96     13.08     279 M2      227      0.091  8.6e-06   holds
-ss       high      -40    1.62     9.24       1.10      0.16        0.018     7.45        16.67     9.12      140 M2      186      0.122  6.7e-10   holds
-ss       high      -40    1.98     9.14       1.17      0.16        0.058     7.46        16.67     9.14      143 M2      187      0.127  1.7e-09   holds
-ss       high      85     1.62     9.00       1.10      0.16        0.010     7.06        16.09     8.99      209 M2      186      0.141  1.0e-05   holds
-ss       high      85     1.98     9.00       1.17      0.16        0.025     7.06        16.09     9.00      213 M2      187      0.145  1.6e-05   holds
-ff       low       -40    1.62     11.39      1.59      0.14        0.017     9.85        12.04     11.39     135 M2      187      0.091  2.4e-09   holds
-ff       low       -40    1.98     11.41      1.54      0.14        0.054     9.86        12.04     11.41     138 M2      188      0.096  4.8e-09   holds
-ff       low       85     1.62     11.75      1.59      0.14        0.009     9.64        11.62     11.75     186 MC2     187      0.095  2.1e-05   holds
-ff       low       85     1.98     11.77      1.54      0.14        0.022     9.65        11.62     11.77     216 M2      188      0.099  3.0e-05   holds
-ff       high      -40    1.62     8.14       0.59      0.10        0.023     6.70        17.77     8.14      107 M2      154      0.119  4.1e-09   holds
-ff       high      -40    1.98     8.15       0.64      0.10        0.072     6.70        17.77     8.15      110 M2      155      0.125  1.2e-08   holds
-ff       high      85     1.62     8.09       0.59      0.10        0.012     6.40        17.06     8.09      159 M2      154      0.143  3.6e-05   holds
-ff       high      85     1.98     8.10       0.64      0.10        0.032     6.40        17.06     8.10      163 M2      155      0.148  5.7e-05   holds
-sf       low       -40    1.62     11.43      2.11      0.12        0.016     9.98        11.62     11.42     117 MC2     196      0.090  3.6e-09   temperature over 1.8 %
-sf       low       -40    1.98     11.44      2.07      0.12        0.051     9.99        11.62     11.44     145 M2      197      0.095  6.4e-09   temperature over 1.8 %
-sf       low       85     1.62     11.90      2.11      0.12        0.009     9.82        11.20     11.89     116 MC2     196      0.092  2.8e-05   temperature over 1.8 %
-sf       low       85     1.98     11.91      2.07      0.12        0.021     9.83        11.20     11.91     231 M2      197      0.096  3.7e-05   temperature over 1.8 %
-sf       high      -40    1.62     8.19       0.43      0.08        0.022     6.79        17.13     8.13      111 M2      160      0.120  5.9e-09   holds
-sf       high      -40    1.98     8.14       0.41      0.08        0.070     6.79        17.13     8.14      114 M2      160      0.125  1.4e-08   holds
-sf       high      85     1.62     8.16       0.43      0.08        0.011     6.52        16.44     8.16      170 M2      160      0.142  4.5e-05   holds
-sf       high      85     1.98     8.16       0.41      0.08        0.031     6.52        16.44     8.16      173 M2      160      0.146  6.6e-05   holds
-fs       low       -40    1.62     12.67      0.99      0.32        0.015     10.67       11.69     12.67     136 MP3     215      0.091  2.7e-10   holds
-fs       low       -40    1.98     12.72      0.94      0.32        0.045     10.70       11.69     12.72     169 M2      217      0.096  5.6e-10   holds
-fs       low       85     1.62     12.90      0.99      0.32        0.008     10.35       11.34     12.90     166 MC2     215      0.091  5.0e-06   holds
-fs       low       85     1.98     12.92      0.94      0.32        0.019     10.36       11.34     12.92     257 M2      217      0.094  7.0e-06   holds
-fs       high      -40    1.62     9.13       1.59      0.19        0.019     7.35        17.25     9.12      134 M2      179      0.123  4.7e-10   holds
-fs       high      -40    1.98     9.14       1.69      0.19        0.060     7.37        17.25     9.14      137 M2      180      0.128  1.7e-09   holds
-fs       high      85     1.62     8.92       1.59      0.19        0.010     6.93        16.67     8.92      194 M2      179      0.142  8.4e-06   holds
-fs       high      85     1.98     8.93       1.69      0.19        0.027     6.94        16.67     8.93      198 M2      180      0.146  1.4e-05   holds
-=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ========  ==========  =======  =====  ========  ======================
+=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ===========  =========  ========  ==========  =======  =====  ========  ======================
+Process  Passives  T (C)  VDD (V)  iout (uA)  temp (%)  supply (%)  vout (%)  noise (pA)  t90 (us)  settle (us)  floor (V)  end (uA)  stack (mV)  MS (mV)  gain   kick (%)  verdict
+=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ===========  =========  ========  ==========  =======  =====  ========  ======================
+tt       low       -40    1.62     11.91      1.54      0.19        0.016     10.17       11.84     18.46        0.206      11.91     142 MC2     206      0.091  9.7e-10   holds
+tt       low       -40    1.98     11.94      1.49      0.19        0.048     10.19       11.84     18.46        0.207      11.94     157 M2      207      0.096  1.9e-09   holds
+tt       low       85     1.62     12.28      1.54      0.19        0.008     9.93        11.44     18.20        0.294      12.28     140 MC2     206      0.091  1.2e-05   holds
+tt       low       85     1.98     12.30      1.49      0.19        0.020     9.94        11.44     18.20        0.294      12.30     244 M2      207      0.095  1.6e-05   holds
+tt       high      -40    1.62     8.52       0.73      0.12        0.021     6.96        17.44     27.01        0.182      8.52      122 M2      169      0.121  1.7e-09   holds
+tt       high      -40    1.98     8.53       0.79      0.12        0.065     6.97        17.44     27.01        0.182      8.53      125 M2      170      0.127  4.5e-09   holds
+tt       high      85     1.62     8.45       0.73      0.12        0.011     6.62        16.78     26.52        0.251      8.45      182 M2      169      0.142  1.9e-05   holds
+tt       high      85     1.98     8.46       0.79      0.12        0.029     6.63        16.78     26.52        0.252      8.46      185 M2      170      0.146  3.0e-05   holds
+ss       low       -40    1.62     12.50      1.47      0.25        0.014     10.59       11.47     17.87        0.217      12.49     107 MC2     226      0.090  3.9e-10   holds
+ss       low       -40    1.98     12.54      1.42      0.25        0.043     10.61       11.47     17.87        0.218      12.54     178 M2      227      0.094  7.2e-10   holds
+ss       low       85     1.62     12.87      1.47      0.25        0.008     10.32       11.11     17.66        0.313      12.87     88 MC2      226      0.088  6.4e-06   holds
+ss       low       85     1.98     12.89      1.42      0.25        0.017     10.34       11.11     17.66        0.315      12.89     279 M2      227      0.091  8.6e-06   holds
+ss       high      -40    1.62     8.95       0.90      0.16        0.018     7.29        16.90     26.13        0.190      8.95      140 M2      186      0.122  6.7e-10   holds
+ss       high      -40    1.98     8.97       0.97      0.16        0.058     7.30        16.90     26.13        0.191      8.97      143 M2      187      0.127  1.7e-09   holds
+ss       high      85     1.62     8.85       0.90      0.16        0.010     6.92        16.31     25.73        0.265      8.85      209 M2      186      0.141  1.0e-05   holds
+ss       high      85     1.98     8.86       0.97      0.16        0.026     6.92        16.31     25.73        0.266      8.86      213 M2      187      0.145  1.6e-05   holds
+ff       low       -40    1.62     11.35      1.64      0.14        0.017     9.75        12.23     19.10        0.197      11.35     135 M2      187      0.091  2.4e-09   holds
+ff       low       -40    1.98     11.37      1.59      0.14        0.054     9.77        12.23     19.10        0.197      11.37     138 M2      188      0.096  4.8e-09   holds
+ff       low       85     1.62     11.72      1.64      0.14        0.009     9.55        11.78     18.78        0.278      11.72     185 MC2     187      0.095  2.1e-05   holds
+ff       low       85     1.98     11.74      1.59      0.14        0.022     9.55        11.78     18.78        0.279      11.74     216 M2      188      0.099  3.0e-05   holds
+ff       high      -40    1.62     8.11       0.54      0.10        0.023     6.63        18.02     27.96        0.175      8.11      107 M2      154      0.119  4.1e-09   holds
+ff       high      -40    1.98     8.12       0.58      0.10        0.072     6.64        18.02     27.96        0.175      8.12      110 M2      155      0.125  1.2e-08   holds
+ff       high      85     1.62     8.07       0.54      0.10        0.012     6.33        17.29     27.37        0.240      8.07      159 M2      154      0.143  3.6e-05   holds
+ff       high      85     1.98     8.08       0.58      0.10        0.032     6.34        17.29     27.37        0.241      8.08      163 M2      155      0.148  5.7e-05   holds
+sf       low       -40    1.62     11.39      2.11      0.12        0.016     9.88        11.80     18.42        0.201      11.39     116 MC2     196      0.090  3.6e-09   temperature over 1.8 %
+sf       low       -40    1.98     11.41      2.07      0.12        0.051     9.89        11.80     18.42        0.201      11.41     145 M2      197      0.095  6.4e-09   temperature over 1.8 %
+sf       low       85     1.62     11.86      2.11      0.12        0.009     9.71        11.36     18.12        0.287      11.86     115 MC2     196      0.092  2.8e-05   temperature over 1.8 %
+sf       low       85     1.98     11.88      2.07      0.12        0.021     9.72        11.36     18.12        0.288      11.88     231 M2      197      0.096  3.7e-05   temperature over 1.8 %
+sf       high      -40    1.62     8.11       0.43      0.08        0.022     6.72        17.37     26.95        0.177      8.11      111 M2      160      0.119  5.9e-09   holds
+sf       high      -40    1.98     8.12       0.40      0.08        0.070     6.73        17.37     26.95        0.177      8.12      114 M2      160      0.125  1.4e-08   holds
+sf       high      85     1.62     8.14       0.43      0.08        0.011     6.45        16.66     26.39        0.246      8.14      170 M2      160      0.142  4.5e-05   holds
+sf       high      85     1.98     8.14       0.40      0.08        0.031     6.45        16.66     26.39        0.246      8.14      173 M2      160      0.146  6.6e-05   holds
+fs       low       -40    1.62     12.44      1.15      0.32        0.015     10.45       11.88     18.49        0.212      12.44     136 MP3     215      0.091  2.7e-10   holds
+fs       low       -40    1.98     12.49      1.09      0.32        0.045     10.49       11.88     18.49        0.212      12.49     169 M2      217      0.096  5.6e-10   holds
+fs       low       85     1.62     12.71      1.15      0.32        0.008     10.15       11.51     18.28        0.300      12.71     165 MC2     215      0.091  5.0e-06   holds
+fs       low       85     1.98     12.74      1.09      0.32        0.019     10.17       11.51     18.28        0.301      12.74     257 M2      217      0.094  7.0e-06   holds
+fs       high      -40    1.62     8.94       1.33      0.19        0.019     7.19        17.50     27.06        0.187      8.94      134 M2      179      0.122  4.7e-10   holds
+fs       high      -40    1.98     8.96       1.43      0.19        0.061     7.21        17.50     27.06        0.188      8.96      137 M2      180      0.128  1.7e-09   holds
+fs       high      85     1.62     8.78       1.33      0.19        0.010     6.80        16.90     26.64        0.257      8.78      194 M2      179      0.142  8.4e-06   holds
+fs       high      85     1.98     8.79       1.43      0.19        0.027     6.80        16.90     26.64        0.258      8.79      198 M2      180      0.146  1.4e-05   holds
+=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ===========  =========  ========  ==========  =======  =====  ========  ======================
 
 Every row holds at every crossing. The four sf products with res low read
 2.07 % to 2.11 % on the temperature row, so they are sign-off corners, where
 temperature_mismatch holds them over 30 samples. The slowest start-up is
-17.8 us (ff, -40 C, res and cap high, where the filter is slowest) and the
-tightest stack 89 mV (MC2 at ss,
-85 C, 1.62 V, res low). ss_reslow_cold stays a sign-off corner because the
-supply row once failed there.
+18.0 us to 90 % and 28.0 us to within 1 % (ff, -40 C, res and cap high,
+where the filter is slowest), the highest output floor 0.315 V (ss, 85 C,
+1.98 V, res low) and the tightest stack 88 mV (MC2 at ss, 85 C, 1.62 V, res
+low). ss_reslow_cold stays a sign-off corner because the supply row once
+failed there. The table comes from one ``make crossings`` run with all five
+cells drawn and extracted.

@@ -11,6 +11,10 @@ voltage by a small, negatively drifting term, and an RC filter carries it to
 the two sinks. A start-up circuit pulls the loop out of its zero state at
 power-up and turns itself off once the loop runs.
 
+The IP is delivered as the drawn macro ``zebias``, 97.97 um x 161.69 um
+(0.0158 mm2), with its pins on met4 at its edges, and as the SPICE netlists
+of its five cells.
+
 The IP is analog only. It has no logic, so it has no logic testbench, no
 OpenROAD flow and no planted logic fault.
 
@@ -37,37 +41,44 @@ Block diagram
       | RF and CF                    |        |
       +---------------+--------------+        |
                    ng |                       |
-            +---------+----------+------------+
-            |                    |
-     zebias_sink (xsink1)   zebias_sink (xsink2)
-            |                    |
-          iout1                iout2
+      +---------------+-----------------------+---------+
+      | zebias_sinks: MS1, MS2 (gate ng), MSC1, MSC2     |
+      |               (gate ncas)                        |
+      +------------+--------------------+----------------+
+                   |                    |
+                 iout1                iout2
 
 Pins
 ----
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 50
+   :widths: 8 8 30 30
 
    * - Pin
      - Type
      - Description
+     - On the macro (met4, um from its lower left corner)
    * - vdd
      - supply
      - 1.62 V to 1.98 V
+     - strap along the whole top edge, 1.6 um wide, labelled at (0, 160.09) to (1.6, 161.69)
    * - vss
      - ground
      - ground and substrate
+     - spine at the right, from the bottom edge, labelled at (94.775, 0) to (96.375, 1.6)
    * - iout1
      - output
      - first 10 uA sink, to the LNA bias mirror
+     - (0, 0) to (2, 2) at the bottom edge
    * - iout2
      - output
      - second 10 uA sink, to the VCO bias mirror
+     - (2.5, 0) to (4.5, 2) at the bottom edge
 
 Each output sinks its current from the pin. Connect it to the diode of your
-PMOS mirror, or to any node that stays between 0.9 V and the supply.
+PMOS mirror. "Connecting the outputs" below gives the voltage that each
+output needs.
 
 Operating conditions
 --------------------
@@ -91,9 +102,14 @@ Operating conditions
      - 27
      - 85
      - C
-   * - Output voltage, each output
+   * - Output voltage, each output, as the specification holds it
      - 0.9
      - 1.2
+     - vdd
+     - V
+   * - Output voltage, each output, current within 1 % of its 1.2 V value (output_floor)
+     - 0.5
+     -
      - vdd
      - V
    * - Supply ramp time, 0 V to vdd
@@ -107,8 +123,9 @@ and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and five
 crossings that the corner scan flagged: ss_reslow_cold (ss, 1.62 V, -40 C,
 res and cap low), sf_reslow_cold and sf_reslow_hot (sf, res and cap low,
 1.62 V, -40 C and 85 C), and the same two at 1.98 V
-(sf_reslow_cold_high_supply, sf_reslow_hot_high_supply). Every row below is
-judged at all eight unless its Worst at column names fewer.
+(sf_reslow_cold_high_supply, sf_reslow_hot_high_supply). Every row below of
+source T or M is judged at all eight unless its Worst at column names fewer,
+and every row of source C or L at tt, ss_cold and ff_hot.
 
 Electrical characteristics
 --------------------------
@@ -120,15 +137,16 @@ which runs ``signoff run --release`` on ``signoff/zebias.toml`` and
 table of the README from the same run, so the two agree figure for figure. The Source column says where each figure comes
 from:
 
-- T: the transistors, with the core, the start-up circuit and the filter
-  simulated from their extracted layouts (capacitance only) and the mirror
-  and the sinks from their schematics, which carry junction areas and
-  estimated wire capacitance. signoff labels these rows "on the schematic",
-  because two cells are schematic.
+- T: the transistors, with all five cells simulated from their extracted
+  layouts (capacitance only), joined by the top schematic
+  ``cells/zebias.spice``, which carries the capacitance of the macro's
+  straps and buses as extracted from the macro.
 - M: the compiled Verilog-A model, fitted at the corner and compared with
   the same transistors.
 - C: one drawn cell alone, from its extracted layout, at tt, ss_cold and
   ff_hot (``signoff/zebias_layout.toml``).
+- L: the extracted macro as a whole, straps included, at the same corners
+  and in the same configuration.
 
 Min and Max are taken over every corner, output, ramp, temperature end and
 mismatch sample that the row is judged at. Typ is the worst figure at tt.
@@ -142,7 +160,11 @@ hold the loop gain of the self-bias loop under 0.8, which is how its
 stability is shown, the start-up at 1.98 V on a slow cold part, the
 temperature row in each of 30 seeded mismatch samples, the saturation margin
 of every cascode and mirror, the residual start-up kick, the sinks' margin
-over temperature, and the model's supply, output and noise terms.
+over temperature, the time to settle within 1 % of the final current
+(settle_time, which any ringing fails), the lowest output voltage that keeps
+the current within 1 % (output_floor), the current into a plain PMOS diode
+load (diode_load), the model's supply, output and noise terms, one row on
+each drawn cell alone and the output current of the extracted macro.
 
 Curves
 ------
@@ -165,7 +187,7 @@ density is drawn over it. The core's noise, carried through the filter to
 both sinks, sets the density up to a few hundred kilohertz, and the sinks'
 own noise sets the floor above (2.4 pA/rtHz at tt in the fit). The fitted
 filter pole lies between 41 kHz and 59 kHz at the sign-off corners. Between
-1 kHz and 30 kHz the density at tt falls from 29 pA/rtHz to 16 pA/rtHz, above
+1 kHz and 30 kHz the density at tt falls from 28 pA/rtHz to 16 pA/rtHz, above
 the 15 pA/rtHz that the specification sets at 100 kHz.
 
 .. image:: plots/startup_ss_cold.png
@@ -177,10 +199,15 @@ sign-off corner.
 Using the IP
 ------------
 
-The netlist is ``cells/zebias.spice`` (subcircuit ``zebias vdd vss iout1
-iout2``) with its five blocks, ``cells/zebias_core.spice``,
+Place the macro from ``build/gds/zebias.gds`` (``make layout``), whose top
+cell ``zebias`` holds the five leaf cells. Its pins are on met4, so route to
+them on met4 or met5. It has its own vss spine and vdd strap; join the
+receiver's supply to them at the pins. Nothing of the macro is on met5.
+
+For simulation, the netlist is ``cells/zebias.spice`` (subcircuit ``zebias
+vdd vss iout1 iout2``) with its five cells, ``cells/zebias_core.spice``,
 ``zebias_mirror.spice``, ``zebias_startup.spice``, ``zebias_filter.spice``
-and ``zebias_sink.spice``. Include all six with the kit's models, for
+and ``zebias_sinks.spice``. Include all six with the kit's models, for
 example as below, with PDK_ROOT replaced by the folder of your kit::
 
    .lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -188,23 +215,48 @@ example as below, with PDK_ROOT replaced by the folder of your kit::
    .include cells/zebias_mirror.spice
    .include cells/zebias_startup.spice
    .include cells/zebias_filter.spice
-   .include cells/zebias_sink.spice
+   .include cells/zebias_sinks.spice
    .include cells/zebias.spice
    xbias vdd 0 lna_bias vco_bias zebias
 
-Note the following when you connect it:
+The top netlist carries the capacitance of the macro's straps and buses to
+vss, 2 fF to 28 fF a net. The sign-off simulates the five cells from their
+extracted layouts, which these schematics match in LVS; ``signoff extract
+signoff/zebias_layout.toml zebias`` writes the extracted macro as one
+netlist, ``build/extracted/zebias.spice``, with the same ports.
 
-- Keep each output between 0.9 V and the supply. Below 0.9 V the cascode
-  leaves saturation and the output-voltage row no longer holds.
-- The load of each output in the sign-off runs is a 1.2 V source through an
-  ammeter. A plain pfet_01v8 diode from a 1.62 V supply sits one VSG below
-  the supply, which at ss and -40 C can be less than 0.9 V, so check your
-  mirror's VSG there.
+Connecting the outputs
+~~~~~~~~~~~~~~~~~~~~~~
+
+The specification holds each output within 1 % of its 1.2 V current from
+0.9 V to the supply, and the output_voltage row judges that range. The
+output cascode holds the current well below 0.9 V: the output_floor row
+measures the lowest voltage down to which each output stays within 1 % of
+its 1.2 V current, by a sweep from 1.2 V to 0 V, and it is 0.19 V to 0.29 V
+over the sign-off corners (highest at sf_reslow_hot_high_supply). The project holds it
+under 0.5 V. So:
+
+- Any node that stays above 0.5 V at every corner keeps the current within
+  1 % of its 1.2 V value, with the margin that output_floor signs off.
+  Over the 40 crossings of ``make crossings`` the highest floor was
+  0.315 V (ss, 85 C, 1.98 V, res low). From 0.9 V to the supply the finer
+  output_voltage row holds as well.
+- A plain pfet_01v8 diode from the supply is a good load. The diode_load row
+  feeds each output into a pfet_01v8 diode of W 20 um, L 1 um on vdd, and
+  the current moves by at most 0.056 % from its 1.2 V value. The diode
+  sits at 0.36 V to 0.95 V across the sign-off corners, lowest at sf_reslow_cold
+  (-40 C, 1.62 V, res low), above the floor at each. A narrower or longer
+  diode sits lower; keep it above about 0.35 V at -40 C, 1.62 V and res low.
 - The outputs share one gate through the filter, so their noise below a few
   hundred kilohertz is largely correlated.
+
+Power-up and supply
+~~~~~~~~~~~~~~~~~~~
+
 - Supply ramps from 1 us to 1 ms were run. The start-up circuit needs no
-  enable, and the reference reaches 90 % of its final current within 20 us
-  of the supply passing 1.62 V.
+  enable. The reference reaches 90 % of its final current within 20 us of
+  the supply passing 1.62 V (startup_time, 16.9 us worst), and stays within
+  1 % of it from 26.1 us after that point at the latest (settle_time).
 - The IP has no power-down pin. Its supply current, without the two
   outputs, is in the table above.
 
@@ -311,49 +363,90 @@ Layout
 ------
 
 ``make layout`` runs ``layout/zebias_layout.py``, one klayout.db script, and
-writes the GDS of the three drawn cells to ``build/gds/``. The GDS is built,
-never committed. M1 and M2 form one common-centroid row of equal units with
-a shorted dummy at each end, R1 and the string are equal res_high_po
-segments side by side with shorted dummies, and CF is a 2 x 2 array of
-cap_mim_m3_1 units with RF beside it. Every cell is clean in Magic DRC and
-the kit's KLayout DRC deck, and matches its schematic in netgen LVS.
+writes the GDS of the five leaf cells and of the macro to ``build/gds/``,
+with a PNG of each beside the script. The GDS is built, never committed.
+Every size is the schematic's. Every cell and the macro are clean in Magic
+DRC and the kit's KLayout DRC deck, and match their schematics in netgen LVS
+(the signoff run of ``signoff/zebias_layout.toml``, which also runs one
+planted open strap in the macro and one planted dummy-gate slip in the core,
+and catches both by LVS).
+
+- zebias_core: M1 and M2 form one common-centroid row of equal units with a
+  shorted dummy at each end, and R1's segments lie side by side with
+  shorted dummies.
+- zebias_mirror: MP0, MP1, MP3 and MP4 are eight fingers each of W 18.75 um,
+  L 3 um, as drain-sharing pairs in two equal rows ordered ABCD DCBA, so
+  that every device has its centroid at the middle, with a shorted dummy
+  finger at each row end, in one n-well with an n-tap ring on vdd.
+- zebias_startup: the kick, its sense and the weak pull-up in one row.
+- zebias_filter: the string's equal res_high_po segments with shorted
+  dummies, RF beside them, and CF as a 2 x 2 array of cap_mim_m3_1 units.
+- zebias_sinks: MS1 and MS2 as four units each of W 11.75 um, L 6 um, in
+  drain-sharing pairs A B B A in one diffusion with a shorted dummy at each
+  end, and MSC1 and MSC2 beside them, A B B A.
+- zebias: the filter, the sinks, the core and the mirror stacked 2 um apart
+  from the bottom, with the start-up to the right of the mirror. The
+  inter-block nets nd, nin, S, ncas and nb run on met3 buses up a channel
+  at the left edge, with a met2 spur into each leaf's port; nd and nin
+  cross straight to the start-up, and ng rises on met4 from the filter's
+  top-plate strap to the sinks. A met4 spine at the right joins every vss
+  rail, and a met4 strap along the top edge joins the mirror's n-tap ring
+  and the start-up's vdd rail.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 16 10 40
+   :widths: 14 18 10 40
 
    * - Cell
      - Size
      - Area
      - Pins (metal)
    * - zebias_core
-     - 82.4 um x 43.7 um
+     - 82.39 um x 43.65 um
      - 3596 um2
      - nin, nb, nd, S, ncas (met2), vss (met1)
+   * - zebias_mirror
+     - 67.59 um x 44.94 um
+     - 3038 um2
+     - nd, nin, S, ncas (met2), vdd (met1)
    * - zebias_startup
-     - 22.4 um x 10.6 um
+     - 22.38 um x 10.55 um
      - 236 um2
      - nin, nd (met2), vdd, vss (met1)
    * - zebias_filter
-     - 87.8 um x 44.3 um
+     - 87.78 um x 44.27 um
      - 3886 um2
      - S, nb (met1), ng (met4), vss (met1)
+   * - zebias_sinks
+     - 85.36 um x 19.05 um
+     - 1626 um2
+     - out1, out2, ng, ncas (met2), vss (met1)
+   * - zebias
+     - 97.97 um x 161.69 um
+     - 15841 um2
+     - vdd, vss, iout1, iout2 (met4)
+
+The macro takes 0.0158 mm2 of the 0.02 mm2 that the plan budgets. The
+extracted capacitance of nd, which the start-up budget holds under 20 pF, is
+6.61 pF to 7.50 pF, highest at ss_cold, on the mirror alone (mirror_nd_cap).
+
+.. image:: ../layout/zebias.png
 
 .. image:: ../layout/zebias_core.png
+
+.. image:: ../layout/zebias_mirror.png
 
 .. image:: ../layout/zebias_startup.png
 
 .. image:: ../layout/zebias_filter.png
 
-The mirror and the two sinks are not drawn yet. They are simulated from
-their schematics with estimated wire capacitance, and the top level is not
-assembled as a layout.
+.. image:: ../layout/zebias_sinks.png
 
 What is not met
 ---------------
 
 - The stretch row temperature_stretch (1.5 %) is missed. Its best figure is
-  2.11 % at sf_reslow_cold, and 1.54 % at ff_hot, the worst locked corner.
+  2.11 % at sf_reslow_cold, and 1.59 % at ff_hot, the worst locked corner.
   Three recorded attempts (``make robust``, schematic) reached 2.47 %,
   1.96 % and 2.11 % at their worst crossings. The sinks sit about 0.22 V
   below their temperature cross-point, so every millivolt of gate error

@@ -4,12 +4,15 @@ Design review
 The plan of Zebias was reviewed twice by hand calculation before any circuit
 was built. The first circuit was then run at corner crossings outside its
 sign-off corners, the revised plan was read a third time, and the model was
-reviewed once its first cut ran. These tables
-keep each finding with its failing case, its severity, what was done about it
-and the test or run that now covers it. "signoff run" means ``make signoff``
-(``signoff run signoff/zebias.toml``), which simulates the extracted netlists
-of the core, the start-up and the filter with the mirror and the sinks from
-their schematics, and the row names are those of the sign-off configuration.
+reviewed once its first cut ran, and the built circuit was reviewed before the
+mirror and the sinks were drawn. These tables keep each finding with its
+failing case, its severity, what was done about it and the test or run that
+now covers it. "signoff run" means ``make signoff``
+(``signoff run signoff/zebias.toml``), and the row names are those of the
+sign-off configuration. Until the mirror and the sinks were drawn, that run
+simulated the extracted core, start-up and filter with the mirror and the
+sinks from their schematics; the last table's runs have all five cells
+extracted.
 The first two tables were written for the first circuit, and their figures
 come from signoff runs of that circuit on the schematic. Tests are in
 ``tests/test_measure.py`` and ``tests/test_fit.py``.
@@ -207,8 +210,8 @@ and the signoff run named in each row.
        L 1 um, so that its VGS sits near threshold and MS keeps its drain
        voltage from the lower ncas (finding 16).
      - The project's stack_margin row at every sign-off corner (107 mV
-       worst, at ss_reslow_cold) and ``make crossings`` (89 mV worst, MC2
-       at ss, 85 C, 1.62 V, res low). The ``make robust`` headroom and stack
+       worst, at ss_reslow_cold) and ``make crossings`` (88 mV worst, MC2
+       at ss, 85 C, 1.62 V, res low, with all five cells extracted). The ``make robust`` headroom and stack
        scans record the sizes that were tried.
    * - C4
      - ss_reslow_cold and ff, 85 C, 1.62 V, res low: the MC2 stack kept
@@ -227,8 +230,9 @@ and the signoff run named in each row.
        W 4 um, L 3 um (M2 eight), and the mirror W 150 um, L 3 um. Four
        units also lower M1's overdrive, which reduces the tilt of the
        resistor corners, and the tap was retuned to 1/30.
-     - temperature_mismatch at every sign-off corner (2.51 % worst, at
-       sf_reslow_cold, in the last signoff run) and the mismatch scan of
+     - temperature_mismatch at every sign-off corner (2.40 % worst, at
+       sf_reslow_cold, in the release run with all five cells extracted)
+       and the mismatch scan of
        ``make robust`` (1.22 % to 2.22 % over 30 samples at this crossing).
    * - C6
      - sf, 85 C, 1.62 V, res low: the temperature row read 2.05 %, up to
@@ -237,7 +241,7 @@ and the signoff run named in each row.
      - As for C5. This crossing now reads 2.11 % nominal, the highest of
        the 40, so the four sf products with res low are sign-off corners.
      - temperature_mismatch at sf_reslow_cold, sf_reslow_cold_high_supply,
-       sf_reslow_hot and sf_reslow_hot_high_supply (2.51 % worst).
+       sf_reslow_hot and sf_reslow_hot_high_supply (2.40 % worst).
 
 Third reading
 -------------
@@ -327,8 +331,10 @@ scans" and "Sink bias point".
    * - Temperature over 30 samples
      - 2.25 % at tt, 2.27 % at ss_cold, 2.25 % at ff_hot, 2.88 % at
        ss_reslow_cold, 2.08 % at sf, 85 C, 1.62 V, res low.
-     - 0.78 %, 1.51 %, 1.94 %, 1.68 % and 2.51 % at the same conditions
-       (signoff run, extracted core).
+     - 0.79 %, 1.26 %, 1.89 %, 1.76 % and 2.40 % at the same conditions
+       (the release run, all five cells extracted; 0.78 %, 1.51 %, 1.94 %,
+       1.68 % and 2.51 % with only the core, start-up and filter
+       extracted).
    * - Other rows
      - All met at nine corners. Supply current about 8 uA at tt.
      - All met at the eight sign-off corners and the 40 crossings. Supply
@@ -336,8 +342,9 @@ scans" and "Sink bias point".
    * - Area
      - Four 192 um\ :sup:`2` M1 units, four 900 um\ :sup:`2` mirror devices,
        twelve resistor segments, none drawn.
-     - Core 3596 um\ :sup:`2`, start-up 236 um\ :sup:`2` and filter
-       3886 um\ :sup:`2`, drawn.
+     - Core 3596 um\ :sup:`2`, mirror 3038 um\ :sup:`2`, start-up
+       236 um\ :sup:`2`, filter 3886 um\ :sup:`2` and sinks
+       1626 um\ :sup:`2`, drawn, in a macro of 15841 um\ :sup:`2`.
 
 The form with the sinks at VCP does not beat the present form on
 temperature_mismatch at every sign-off corner, so the present form stays.
@@ -449,7 +456,8 @@ wrote the datasheet, unless the row says otherwise.
        of the signoff run it misses model_noise at four of the eight
        corners, by up to 21.3 % at tt. A wide restart search of the noise
        fit reached the same 21.3 %, so the miss comes from the model's
-       form, not from the optimizer.
+       form, not from the optimizer. These figures are from before the mirror
+       was drawn; case 36 plants the fault in its layout too.
 
 The review found the cross terms sound. The supply sweep at the other
 temperature end stayed within 0.138 % of the 1.8 V current at tt, ss_cold,
@@ -458,3 +466,120 @@ supply within 0.155 %. ngspice restores the deck temperature after a
 ``dc temp`` sweep, so the later sweeps of both decks run at the corner's
 temperature. The review did not run ``signoff run``, the dc or start-up
 benches, mismatch samples or the 1 ms ramp.
+
+Review of the built circuit
+---------------------------
+
+The built circuit was run outside the sign-off on the extracted core,
+start-up and filter, and the findings below were repaired before the mirror
+and the sinks were drawn. The drawing of the mirror, the sinks and the
+macro then added the cases after them. "signoff run" here means
+``make signoff`` on both configurations once the macro was drawn, with all
+five cells extracted; its figures are those of the results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - ss_cold, transient benches with the outputs on ideal 1.2 V sources
+       through ammeters: under trapezoidal integration the output current
+       rang at two time steps per period, about 2 % and growing, while ng,
+       nb and S stood still. The dc bench read 9.24 uA where the settled
+       current was 9.12 uA (the extracted core, start-up and filter then),
+       and the supply current was averaged over 9 us, which hid the same
+       ringing.
+     - A signed-off figure 1.3 % off.
+     - Every transient bench (dc, match, startup, block_filter, macro and
+       diode) integrates with gear and reads each settled figure at one
+       point in time, with no average. A project row, settle_time, takes
+       the time from the supply passing 1.62 V until each output stays
+       within 1 % of its final current, on both ramps at every sign-off
+       corner, so any ringing fails it.
+     - settle_time in signoff run (26.1 us worst, ss_cold, 1 us ramp,
+       against 40 us). The band measurement has its tests in
+       ``tests/test_measure.py``: a known exponential answer, ringing with
+       either extreme first, ringing that lasts, a figure before the
+       supply's crossing, and missing or garbled tables.
+   * - 32
+     - filter_settling read 8.05 us and then 8.90 us at ss_cold in two runs
+       with no change to the cells.
+     - None; the row's limit is 12 us.
+     - Not the integration: block_filter gave 8.90 us at ss_cold at every
+       commit since the filter was drawn, and the same under gear as under
+       trapezoidal integration. 8.05 us was not reproduced, and its run is
+       not known.
+     - filter_settling in signoff run, 9.01 us at ss_cold with the
+       extracted sink pair as the bench's load.
+   * - 33
+     - Output compliance: each output held within 1 % of its 1.2 V current
+       down to 0.20 V to 0.28 V in runs outside the sign-off, and a
+       pfet_01v8 diode of W 20 um, L 1 um on each output settled at 0.40 V
+       at ss_cold with the current within 1 %. The datasheet gave 0.9 V and
+       warned against plain PMOS diodes.
+     - Load guidance too strict, and a usual load advised against.
+     - A project row, output_floor, takes the lowest output voltage down to
+       which each output stays within 1 % of its 1.2 V current (at most
+       0.5 V), and diode_load the change of the current into that diode
+       (at most 1 %). The datasheet gives both beside the specification's
+       0.9 V and rewrites the load guidance from them.
+     - output_floor (0.29 V worst) and diode_load (0.054 % worst) in
+       signoff run; the floor measurement's tests in
+       ``tests/test_measure.py`` (known answer in both sweep directions,
+       leaving the band on either side, a dip above the knee, a band never
+       left, a missing reference, garbled tables).
+   * - 34
+     - The README's results table came after a long paragraph on where
+       the figures come from.
+     - Readers met the table late.
+     - The README opens with what the IP is, the block diagram and the
+       table; the sources follow the table.
+     - The README as now written.
+   * - 35
+     - The mirror drawn: the extracted capacitance of nd must stay under
+       the 20 pF that the start-up budget allows.
+     - Start-up time.
+     - Eight fingers of W 18.75 um for each device in two rows, which keep
+       nd's gate area at the schematic's.
+     - mirror_nd_cap (7.50 pF worst, ss_cold) and startup_time (16.9 us
+       worst) in signoff run.
+   * - 36
+     - The planted mirror fault narrowed MP4 in the schematic alone. Once
+       the benches simulate the extracted mirror, the full-width MP4 of the
+       layout is what they run, and the fault would no longer move
+       model_noise.
+     - A planted fault that no longer reaches the simulation.
+     - The patch narrows MP4 in the mirror's schematic and in the layout
+       script together (three of its four drain columns in each row go to
+       the vdd ring, 37.5 um of 150 um left on ncas), and the fault's
+       build step draws the layout again.
+     - The faults check of signoff run: model_noise reads 21.8 % against
+       10 % at ss_cold and misses at five of the eight corners. The patched
+       mirror matched its patched schematic in LVS in a trial run of
+       ``signoff extract``.
+   * - 37
+     - The sinks drawn: the ratio of the two sinks is a row, so their units
+       must share one centroid.
+     - The mismatch_stretch row.
+     - zebias_sinks draws MS1 and MS2 as four units each, A B B A in one
+       diffusion with shorted dummies, and replaces the two instances of
+       zebias_sink.
+     - sink_ratio (under 1e-8 % with no mismatch) and sink_ratio_mismatch
+       (-1.40 % to 1.17 % at three sigma) on the pair alone, and
+       mismatch_stretch (1.58 % at three sigma) on the whole IP.
+   * - 38
+     - The macro: the straps between the leaves add capacitance that the
+       schematic lacked, and a strap that misses its port leaves a leaf
+       unconnected while every leaf still passes LVS alone.
+     - A floating sink gate or open loop in the placed IP.
+     - The macro is held to DRC and LVS as a cell of its own, its top
+       schematic carries each net's strap capacitance from the extracted
+       macro, and its own bench simulates the extracted macro.
+     - macro_iout (8.95 uA to 11.74 uA) and the lvs and drc checks of
+       signoff run on zebias; the planted open ng strap,
+       ``tests/faults/macro_ng_open.patch``, is caught by the macro's LVS.

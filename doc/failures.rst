@@ -88,7 +88,7 @@ W 0.5 um and L 3 um, ran at about 0.9 V of overdrive, so ncas rose with
 temperature by about 1.6 mV/K while the mirror diode left less room. MB is
 W 0.5 um, L 1.5 um, and MC2 is W 4 um for a lower Vdsat. With the lower ncas
 the sinks lost drain voltage, so MSC is W 40 um, whose VGS sits near its
-threshold. The worst stack now keeps 89 mV over the 40 crossings.
+threshold. The worst stack now keeps 88 mV over the 40 crossings.
 
 Supply row missed at fs with res low
 ------------------------------------
@@ -191,3 +191,48 @@ takes current out of the output as the supply rises. The transistors' output
 current rises instead, because the supply reaches the sinks' gates, so the
 fit drove the capacitor to zero and missed the ripple by a factor of 20 at
 10 MHz. The term is now a current of csup times dV(vdd)/dt into each sink.
+
+Outputs rang under trapezoidal integration
+------------------------------------------
+
+At ss_cold the dc bench, with each output on an ideal 1.2 V source through
+an ammeter, read 9.24 uA where the settled current was 9.12 uA. Trapezoidal
+integration rang on the outputs at two time steps per period, about 2 % and
+growing, while ng, nb and S stood still, and the supply current had been
+averaged over 9 us, which hid it. Every transient bench now integrates with
+gear and reads each settled figure at one point, and the settle_time row
+fails any ringing.
+
+Wide dummy strap beside a gate pad
+----------------------------------
+
+The first drawn sink pair tied each dummy gate to its outer column with one
+met1 block over the whole dummy. The block is wide metal, which needs
+0.28 um to the next gate pad, and the DRC decks flagged it. Each dummy gate
+is now tied by a bent strip, from the outer column up to the gate pad and
+across it; the drawn mirror ties its dummies the same way.
+
+A merge dropped the sinks' cell
+-------------------------------
+
+Merging the drawn mirror into the layout script lost the last line of
+``draw_sinks``, ``return canvas.cell``, so the script crashed before it
+wrote the sinks' GDS. The line is back, and ``make layout`` draws every cell
+in one run, so such a loss stops the build.
+
+Planted mirror fault lost its reach
+-----------------------------------
+
+The planted mirror fault narrowed MP4 in the schematic alone. Once the
+benches simulated the extracted mirror, they ran the full-width MP4 of the
+layout, and model_noise would no longer have moved. The patch now narrows
+MP4 in the schematic and in the layout script together, and the fault's
+build step draws the layout again, as the R1 fault does.
+
+Macro buses short of their via2
+-------------------------------
+
+The first macro ended each met3 bus at the edge of its last met2 spur,
+0.06 um past the via2, under the 0.065 um by which met3 must enclose a
+via2. Magic and the kit's KLayout deck each flagged the twelve bus ends.
+Each bus now ends half its width, 0.2 um, past the centre of its last spur.

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_reslow_cold", "sf_reslow_cold", "sf_reslow_cold_high_supply",
            "sf_reslow_hot", "sf_reslow_hot_high_supply"]
 COLORS = dict(zip(CORNERS, plt.get_cmap("tab10").colors))
-TRANSISTORS = "Transistors: extracted core, start-up and filter, schematic mirror and sinks"
+TRANSISTORS = "Transistors: all five cells extracted, with the strap capacitance of the macro"
 
 
 class TableError(Exception):
