@@ -203,6 +203,9 @@ Place the macro from ``build/gds/zebias.gds`` (``make layout``), whose top
 cell ``zebias`` holds the five leaf cells. Its pins are on met4, so route to
 them on met4 or met5. It has its own vss spine and vdd strap; join the
 receiver's supply to them at the pins. Nothing of the macro is on met5.
+No LEF or other abstract view is written; a flow that needs one takes the
+pin boxes from the table of pins above and the outline from the layout
+table below.
 
 For simulation, the netlist is ``cells/zebias.spice`` (subcircuit ``zebias
 vdd vss iout1 iout2``) with its five cells, ``cells/zebias_core.spice``,
@@ -378,7 +381,8 @@ and catches both by LVS).
   L 3 um, as drain-sharing pairs in two equal rows ordered ABCD DCBA, so
   that every device has its centroid at the middle, with a shorted dummy
   finger at each row end, in one n-well with an n-tap ring on vdd.
-- zebias_startup: the kick, its sense and the weak pull-up in one row.
+- zebias_startup: the sense and the kick in one NMOS row, and the weak
+  pull-up above the tracks in its own n-well under the vdd tap.
 - zebias_filter: the string's equal res_high_po segments with shorted
   dummies, RF beside them, and CF as a 2 x 2 array of cap_mim_m3_1 units.
 - zebias_sinks: MS1 and MS2 as four units each of W 11.75 um, L 6 um, in

@@ -135,8 +135,8 @@ voltage down to which each output stays within 1 % of its 1.2 V current
 (the floor bench sweeps the output from 1.2 V to 0 V in 5 mV steps). It is
 0.19 V to 0.29 V, well under the 0.9 V to which the specification holds the
 output-voltage row. diode_load feeds each output into a plain pfet_01v8
-diode of W 20 um, L 1 um on vdd, which sits at 0.36 V to 0.95 V across the sign-off corners, and compares the
-current with that at 1.2 V. Every transient bench integrates with gear,
+diode of W 20 um, L 1 um on vdd, which sits at 0.36 V to 0.95 V across the
+sign-off corners, and compares the current with that at 1.2 V. Every transient bench integrates with gear,
 because trapezoidal integration rang on the outputs at ss_cold.
 
 `make crossings` ran the short benches once on all 40 products of process
@@ -216,7 +216,8 @@ in netgen LVS (the signoff run of `signoff/zebias_layout.toml`).
   equal rows, each row ABCD DCBA (A is MP0), so that every device has its
   centroid at the middle, with a shorted dummy finger at each row end, in
   one n-well with an n-tap ring on vdd and a tap strip between the rows.
-- zebias_startup: the kick, its sense and the weak pull-up in one row.
+- zebias_startup: the sense and the kick in one NMOS row, and the weak
+  pull-up above the tracks in its own n-well under the vdd tap.
 - zebias_filter: the string's 30 equal res_high_po segments with a shorted
   dummy at each side, RF beside them, and CF as a 2 x 2 array of
   cap_mim_m3_1 units on one bottom plate.
