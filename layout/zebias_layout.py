@@ -110,6 +110,16 @@ class Canvas:
         self.cell.shapes(self.layout.layer(number, TEXT)).insert(db.Text(net, db.Trans(snap(centre.x), snap(centre.y))))
         self.cell.shapes(self.layout.layer(number, PIN)).insert(box)
 
+    def label_tracks(self, track, nets):
+        """Label each net's met2 track as a port at its left end."""
+        for net in nets:
+            box = track[net]
+            self.label(net, "met2", db.Box(box.left, box.bottom, box.left + WIRE, box.top))
+
+    def label_rail(self, net, rail):
+        """Label a met1 tap rail as a port at its left end."""
+        self.label(net, "met1", db.Box(rail.left, rail.bottom, rail.left + TAP_HEIGHT, rail.top))
+
 
 # Devices
 
@@ -361,10 +371,8 @@ def draw_core(layout):
     drop(canvas, segments[-1][0], rail)
 
     # Label the ports
-    for net in ("nin", "nb", "nd", "S", "ncas"):
-        box = track[net]
-        canvas.label(net, "met2", db.Box(box.left, box.bottom, box.left + WIRE, box.top))
-    canvas.label("vss", "met1", db.Box(rail.left, rail.bottom, rail.left + TAP_HEIGHT, rail.top))
+    canvas.label_tracks(track, ("nin", "nb", "nd", "S", "ncas"))
+    canvas.label_rail("vss", rail)
     return canvas.cell
 
 
@@ -413,11 +421,9 @@ def draw_startup(layout):
     canvas.rect("met1", strap_x - WIRE // 2, rail.bottom, strap_x + WIRE // 2, gate.top)
 
     # Label the ports
-    for net in ("nin", "nd"):
-        box = track[net]
-        canvas.label(net, "met2", db.Box(box.left, box.bottom, box.left + WIRE, box.top))
-    canvas.label("vdd", "met1", db.Box(supply.left, supply.bottom, supply.left + TAP_HEIGHT, supply.top))
-    canvas.label("vss", "met1", db.Box(rail.left, rail.bottom, rail.left + TAP_HEIGHT, rail.top))
+    canvas.label_tracks(track, ("nin", "nd"))
+    canvas.label_rail("vdd", supply)
+    canvas.label_rail("vss", rail)
     return canvas.cell
 
 
@@ -494,7 +500,7 @@ def draw_filter(layout):
     canvas.label("nb", "met1", active[0][0])
     canvas.label("S", "met1", far_end)
     canvas.label("ng", "met4", db.Box(top_plate.left, top_plate.bottom, top_plate.left + 1200, top_plate.bottom + 1200))
-    canvas.label("vss", "met1", db.Box(rail.left, rail.bottom, rail.left + TAP_HEIGHT, rail.top))
+    canvas.label_rail("vss", rail)
     return canvas.cell
 
 
@@ -555,10 +561,8 @@ def draw_sinks(layout):
             riser(canvas, gate, track["ncas"])
 
     # Label the ports
-    for net in ("out1", "out2", "ng", "ncas"):
-        box = track[net]
-        canvas.label(net, "met2", db.Box(box.left, box.bottom, box.left + WIRE, box.top))
-    canvas.label("vss", "met1", db.Box(rail.left, rail.bottom, rail.left + TAP_HEIGHT, rail.top))
+    canvas.label_tracks(track, ("out1", "out2", "ng", "ncas"))
+    canvas.label_rail("vss", rail)
     return canvas.cell
 
 
@@ -624,10 +628,8 @@ def draw_mirror(layout):
             canvas.rect("met1", min(outer.left, gate.left), gate.bottom, max(outer.right, gate.right), gate.top)
 
     # Label the ports
-    for net in order:
-        box = track[net]
-        canvas.label(net, "met2", db.Box(box.left, box.bottom, box.left + WIRE, box.top))
-    canvas.label("vdd", "met1", db.Box(bottom.left, bottom.bottom, bottom.left + TAP_HEIGHT, bottom.top))
+    canvas.label_tracks(track, order)
+    canvas.label_rail("vdd", bottom)
     return canvas.cell
 
 
