@@ -142,16 +142,22 @@ def check_run(time, t0):
         raise MeasureError(f"t0 = {t0:g} s lies outside the run")
 
 
-def settling_time(time, current, t0):
-    """Return the time in seconds from t0 until the current last reaches 90% of its final value."""
+def settling_run(time, current, t0):
+    """Check a start-up run and return its time and current as arrays, with the final current."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     check_run(time, t0)
-
-    # Find the last sample under the threshold
     final = current[-1]
     if final <= 0:
         raise MeasureError(f"the final current is not positive ({final:g} A)")
+    return time, current, final
+
+
+def settling_time(time, current, t0):
+    """Return the time in seconds from t0 until the current last reaches 90% of its final value."""
+    time, current, final = settling_run(time, current, t0)
+
+    # Find the last sample under the threshold
     threshold = SETTLED_FRACTION * final
     below = np.flatnonzero(current < threshold)
     if below.size == 0:
@@ -168,14 +174,9 @@ def settling_time(time, current, t0):
 
 def band_settling_time(time, current, t0):
     """Return the time in seconds from t0 until the current stays within 1% of its final value."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    check_run(time, t0)
+    time, current, final = settling_run(time, current, t0)
 
     # Find the last sample outside the band
-    final = current[-1]
-    if final <= 0:
-        raise MeasureError(f"the final current is not positive ({final:g} A)")
     outside = np.flatnonzero(np.abs(current - final) > SETTLED_BAND * final)
     if outside.size == 0:
         return 0.0
