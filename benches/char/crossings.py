@@ -55,6 +55,13 @@ def write_config(path):
     path.write_text("\n".join(lines))
 
 
+def slowest(runs, name):
+    """The largest start-up time, or infinity when a start-up that never ran printed none."""
+    if not any(name in figures for _, figures in runs):
+        return float("inf")
+    return collect(runs, name, max)
+
+
 def summarise(results, corner):
     dc = results["dc", corner]
     summary = {
@@ -67,11 +74,9 @@ def summarise(results, corner):
         "supply": collect(results["supply", corner], "dev_pct", max),
         "vout": collect(results["vout", corner], "dev_pct", max),
         "noise": collect(results["noise", corner], "in_pa", max),
-        "t90": collect(results["startup", corner], "t90_us", max) if any(
-            "t90_us" in figures for _, figures in results["startup", corner]) else float("inf"),
+        "t90": slowest(results["startup", corner], "t90_us"),
         "final": collect(results["startup", corner], "iout_end_ua", min),
-        "settle": collect(results["startup", corner], "settle_us", max) if any(
-            "settle_us" in figures for _, figures in results["startup", corner]) else float("inf"),
+        "settle": slowest(results["startup", corner], "settle_us"),
         "floor": collect(results["floor", corner], "floor_v", max),
     }
     margins = {stack: collect(dc, f"margin_{stack}_mv", min) for stack in STACKS}
