@@ -10,7 +10,9 @@ fcas 0 ncas vsense 1
 * mirror diode gate held at 0.8 V through an ammeter
 vnd nhold 0 0.8
 vmd nhold nd 0
-xdut nin nb nd S ncas 0 zebias_core
+* trim drivers on the corner's supply, every trim pin on vss
+vsup vdd 0 {vdd}
+xdut nin nb nd S ncas 0 0 0 vdd 0 zebias_core
 
 .control
 set num_threads=1

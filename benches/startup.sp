@@ -6,7 +6,19 @@ Zebias startup: output current after a supply ramp
 .param tstop = {tdelay + tramp + 100u}
 vsup vsrc 0 pwl(0 0 {tdelay} 0 {tdelay + tramp} {vdd})
 rsup vsrc vdd 1
-xdut vdd 0 o1 o2 zebias
+xdut vdd 0 o1 o2 t0 t1 t2 zebias
+
+* trim pins from the signed code (-4 to 3, every pin on vss at 0), each following the supply
+* through 1 kohm
+.param code = 0
+.param pin_r = 1k
+.param bits = {code < 0 ? code + 8 : code}
+etrim0 nd0 0 vdd 0 {bits - 2*floor(bits/2)}
+etrim1 nd1 0 vdd 0 {floor(bits/2) - 2*floor(bits/4)}
+etrim2 nd2 0 vdd 0 {floor(bits/4)}
+rt0 nd0 t0 {pin_r}
+rt1 nd1 t1 {pin_r}
+rt2 nd2 t2 {pin_r}
 
 * time at which the source reaches 1.62 V, carried as a voltage
 vt0 nt0 0 {tdelay + tramp*1.62/vdd}

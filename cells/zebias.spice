@@ -3,9 +3,9 @@
 * and buses: each is the capacitance of the net in Magic's c extraction of the macro, less that of the same net
 * in the five extracted leaf cells, rounded up to the femtofarad and put to vss (the extraction holds part of it
 * as coupling to the neighbouring net). They are ideal elements, which the macro's LVS takes out again.
-.subckt zebias vdd vss iout1 iout2
+.subckt zebias vdd vss iout1 iout2 trim0 trim1 trim2
 xmirror vdd nd nin S ncas zebias_mirror
-xcore nin nb nd S ncas vss zebias_core
+xcore nin nb nd S ncas trim0 trim1 trim2 vdd vss zebias_core
 xstartup vdd nin nd vss zebias_startup
 xfilter S nb ng vss zebias_filter
 xsinks iout1 iout2 ng ncas vss zebias_sinks

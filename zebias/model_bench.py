@@ -129,7 +129,7 @@ def deck(title, includes, body, vdd, prefix, pre=""):
 
 
 def transistor_deck(header, netlist, vdd):
-    body = "xdut vdd 0 o1 o2 zebias"
+    body = "xdut vdd 0 o1 o2 0 0 0 zebias"
     return deck("Zebias model bench: transistor sweeps", [header, netlist, TOP], body, vdd, "transistors")
 
 
