@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -58,7 +59,9 @@ def zoom(axes, detail):
 
 
 def finish(figure, axes, title, path, legend=None):
-    axes.set_title(title, fontsize=10)
+    # Wrap each title line to the figure's width, about 13 characters an inch at this size
+    width = int(figure.get_figwidth() * 13)
+    axes.set_title("\n".join(textwrap.fill(line, width) for line in title.split("\n")), fontsize=10)
     axes.legend(fontsize=7, **(legend or {}))
     axes.grid(alpha=0.3)
     figure.tight_layout()
