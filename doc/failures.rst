@@ -236,3 +236,39 @@ The first macro ended each met3 bus at the edge of its last met2 spur,
 0.06 um past the via2, under the 0.065 um by which met3 must enclose a
 via2. Magic and the kit's KLayout deck each flagged the twelve bus ends.
 Each bus now ends half its width, 0.2 um, past the centre of its last spur.
+
+Trim switches in the path of Iin
+--------------------------------
+
+The trim was first planned as a stage per bit that routes Iin through its
+unit or around it, so that three closed nfet_01v8 switches sit in the path
+at every code. At ss_cold those switches sit near 0.70 V, and a switch of
+W 10 um, L 0.15 um with its gate at 1.62 V measured 525 ohm at 0.65 V and
+1.02 kohm at 0.70 V (schematic, ``signoff sim`` on a scratch deck), against a
+tenth of a step of about 90 ohm. Its resistance also rises steeply towards
+the cold end, which would tilt the temperature row. The switches now select
+which tap of the string drives M1's gate. The string carries Iin at every
+code, and the tap tree carries no current, so its resistance makes no
+error.
+
+Trim steps of 12 % at the top of the range
+-------------------------------------------
+
+The first trim used units of 1/14 of R1, for R1 from 0.79 to 1.29 of its
+untrimmed value. At the low end of R1 the output current moved by 12 % a
+code at tt (schematic), so half a step was 6 %, over the 4 % of the
+trimmed_current row. The output falls about as R1 to the power -1.25 here,
+not -1.05 as planned, and an additive step is a larger share of a small R1.
+The units are now 1/18 of R1, for R1 from 0.83 to 1.22, which still brackets
+10 uA at ss_reslow_cold, and the step is 5.5 % to 9 %.
+
+MC2 squeezed at the code of most current
+----------------------------------------
+
+At code 3 the loop current rises by up to 1.45, which raises both MP0's
+gate drive and ncas. With MB at W 0.5 um, MC2 kept 11.7 mV at
+sf_reslow_hot and 46 mV at ss_reslow_cold (schematic, dc bench at code 3).
+MB is W 0.65 um, which lowers ncas by about 40 mV. The smallest stack
+margin over every code at the eight sign-off corners is then 87 mV (MC2,
+sf_reslow_hot, code 3), and M2 keeps 93 mV at ss_cold, code -4
+(schematic).
