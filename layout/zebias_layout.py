@@ -12,8 +12,13 @@ SIZES = {
     "m2": {"units": 8},
     "mc2": {"w": 4.0, "l": 1.0},
     "md": {"w": 120.0, "l": 3.0, "fingers": 4},
-    "mb": {"w": 0.5, "l": 1.5},
-    "r1": {"w": 1.41, "l": 50.0, "segments": 4},
+    "mb": {"w": 0.65, "l": 1.5},
+    "r1": {"w": 1.695, "l": 50.0, "segments": 4},  # the fixed part, from the lowest tap to nb
+    "trim": {"w": 6.38, "l": 12.5, "units": 7},
+    "switch": {"w": 4.0, "l": 0.15},
+    "keeper": {"w": 0.42, "l": 8.0},
+    "trim_cap": {"w": 3.0, "l": 3.0},
+    "inverter": {"wn": 0.42, "wp": 0.84, "l": 0.15},
     "mpu": {"w": 0.5, "l": 20.0},
     "msn": {"w": 2.0, "l": 1.0},
     "mk": {"w": 1.0, "l": 1.0},
@@ -62,6 +67,8 @@ CAPM_GAP = 1200
 PLATE_MARGIN = 500
 RING_GAP = 600        # n-tap ring to the PMOS diffusion
 WELL_MARGIN = 400
+SHORT_GAP = 320       # contact column to an L 0.15 gate, so that a riser passes its gate pad
+LINE_PITCH = 500      # met2 lines over the tap tree and the trim drivers
 
 
 def nm(microns):
@@ -123,14 +130,14 @@ class Canvas:
 
 # Devices
 
-def transistor(canvas, x, y, width, length, fingers=1, gate_side="top"):
-    """Diffusion, gates and contacts; returns the met1 of every diffusion column and gate pad."""
-    if length < 2 * 130 + LICON:
-        raise ValueError(f"gate length {length} nm leaves no room for the gate contact")
-    total = 2 * SD_END + fingers * length + (fingers - 1) * SD_INNER
+def transistor(canvas, x, y, width, length, fingers=1, gate_side="top", gap=CUT_TO_GATE):
+    """Diffusion, gates and contacts, with gap from each contact column to its gate; returns the met1 of every
+    diffusion column and gate pad."""
+    end, inner = max(SD_END, gap + LICON + 60), max(SD_INNER, 2 * gap + LICON)
+    total = 2 * end + fingers * length + (fingers - 1) * inner
     diffusion = canvas.rect("diff", x, y, x + total, y + width)
-    gates = [x + SD_END + index * (length + SD_INNER) for index in range(fingers)]
-    offset = CUT_TO_GATE + LICON // 2
+    gates = [x + end + index * (length + inner) for index in range(fingers)]
+    offset = gap + LICON // 2
     centres = [gates[0] - offset] + [gate + length + offset for gate in gates]
 
     columns = []
@@ -144,6 +151,9 @@ def transistor(canvas, x, y, width, length, fingers=1, gate_side="top"):
 
     pads = []
     for gate in gates:
+        if length < 2 * 130 + LICON:
+            pads.append(short_gate_pad(canvas, gate, y, width, length, gate_side))
+            continue
         if gate_side == "top":
             row_bottom = y + width + GATE_CUT_GAP
             canvas.rect("poly", gate, y - ENDCAP, gate + length, row_bottom + LICON + 80)
@@ -157,6 +167,23 @@ def transistor(canvas, x, y, width, length, fingers=1, gate_side="top"):
         vias = canvas.cuts("mcon", row, MCON, MCON_SPACE)
         pads.append(canvas.rect("met1", gate + 50, vias.bottom - 60, gate + length - 50, vias.top + 60))
     return {"box": diffusion, "columns": columns, "gates": pads}
+
+
+def short_gate_pad(canvas, gate, y, width, length, gate_side):
+    """A square poly pad beyond the diffusion for a gate too short to hold its own contact; returns its met1."""
+    centre = gate + length // 2
+    if gate_side == "top":
+        row_bottom = y + width + GATE_CUT_GAP
+        canvas.rect("poly", gate, y - ENDCAP, gate + length, row_bottom)
+    else:
+        row_bottom = y - GATE_CUT_GAP - LICON
+        canvas.rect("poly", gate, row_bottom + LICON, gate + length, y + width + ENDCAP)
+    cut = canvas.rect("licon", centre - LICON // 2, row_bottom, centre - LICON // 2 + LICON, row_bottom + LICON)
+    for layer, margin in (("poly", 80), ("npc", 100), ("li", 80)):
+        grown = cut.enlarged(margin, margin)
+        canvas.rect(layer, grown.left, grown.bottom, grown.right, grown.top)
+    canvas.rect("mcon", cut.left, cut.bottom, cut.right, cut.top)
+    return canvas.rect("met1", centre - 145, cut.bottom - 60, centre + 145, cut.top + 60)
 
 
 def tap_strip(canvas, box, implant, metal=True):
@@ -230,8 +257,30 @@ def via1(canvas, x, y):
 
 
 def tracks(canvas, nets, x0, x1, y):
-    """Horizontal met2 tracks, the first at y."""
-    return {net: canvas.rect("met2", x0, y + index * TRACK_PITCH, x1, y + index * TRACK_PITCH + WIRE) for index, net in enumerate(nets)}
+    """Horizontal met2 tracks, the first at y, each to x1 or to its own end where x1 maps nets to ends."""
+    return {net: canvas.rect("met2", x0, y + index * TRACK_PITCH, x1[net] if isinstance(x1, dict) else x1,
+                             y + index * TRACK_PITCH + WIRE) for index, net in enumerate(nets)}
+
+
+def line(canvas, x0, x1, y):
+    """A horizontal met2 line centred on y that reaches past the vias at x0 and x1."""
+    return canvas.rect("met2", min(x0, x1) - WIRE // 2, y - WIRE // 2, max(x0, x1) + WIRE // 2, y + WIRE // 2)
+
+
+def join(canvas, x0, x1, y):
+    """A met2 line at y with a via1 at each end."""
+    line(canvas, x0, x1, y)
+    via1(canvas, x0, y)
+    via1(canvas, x1, y)
+
+
+def contact(canvas, x, y, line_y, reach=None):
+    """A met1 strip at x from height y to the met2 line at line_y, with its via1; notes x in reach."""
+    y = snap(y)
+    canvas.rect("met1", x - WIRE // 2, min(y, line_y - WIRE // 2), x + WIRE // 2, max(y, line_y + WIRE // 2))
+    via1(canvas, x, line_y)
+    if reach is not None:
+        reach.append(x)
 
 
 def riser(canvas, box, track):
@@ -287,9 +336,11 @@ def implant(canvas, layer, boxes, margin=125):
 
 def draw_core(layout):
     canvas = Canvas(layout, "zebias_core")
-    unit, mb, mc2, md, r1 = (SIZES[name] for name in ("m1", "mb", "mc2", "md", "r1"))
+    unit, mb, mc2, md, r1, trim = (SIZES[name] for name in ("m1", "mb", "mc2", "md", "r1", "trim"))
     if SIZES["m2"]["units"] != 2 * unit["units"] or r1["segments"] % 2:
         raise ValueError("M2 needs twice the units of M1 and R1 an even number of segments")
+    if trim["units"] != 7:
+        raise ValueError("the tap tree is drawn for seven trim units")
 
     # Place the matched row, M2 M1 M2 for each M1 unit, which shares one centroid, then MB and MC2
     roles = ["dummy"] + ["m2", "m1", "m2"] * unit["units"] + ["dummy"]
@@ -299,41 +350,56 @@ def draw_core(layout):
         device = transistor(canvas, x, ROW_Y, nm(unit["w"]), nm(unit["l"]))
         row.append((role, device))
         x = device["box"].right + DEVICE_GAP
-    matched_right = x - DEVICE_GAP
     bias = transistor(canvas, x, ROW_Y, nm(mb["w"]), nm(mb["l"]))
     x = bias["box"].right + DEVICE_GAP
     cascode = transistor(canvas, x, ROW_Y, nm(mc2["w"]), nm(mc2["l"]))
     bottom_devices = [device for _, device in row] + [bias, cascode]
-    bottom_right = cascode["box"].right
     implant(canvas, "nsdm", [device["box"] for device in bottom_devices])
+    nsel_x = snap([device for role, device in row if role == "m1"][-1]["gates"][0].center().x)
 
-    # Stack the met2 tracks above the bottom row
-    row_top = max(device["box"].top for device in bottom_devices) + PAD_REACH
-    order = ["nc", "nd", "ncas", "nin", "nb", "S", "vss"]
-    track_y = row_top + 800
+    # Place MD above the track stack
+    order = ["nc", "nd", "ncas", "nsel", "nb", "S", "nin", "vss"]
+    track_y = max(device["box"].top for device in bottom_devices) + PAD_REACH + 800
     tracks_top = track_y + (len(order) - 1) * TRACK_PITCH + WIRE
-
-    # Place MD above the tracks and R1 beside it
-    md_y = tracks_top + 800 + PAD_REACH
-    diode = transistor(canvas, left, md_y, share(md["w"], md["fingers"], "MD finger width"), nm(md["l"]), md["fingers"], "bottom")
+    diode = transistor(canvas, left, tracks_top + PAD_REACH, share(md["w"], md["fingers"], "MD finger width"),
+                       nm(md["l"]), md["fingers"], "bottom")
     implant(canvas, "nsdm", [diode["box"]])
-    r1_width, r1_length = nm(r1["w"]), share(r1["l"], r1["segments"], "R1 segment length")
-    count = r1["segments"] + 2
-    pitch = r1_width + RES_GAP
-    r1_x = max(matched_right + 1000, diode["box"].right + 3000, bottom_right + 1500 - (count - 1) * pitch)
-    r1_y = tracks_top + 1500 + RES_HEAD
-    segments = resistor_array(canvas, r1_x, r1_y, r1_width, r1_length, count)
-    cell_right = r1_x + (count - 1) * pitch + r1_width + MARGIN
-
-    track = tracks(canvas, order, left - 600, cell_right, track_y)
-    rail = tap_rail(canvas, MARGIN, cell_right, 0, "psdm")
+    cell_top = diode["box"].top + ENDCAP
 
     # Keep MD within latch-up reach of a substrate tap
     tie = tap_strip(canvas, db.Box(MARGIN, TAP_HEIGHT, MARGIN + TAP_HEIGHT, diode["box"].top), "psdm")
-    canvas.rect("li", tie.left + 40, rail.top - 80, tie.right - 40, tie.bottom + 80)
     side = diode["box"].right + 700
     far_tie = tap_strip(canvas, db.Box(side, diode["box"].bottom, side + TAP_HEIGHT, diode["box"].top), "psdm")
+
+    # Place the trim units beside MD and R1 below their right end. R1's first gap lies under the gap between the
+    # last two units, so that tap1 comes straight down through both.
+    trim_width, trim_length = nm(trim["w"]), nm(trim["l"])
+    trim_pitch = trim_width + RES_GAP
+    trim_x = far_tie.right + 620
+    trim_y = cell_top - 250 - RES_HEAD - trim_length
+    units = resistor_array(canvas, trim_x, trim_y, trim_width, trim_length, trim["units"] + 2)
+    r1_width, r1_length = nm(r1["w"]), share(r1["l"], r1["segments"], "R1 segment length")
+    r1_pitch = r1_width + RES_GAP
+    r1_x = trim_x + trim["units"] * trim_pitch - RES_GAP - r1_width
+    r1_y = trim_y - 2 * RES_HEAD - RES_GAP - r1_length
+    segments = resistor_array(canvas, r1_x, r1_y, r1_width, r1_length, r1["segments"] + 2)
+    r1_right = r1_x + (r1["segments"] + 1) * r1_pitch + r1_width
+    for layer, margin in (("rpm", 250), ("psdm", 110), ("npc", 95)):
+        canvas.rect(layer, r1_x - margin, r1_y + r1_length, r1_right + margin, trim_y)
+    cell_right = trim_x + (trim["units"] + 1) * trim_pitch + trim_width + MARGIN
+    nb_x = r1_x + r1["segments"] * r1_pitch + r1_width + RES_GAP // 2
+    nin_x = side + TAP_HEIGHT + 790
+
+    # Stop each track at its last device, clear of R1's bodies
+    ends = {"nc": cascode["box"].right + 300, "nd": cascode["box"].right + 300, "ncas": cascode["box"].right + 300,
+            "nsel": nsel_x + 500, "nb": nb_x + 500, "S": far_tie.right, "nin": nin_x + 400,
+            "vss": snap(segments[0][0].center().x) + 400}
+    track = tracks(canvas, order, left - 600, ends, track_y)
+    rail = tap_rail(canvas, MARGIN, cell_right, 0, "psdm")
+    canvas.rect("li", tie.left + 40, rail.top - 80, tie.right - 40, tie.bottom + 80)
     riser(canvas, far_tie, track["vss"])
+    canvas.rect("met2", tie.left, track["vss"].bottom, track["vss"].left, track["vss"].top)
+    via1(canvas, snap(tie.center().x), snap(track["vss"].center().y))
 
     # Wire the matched row and its dummies
     for role, device in row:
@@ -343,7 +409,7 @@ def draw_core(layout):
         if role == "dummy":
             canvas.rect("met1", source.left, source.bottom, drain.right, gate.top)
         else:
-            riser(canvas, gate, track["nb" if role == "m2" else "nin"])
+            riser(canvas, gate, track["nb" if role == "m2" else "nsel"])
             riser(canvas, drain, track["nc" if role == "m2" else "nb"])
 
     # Wire MB and MC2
@@ -360,19 +426,234 @@ def draw_core(layout):
     for gate in diode["gates"]:
         riser(canvas, gate, track["S"])
 
-    # Wire R1 and its dummies
+    # Wire R1 from tap0 to nb
     active = segments[1:-1]
-    series(canvas, active, 0)
-    riser(canvas, active[0][0], track["nin"])
-    riser(canvas, active[-1][0], track["nb"])
+    series(canvas, active, 1)
+
+    # Take nb down the gap after R1
+    nb_head = active[-1][1]
+    canvas.rect("met1", nb_head.left, nb_head.top - 400, nb_x + WIRE // 2, nb_head.top)
+    canvas.rect("met1", nb_x - WIRE // 2, track["nb"].bottom, nb_x + WIRE // 2, nb_head.top)
+    via1(canvas, nb_x, snap(track["nb"].center().y))
+
+    # Tie R1's dummies to vss
     for dummy in (segments[0], segments[-1]):
         tie_dummy(canvas, dummy)
-        riser(canvas, dummy[0], track["vss"])
+    via1(canvas, snap(segments[0][0].center().x), snap(track["vss"].center().y))
     drop(canvas, segments[-1][0], rail)
+
+    # Wire the trim units from nin down to tap0
+    links, tap0_head, _ = series(canvas, units[1:-1], 1)
+    tap0_link = canvas.rect("met1", active[0][1].left, active[0][1].top - 400, active[0][1].right, tap0_head.bottom + 400)
+    heads = {"nin": units[1][1], "tap0": tap0_head}
+    for index, link in enumerate(links):
+        heads[f"tap{6 - index}"] = link
+    gaps = [trim_x + index * trim_pitch + trim_width + RES_GAP // 2 for index in range(trim["units"] + 1)]
+
+    # Tie their dummies to vss
+    for dummy in (units[0], units[-1]):
+        tie_dummy(canvas, dummy)
+    canvas.rect("met1", far_tie.left, units[0][0].bottom, units[0][0].right, units[0][0].bottom + 400)
+    foot = units[-1][0]
+    canvas.rect("met1", foot.right - WIRE, rail.bottom, foot.right, foot.top)
+
+    # Place the tap tree under the units. Each first-level pair lies below the gap that brings its upper tap down,
+    # and the output pair over the last M1 gate, so that nsel drops straight onto that gate's riser.
+    switch_w, switch_l = nm(SIZES["switch"]["w"]), nm(SIZES["switch"]["l"])
+    switch_y = trim_y - RES_HEAD - 530 - ENDCAP - switch_w
+    first_column = LICON // 2 + 60
+
+    def switch(x):
+        return transistor(canvas, x, switch_y, switch_w, switch_l, 2, "bottom", SHORT_GAP)
+
+    pairs = {3: switch(gaps[0] - first_column), 2: switch(gaps[2] - first_column), 1: switch(gaps[4] - first_column)}
+    middle_column = pairs[3]["columns"][1].center().x - pairs[3]["box"].left
+    pairs[0] = switch(r1_x - 700 - pairs[1]["box"].width())
+    upper = switch(pairs[3]["box"].right + 3630)
+    last = switch(nsel_x - middle_column)
+    lower = switch(last["box"].right + 720)
+    tree = list(pairs.values()) + [upper, last, lower]
+    implant(canvas, "nsdm", [device["box"] for device in tree])
+    if pairs[0]["box"].left - lower["box"].right < 600:
+        raise ValueError("the tap tree does not fit under the trim units")
+
+    # Bring the taps down to their pairs
+    for index in (3, 2, 1):
+        high, low = pairs[index]["columns"][0], pairs[index]["columns"][2]
+        tap = heads["nin" if index == 3 else f"tap{2 * index + 1}"]
+        gap_x = snap(high.center().x)
+        canvas.rect("met1", gap_x - WIRE // 2, high.bottom, gap_x + WIRE // 2, tap.top)
+        if index == 3:
+            canvas.rect("met1", gap_x - WIRE // 2, tap.top - 400, tap.left + 60, tap.top)
+        climb(canvas, low, heads[f"tap{2 * index}"])
+
+    # Stack the tree's met2 lines over the row
+    levels = {net: switch_y + 300 + step * LINE_PITCH for step, net in
+              enumerate(["trim2_n", "trim2_d", "trim1_d", "trim1_n", "trim0_d", "trim0_n", "mux", "half"])}
+
+    # Bring tap1 and tap0 across to the last pair on met2
+    tap1_x = gaps[trim["units"] - 1]
+    canvas.rect("met1", tap1_x - WIRE // 2, levels["half"] - WIRE // 2, tap1_x + WIRE // 2, heads["tap1"].top)
+    join(canvas, snap(pairs[0]["columns"][0].center().x), tap1_x, levels["half"])
+    hop_y = snap(tap0_link.center().y)
+    tap0_column = pairs[0]["columns"][2]
+    canvas.rect("met1", tap0_column.left, tap0_column.bottom, tap0_column.right, hop_y + WIRE // 2)
+    join(canvas, snap(tap0_column.center().x), snap(tap0_link.center().x), hop_y)
+
+    # Join the tree's inner nodes over the row
+    joins = [
+        ("mux", pairs[3], 1, upper, 0), ("mux", upper, 2, pairs[2], 1),
+        ("mux", pairs[1], 1, lower, 0), ("mux", lower, 2, pairs[0], 1),
+        ("half", upper, 1, last, 0), ("half", last, 2, lower, 1),
+    ]
+    for level, start, first, finish, second in joins:
+        join(canvas, snap(start["columns"][first].center().x), snap(finish["columns"][second].center().x), levels[level])
+
+    # Drop nsel to its track
+    riser(canvas, last["columns"][1], track["nsel"])
+
+    # Take nin down to its track
+    nin_y = levels["mux"] + 150
+    nin_strap = canvas.rect("met1", nin_x - WIRE // 2, nin_y - WIRE // 2, pairs[3]["columns"][0].right, nin_y + WIRE // 2)
+    riser(canvas, db.Box(nin_x - WIRE // 2, nin_strap.bottom, nin_x + WIRE // 2, nin_strap.top), track["nin"])
+
+    # Place the pin drivers below the tree. Each pin's n pair lies under its p pair in a gap of the tree, with its
+    # source over a vss column of the row of keepers and capacitors.
+    inverter, keeper, gate_cap = SIZES["inverter"], SIZES["keeper"], SIZES["trim_cap"]
+    keeper_w, keeper_l, cap_w = nm(keeper["w"]), nm(keeper["l"]), nm(gate_cap["w"])
+    bottom_y = track["vss"].top + 430
+    n_y = bottom_y + cap_w + 1000
+    p_y = n_y + nm(inverter["wn"]) + 1410
+
+    def pair(x):
+        n = transistor(canvas, x, n_y, nm(inverter["wn"]), nm(inverter["l"]), 2, "top", SHORT_GAP)
+        p = transistor(canvas, x, p_y, nm(inverter["wp"]), nm(inverter["l"]), 2, "bottom", SHORT_GAP)
+        implant(canvas, "nsdm", [n["box"]])
+        implant(canvas, "psdm", [p["box"]])
+        return n, p
+
+    def keeper_at(x):
+        return transistor(canvas, x, bottom_y, keeper_w, keeper_l)
+
+    def cap_at(x):
+        return transistor(canvas, x, bottom_y, cap_w, nm(gate_cap["l"]))
+
+    # Turn the first keeper's source to the right and the others' to the left
+    edge_column = SD_END - CUT_TO_GATE - LICON // 2
+    inverters, keepers, caps = {}, {}, {}
+    inverters[0] = pair(pairs[3]["box"].right + 270)
+    keepers[0] = keeper_at(inverters[0][0]["box"].left + middle_column + edge_column - 2 * SD_END - keeper_l)
+    caps[0] = cap_at(keepers[0]["box"].right + 500)
+    inverters[1] = pair(upper["box"].right + 490)
+    keepers[1] = keeper_at(inverters[1][0]["box"].left + middle_column - edge_column)
+    caps[1] = cap_at(keepers[1]["box"].right + 300)
+    inverters[2] = pair(caps[1]["box"].right - edge_column - middle_column)
+    keepers[2] = keeper_at(caps[1]["box"].right + 300)
+    caps[2] = cap_at(nsel_x + 670)
+    implant(canvas, "nsdm", [device["box"] for device in list(keepers.values()) + list(caps.values())])
+    sources = {0: keepers[0]["columns"][1], 1: keepers[1]["columns"][0], 2: caps[1]["columns"][1]}
+    drains = {0: keepers[0]["columns"][0], 1: keepers[1]["columns"][1], 2: keepers[2]["columns"][1]}
+
+    # Give each p pair its own n-well and tap. One well over all three would cut the tree off from the substrate
+    # taps below, beyond latch-up reach.
+    wp = nm(inverter["wp"])
+    well_taps = {}
+    for pin in range(3):
+        box = inverters[pin][1]["box"]
+        well_taps[pin] = tap_strip(canvas, db.Box(box.left - 150, p_y + wp + 310, box.right + 150, p_y + wp + 310 + TAP_HEIGHT),
+                                   "nsdm", metal=False)
+        canvas.rect("nwell", box.left - 450, n_y + nm(inverter["wn"]) + 680, box.right + 450, well_taps[pin].top + 250)
+
+    # Tap the substrate along the vss track, around the nsel riser
+    strip_y = track["vss"].bottom - 50
+    strips = [
+        tap_strip(canvas, db.Box(nin_x + 600, strip_y, nsel_x - 530, strip_y + TAP_HEIGHT), "psdm"),
+        tap_strip(canvas, db.Box(nsel_x + 570, strip_y, pairs[0]["box"].right - 300, strip_y + TAP_HEIGHT), "psdm"),
+    ]
+    for strip in strips:
+        canvas.cuts("via1", db.Box(strip.left + 200, track["vss"].bottom + 85, strip.right - 200, track["vss"].top - 85),
+                    VIA1, VIA1_SPACE)
+
+    # Drop the keepers' and capacitors' vss columns to the taps
+    vss_columns = [keepers[0]["columns"][1], keepers[1]["columns"][0], keepers[2]["columns"][0]]
+    for device in caps.values():
+        vss_columns += device["columns"]
+    for column in vss_columns:
+        drop(canvas, column, strips[0] if column.center().x < nsel_x else strips[1])
+
+    # Set the heights of the driver lines, vdd's along the well taps
+    driver_y = {"trim0": 1400, "trim0_n": 1900, "trim1": 2400, "trim1_n": 2900, "trim2_n": 3850, "trim2": 5100}
+    driver_y = {net: bottom_y + height for net, height in driver_y.items()}
+    vdd_x = side + TAP_HEIGHT + 290
+    driver_y["vdd"] = snap(well_taps[0].center().y)
+    spans = {net: [] for net in driver_y}
+    spans["vdd"].append(vdd_x)
+
+    # Wire the inverter pairs
+    for pin in range(3):
+        n, p = inverters[pin]
+        name, inverted, buffered = f"trim{pin}", f"trim{pin}_n", f"trim{pin}_d"
+        for output, net in ((0, inverted), (2, buffered)):
+            contact(canvas, snap(n["columns"][output].center().x), n["columns"][output].center().y, levels[net])
+        for gate in (0, 1):
+            x = snap(n["gates"][gate].center().x)
+            canvas.rect("met1", x - WIRE // 2, n["gates"][gate].bottom, x + WIRE // 2, p["gates"][gate].top)
+        contact(canvas, snap(n["columns"][0].center().x), n["columns"][0].center().y, driver_y[inverted], spans[inverted])
+        contact(canvas, snap(n["gates"][0].center().x), n["gates"][0].center().y, driver_y[name], spans[name])
+        contact(canvas, snap(n["gates"][1].center().x), n["gates"][1].center().y, driver_y[inverted], spans[inverted])
+        drop(canvas, n["columns"][1], sources[pin])
+        climb(canvas, p["columns"][1], well_taps[pin])
+        centre = snap(p["columns"][1].center().x)
+        canvas.cuts("mcon", db.Box(centre - LICON // 2, well_taps[pin].bottom + 120, centre + LICON // 2,
+                                   well_taps[pin].top - 120), MCON, MCON_SPACE)
+        contact(canvas, centre, driver_y["vdd"], driver_y["vdd"], spans["vdd"])
+
+    # Wire the keepers and capacitors
+    for pin in range(3):
+        name, inverted = f"trim{pin}", f"trim{pin}_n"
+        pad = keepers[pin]["gates"][0]
+        contact(canvas, snap(pad.left + (1700 if pin == 0 else 3100)), pad.center().y, driver_y[inverted], spans[inverted])
+        contact(canvas, snap(drains[pin].center().x), drains[pin].center().y, driver_y[name], spans[name])
+        pad = caps[pin]["gates"][0]
+        contact(canvas, snap(pad.center().x), pad.center().y, driver_y[name], spans[name])
+
+    # Land each pin on a met3 pad for the macro's strap
+    ports = {"trim0": (keepers[0]["box"].left + 4300, -950), "trim1": (keepers[1]["box"].left + 5200, -200),
+             "trim2": (keepers[2]["box"].left + 5400, -200)}
+    pads = {}
+    for net, (x, below) in ports.items():
+        y = driver_y[net]
+        pads[net] = canvas.rect("met3", x - 600, y + below, x + 600, y + below + 1200)
+        canvas.cuts("via2", db.Box(x - 500, y - VIA2 // 2, x + 500, y + VIA2 // 2), VIA2, VIA2_SPACE)
+        spans[net].append(x)
+
+    # Draw the driver lines
+    for net, xs in spans.items():
+        line(canvas, min(xs), max(xs), driver_y[net])
+
+    # Wire the tree's gates to the drivers
+    gate_nets = [(pairs[index], ("trim0_n", "trim0_d")) for index in range(4)]
+    gate_nets += [(upper, ("trim1_n", "trim1_d")), (lower, ("trim1_n", "trim1_d")), (last, ("trim2_d", "trim2_n"))]
+    reach = {net: [] for net in levels if net.startswith("trim")}
+    for device, nets in gate_nets:
+        for gate, net in zip(device["gates"], nets):
+            contact(canvas, snap(gate.center().x), gate.center().y, levels[net], reach[net])
+    for pin in range(3):
+        n = inverters[pin][0]
+        reach[f"trim{pin}_n"].append(snap(n["columns"][0].center().x))
+        reach[f"trim{pin}_d"].append(snap(n["columns"][2].center().x))
+    for net, xs in reach.items():
+        line(canvas, min(xs), max(xs), levels[net])
+
+    # Carry vdd up to the top edge
+    canvas.rect("met2", vdd_x - WIRE // 2, driver_y["vdd"] - WIRE // 2, vdd_x + WIRE // 2, cell_top)
 
     # Label the ports
     canvas.label_tracks(track, ("nin", "nb", "nd", "S", "ncas"))
     canvas.label_rail("vss", rail)
+    for net, box in pads.items():
+        canvas.label(net, "met3", box)
+    canvas.label("vdd", "met2", db.Box(vdd_x - WIRE // 2, cell_top - WIRE, vdd_x + WIRE // 2, cell_top))
     return canvas.cell
 
 
@@ -655,7 +936,7 @@ def shape_at(cell, metal, x, y):
 
 def port(cell, net):
     """The drawn box of a labelled port: the largest metal box under its label."""
-    for metal in ("met1", "met2", "met4"):
+    for metal in ("met1", "met2", "met3", "met4"):
         layer = cell.layout().layer(LAYERS[metal][0], TEXT)
         for shape in cell.shapes(layer).each():
             if shape.is_text() and shape.text_string == net:
@@ -786,6 +1067,18 @@ def draw_macro(layout):
     climb_x = snap(startup_vdd.right - 2400)
     stack(canvas, climb_x, startup_vdd.top - TAP_HEIGHT, "met4")
     canvas.rect("met4", climb_x, startup_vdd.top - TAP_HEIGHT, climb_x + 1200, vdd.top)
+
+    # Bring the trim pins in on met4 from the left edge straight to the core's met3 pads
+    for net in ("trim0", "trim1", "trim2"):
+        landing = core.port(net)
+        strap = canvas.rect("met4", 0, landing.bottom, landing.right, landing.top)
+        canvas.cuts("via3", landing.enlarged(-150, -150), VIA3, VIA3_SPACE)
+        canvas.label(net, "met4", db.Box(0, strap.bottom, SPINE, strap.top))
+
+    # Feed the core's inverters with a met2 strap from its vdd line up to the mirror's n-tap ring
+    core_vdd, ring = core.port("vdd"), mirror.port("vdd")
+    canvas.rect("met2", core_vdd.left, core_vdd.top - WIRE, core_vdd.right, ring.top)
+    via1(canvas, snap(core_vdd.center().x), snap(ring.center().y))
 
     # Label the pins on met4 at the edges
     canvas.label("iout1", "met4", iout1)
