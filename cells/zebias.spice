@@ -2,19 +2,23 @@
 * The five leaf cells, joined as the macro zebias joins them. The cw_ capacitors stand for the macro's straps
 * and buses: each is the capacitance of the net in Magic's c extraction of the macro, less that of the same net
 * in the five extracted leaf cells, rounded up to the femtofarad and put to vss (the extraction holds part of it
-* as coupling to the neighbouring net). They are ideal elements, which the macro's LVS takes out again.
+* as coupling to the neighbouring net). They are ideal elements, which the macro's LVS takes out again. The
+* strap that feeds the core's inverters belongs to vdd and needs none.
 .subckt zebias vdd vss iout1 iout2 trim0 trim1 trim2
 xmirror vdd nd nin S ncas zebias_mirror
 xcore nin nb nd S ncas trim0 trim1 trim2 vdd vss zebias_core
 xstartup vdd nin nd vss zebias_startup
 xfilter S nb ng vss zebias_filter
 xsinks iout1 iout2 ng ncas vss zebias_sinks
-cw_nd nd vss 12f        $ the nd bus up the left channel and the straight strap over to the start-up
-cw_nin nin vss 14f      $ the nin bus and the met3 jog down to the start-up
-cw_S S vss 28f          $ the longest bus, from the filter's head to the mirror
+cw_nd nd vss 13f        $ the nd bus up the left channel and the straight strap over to the start-up
+cw_nin nin vss 13f      $ the nin bus and the met3 jog down to the start-up
+cw_S S vss 30f          $ the longest bus, from the filter's head to the mirror
 cw_ncas ncas vss 16f    $ the ncas bus from the sinks to the mirror
-cw_nb nb vss 16f        $ the nb bus from the filter's head to the core, crossing the filter on met2
+cw_nb nb vss 17f        $ the nb bus from the filter's head to the core, crossing the filter on met2
 cw_ng ng vss 2f         $ the short met4 riser from the filter's top plate strap to the sinks
 cw_iout1 iout1 vss 12f  $ the out1 bus and its pin; about 12 fF of it couples to iout2
 cw_iout2 iout2 vss 15f  $ the out2 bus, its jog and its pin
+cw_trim0 trim0 vss 6f   $ the trim0 pin and its met4 strap over MD to the core's pad
+cw_trim1 trim1 vss 8f   $ the trim1 pin and its met4 strap
+cw_trim2 trim2 vss 8f   $ the trim2 pin and its met4 strap
 .ends zebias
