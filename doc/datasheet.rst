@@ -272,7 +272,7 @@ OpenVAF to ``build/model/zebias.osdi``. Each output current is
 
 .. math::
 
-   I = inom\,(1 + tc1\,\Delta T + tc2\,\Delta T^2)\,
+   I = inom\,trim(code)\,(1 + tc1\,\Delta T + tc2\,\Delta T^2)\,
        (1 + ksup\,\Delta V + ksup2\,\Delta V^2 + ksup3\,\Delta V^3)\,
        (1 + kout\,(V_{out} - vref))\; on(V_{dd})\; \tanh(V_{out}/vknee)
 
@@ -285,6 +285,15 @@ filter, and the rest passes directly. Each output also carries
 gates, and has the capacitance cout to vss. The model draws
 :math:`idd\,(1 + idd\_tc\,\Delta T)\,on(V_{dd})` from the supply. The
 defaults are tnom = 27 C, vnom = 1.8 V and vref = 1.2 V.
+
+The instance parameter code is the trim code that the pins trim0 to trim2
+read, from -4 to +3 (0 by default, the untrimmed current). trim(code) is the
+ratio of the current at that code to the untrimmed current, one parameter
+for each code (trim_m4 to trim_m1, trim_0, trim_p1 to trim_p3). trim_0 is
+always 1. The ratio scales the whole current, because the trim moves R1
+alone and the mirror and sinks copy the loop's current: at codes -4 and +3
+the transistors' supply and output terms stay within 0.04 % of the
+untrimmed ones.
 
 The noise density of each output is the sum of its own term, independent of
 the other output,
@@ -303,7 +312,11 @@ single pole that stands for the filter,
 
 The densities are in A/rtHz, and the flicker terms are the density at 1 Hz.
 Both terms scale with the turn-off and knee factors, so the noise stops with
-the current.
+the current. Each noise power is multiplied by trim(code), so the densities
+follow its square root. Between codes -4 and +3 the transistors' densities
+move as the ratio to a power of 0.4 (white) to 0.9 (flicker), and the
+square root holds them within 10 % over 1 Hz to 10 MHz at tt, where the
+full ratio would miss by 15 %.
 
 The model testbench (``python3 -m zebias.model_bench``, the bench "model" of
 ``signoff/zebias.toml``) fits the model at each sign-off corner, with the
@@ -312,9 +325,12 @@ corner's supply, over supply, output voltage (0 V to the supply) and a
 falling supply (1.98 V to 0.6 V) at the corner's temperature, runs
 ``.noise`` on one output and on the difference of the two, and runs ``.ac``
 of the output current against the supply and against the output voltage. It
-fits the terms with scipy's least squares, then sweeps the compiled model
-the same way and prints the largest differences (the model rows of the table
-above). Note the following about the fit:
+also starts up one copy of the transistors at every trim code from a 1 us
+supply ramp, at the corner's temperature and supply with the outputs at
+1.2 V, and takes each settled current from the end of a 100 us transient
+integrated with gear. It fits the terms with scipy's least squares, then
+runs the compiled model the same way and prints the largest differences
+(the model rows of the table above). Note the following about the fit:
 
 - The difference of the two outputs holds only their own noise, which
   separates the own and shared terms.
@@ -323,16 +339,22 @@ above). Note the following about the fit:
   transistors' does.
 - vdd_edge is bounded so that the turn-off factor takes less than 1e-5 of
   the current at 1.62 V, and never disturbs the operating range.
+- Each trim ratio is the settled current at its code over that at code 0,
+  averaged over both outputs. The model_trim row compares the model's
+  settled currents with the transistors' at every code. A run fails when a
+  current moves by more than 0.01 % over its last 10 us, or when the table
+  does not rise with the code.
 - The testbench fails, and prints no figure, when a simulation or a fit
-  fails, a table is missing or garbled, or the fitted current lies outside
-  5 uA to 20 uA, which means that the transistors did not run.
+  fails, a table is missing or garbled, or the fitted current, or the
+  settled current at any code, lies outside 5 uA to 20 uA, which means that
+  the transistors did not run.
 
 ``model/zebias_corners.lib`` holds one model card for each sign-off corner,
 written by ``model/cards.py`` from the same run. To use the model in
 ngspice::
 
    .include model/zebias_corners.lib
-   nbias vdd 0 lna_bias vco_bias zebias_tt
+   nbias vdd 0 lna_bias vco_bias zebias_tt code=0
    .control
    pre_osdi build/model/zebias.osdi
    .endc
@@ -349,6 +371,12 @@ outside the rows. Note these limits of the model:
 - Its terms are fitted at one corner each. The supply term is fitted at the
   corner's temperature and the temperature term at the corner's supply, so
   the model has no cross term between them.
+- The trim table is fitted at the corner's temperature, and the code moves
+  the temperature slope (tc1 is -107, 74 and 274 ppm/K at codes -4, 0 and
+  +3 at tt). Away from that temperature a trimmed current can miss the
+  transistors' by up to 1.5 % (the tt card at -40 C and code -4 or +3).
+- The supply current does not follow the code. The transistors' moves by
+  -24 % to +30 % between codes -4 and +3 at tt.
 - It has no start-up dynamics. At power-up its current follows the supply at
   once, while the transistors need up to 17 us after the supply passes
   1.62 V (the start-up rows). Use the transistors for power-up sequencing.

@@ -20,6 +20,13 @@ MACRO = "L"
 # Fitted parameters that the model bench prints, in the order of the datasheet
 PARAMETERS = [
     ("inom_ua", "inom", "uA"),
+    ("trim_m4", "trim_m4", ""),
+    ("trim_m3", "trim_m3", ""),
+    ("trim_m2", "trim_m2", ""),
+    ("trim_m1", "trim_m1", ""),
+    ("trim_p1", "trim_p1", ""),
+    ("trim_p2", "trim_p2", ""),
+    ("trim_p3", "trim_p3", ""),
     ("tc1_ppm", "tc1", "ppm/K"),
     ("tc2_ppm", "tc2", "ppm/K2"),
     ("ksup_pct", "ksup", "%/V"),

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CARD = re.compile(r"^\.model zebias_model zebias (.+)$")
+TRIM = ["trim_m4", "trim_m3", "trim_m2", "trim_m1", "trim_0", "trim_p1", "trim_p2", "trim_p3"]
 
 
 def main():
@@ -36,8 +37,17 @@ def main():
             print(f"{path}: missing or not a zebias model card", file=sys.stderr)
             return 1
         values = match.group(1).split()
+
+        # Put the trim table on its own two lines, and refuse a card from before the trim
+        trim = [value for value in values if value.split("=")[0] in TRIM]
+        if [value.split("=")[0] for value in trim] != TRIM:
+            print(f"{path}: the card has no complete trim table ({', '.join(TRIM)}); run the model bench again",
+                  file=sys.stderr)
+            return 1
+        values = [value for value in values if value not in trim]
         lines += ["", f".model zebias_{corner.name} zebias"]
         lines += ["+ " + " ".join(values[start:start + 4]) for start in range(0, len(values), 4)]
+        lines += ["+ " + " ".join(trim[:4]), "+ " + " ".join(trim[4:])]
         print(f"card zebias_{corner.name}")
 
     out = ROOT / arguments.out

@@ -10,11 +10,22 @@ module zebias(vdd, vss, iout1, iout2);
     // Supply seen through the filter, and the noise of the shared gate
     electrical supply_filtered, gate_noise;
 
-    // Output current at tnom, vnom and vref
+    // Output current at tnom, vnom and vref, untrimmed
     parameter real inom = 10e-6 from (0:inf);
     parameter real tnom = 27;
     parameter real vnom = 1.8;
     parameter real vref = 1.2;
+
+    // Trim code, as the pins read it, and the current at each code over the untrimmed current
+    (* type="instance" *) parameter integer code = 0 from [-4:3];
+    parameter real trim_m4 = 1 from (0:inf);
+    parameter real trim_m3 = 1 from (0:inf);
+    parameter real trim_m2 = 1 from (0:inf);
+    parameter real trim_m1 = 1 from (0:inf);
+    parameter real trim_0 = 1 from [1:1];
+    parameter real trim_p1 = 1 from (0:inf);
+    parameter real trim_p2 = 1 from (0:inf);
+    parameter real trim_p3 = 1 from (0:inf);
 
     // Temperature, supply and output terms
     parameter real tc1 = 0;
@@ -49,10 +60,26 @@ module zebias(vdd, vss, iout1, iout2);
     parameter real vdd_edge = 0.03 from (0:inf);
     parameter real vknee = 0.05 from (0:inf);
 
-    real dtemp, dsupply, temperature_term, supply_term, on_term;
+    real dtemp, dsupply, trim, temperature_term, supply_term, on_term;
     real iout, knee1, knee2;
 
     analog begin
+        // Trim ratio of the code. It scales the whole output current, because the trim moves R1 alone:
+        // at codes -4 and +3 the supply and output terms stay within 0.04 % of the untrimmed ones. The
+        // code does move the temperature slope, so the table holds at its card's temperature only.
+        // The noise power takes the ratio too (the density its square root), which holds the
+        // transistors' densities within 10 % at codes -4 and +3, where the full ratio misses by 15 %.
+        case (code)
+            -4: trim = trim_m4;
+            -3: trim = trim_m3;
+            -2: trim = trim_m2;
+            -1: trim = trim_m1;
+            1: trim = trim_p1;
+            2: trim = trim_p2;
+            3: trim = trim_p3;
+            default: trim = trim_0;
+        endcase
+
         dtemp = $temperature - (tnom + `P_CELSIUS0);
         dsupply = (1 - supply_share) * V(vdd, vss) + supply_share * V(supply_filtered, vss) - vnom;
 
@@ -60,7 +87,7 @@ module zebias(vdd, vss, iout1, iout2);
         temperature_term = 1 + tc1 * dtemp + tc2 * dtemp * dtemp;
         supply_term = 1 + ksup * dsupply + ksup2 * pow(dsupply, 2) + ksup3 * pow(dsupply, 3);
         on_term = 1 / (1 + limexp((vdd_half - V(vdd, vss)) / vdd_edge));
-        iout = inom * temperature_term * supply_term * on_term;
+        iout = inom * trim * temperature_term * supply_term * on_term;
         knee1 = tanh(V(iout1, vss) / vknee);
         knee2 = tanh(V(iout2, vss) / vknee);
         I(iout1, vss) <+ iout * (1 + kout * (V(iout1, vss) - vref)) * knee1;
@@ -80,17 +107,17 @@ module zebias(vdd, vss, iout1, iout2);
         I(vdd, vss) <+ idd * (1 + idd_tc * dtemp) * on_term;
 
         // Own noise of each output, which stops with its current
-        I(iout1, vss) <+ white_noise(pow(own_white * on_term * knee1, 2), "own_white");
-        I(iout1, vss) <+ flicker_noise(pow(own_flicker * on_term * knee1, 2), own_exponent, "own_flicker");
-        I(iout2, vss) <+ white_noise(pow(own_white * on_term * knee2, 2), "own_white");
-        I(iout2, vss) <+ flicker_noise(pow(own_flicker * on_term * knee2, 2), own_exponent, "own_flicker");
+        I(iout1, vss) <+ white_noise(pow(own_white * on_term * knee1, 2) * trim, "own_white");
+        I(iout1, vss) <+ flicker_noise(pow(own_flicker * on_term * knee1, 2) * trim, own_exponent, "own_flicker");
+        I(iout2, vss) <+ white_noise(pow(own_white * on_term * knee2, 2) * trim, "own_white");
+        I(iout2, vss) <+ flicker_noise(pow(own_flicker * on_term * knee2, 2) * trim, own_exponent, "own_flicker");
 
         // Shared gate noise through the filter pole, 1 V per A on a 1 ohm node. Keep every branch of
         // the node against vss: written as I(gate_noise) alone, its ddt() term was lost in .noise.
         I(gate_noise, vss) <+ V(gate_noise, vss);
         I(gate_noise, vss) <+ ddt(V(gate_noise, vss)) / (2 * `M_PI * shared_pole);
-        I(gate_noise, vss) <+ white_noise(pow(shared_white * on_term, 2), "shared_white");
-        I(gate_noise, vss) <+ flicker_noise(pow(shared_flicker * on_term, 2), shared_exponent, "shared_flicker");
+        I(gate_noise, vss) <+ white_noise(pow(shared_white * on_term, 2) * trim, "shared_white");
+        I(gate_noise, vss) <+ flicker_noise(pow(shared_flicker * on_term, 2) * trim, shared_exponent, "shared_flicker");
         I(iout1, vss) <+ V(gate_noise, vss) * knee1;
         I(iout2, vss) <+ V(gate_noise, vss) * knee2;
     end

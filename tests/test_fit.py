@@ -1,6 +1,9 @@
 # Model fit and model bench tests
 
+import importlib.util
 import shutil
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,10 +11,15 @@ import pytest
 from zebias import fit, model_bench
 from zebias.measure import MeasureError
 
+ROOT = Path(__file__).resolve().parent.parent
+
 TEMPERATURES = np.arange(-40.0, 86.0)
 SUPPLIES = np.round(np.arange(1.62, 1.985, 0.01), 2)
 OUTPUTS = np.round(np.arange(0.9, 1.805, 0.01), 2)
 FREQUENCIES = np.logspace(0, 7, 71)
+CODES = np.array(fit.TRIM_CODES, dtype=float)
+TRIM_CURRENTS = np.array([7.76, 8.21, 8.71, 9.28, 9.92, 10.66, 11.52, 12.52]) * 1e-6
+TRIM_TIMES = np.linspace(0.0, 100e-6, 1001)
 NOISE = fit.NoiseParameters(
     own_white=2.4e-12, own_flicker=1.6e-10, shared_white=1.8e-11, shared_flicker=3.8e-10,
     shared_pole=4.7e4, own_exponent=0.84, shared_exponent=0.85,
@@ -237,7 +245,112 @@ def test_noise_error_needs_the_frequency():
         fit.relative_error(FREQUENCIES, [density], [density], 1.5e5)
 
 
+# Trim table
+
+def test_trim_table():
+    ratios = fit.trim_fit(CODES, [TRIM_CURRENTS, TRIM_CURRENTS])
+
+    # Each ratio is the current over the 9.92 uA of code 0, which a factor of 2 or a swapped code cannot meet
+    assert ratios == pytest.approx(TRIM_CURRENTS / 9.92e-6, rel=1e-12)
+    assert ratios[fit.TRIM_CODES.index(0)] == 1.0
+    assert ratios[0] == pytest.approx(0.78226, rel=1e-4)
+    assert ratios[-1] == pytest.approx(1.26210, rel=1e-4)
+
+
+def test_trim_outputs_share_the_table():
+    second = 1.02 * TRIM_CURRENTS
+    second[-1] *= 1.01
+    ratios = fit.trim_fit(CODES, [TRIM_CURRENTS, second])
+    assert ratios[:-1] == pytest.approx(TRIM_CURRENTS[:-1] / 9.92e-6, rel=1e-12)
+    assert ratios[-1] == pytest.approx(1.005 * 12.52 / 9.92, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "codes, currents, message",
+    [
+        (CODES, np.r_[TRIM_CURRENTS[:3], TRIM_CURRENTS[4], TRIM_CURRENTS[3], TRIM_CURRENTS[5:]], "does not rise"),
+        (CODES, TRIM_CURRENTS[::-1], "does not rise"),
+        (CODES[1:], TRIM_CURRENTS[1:], "codes"),
+        (CODES + 1, TRIM_CURRENTS, "codes"),
+        (CODES, np.r_[0.0, TRIM_CURRENTS[1:]], "not positive"),
+        (CODES, np.r_[TRIM_CURRENTS[:2], np.nan, TRIM_CURRENTS[3:]], "NaN"),
+    ],
+)
+def test_bad_trim_tables_fail(codes, currents, message):
+    with pytest.raises(MeasureError, match=message):
+        fit.trim_fit(codes, [currents])
+
+
+def test_trim_error_uses_each_code_current():
+    # 0.5 % of the code -4 current is only 0.39 % of the code 0 current
+    model = TRIM_CURRENTS.copy()
+    model[0] *= 1.005
+    model[-1] *= 1 - 0.002
+    error = fit.trim_error(CODES, [TRIM_CURRENTS, model], [TRIM_CURRENTS, TRIM_CURRENTS])
+    assert error == pytest.approx(0.5, rel=1e-9)
+
+
+def test_trim_names():
+    assert [fit.trim_name(code) for code in fit.TRIM_CODES] == ["m4", "m3", "m2", "m1", "0", "p1", "p2", "p3"]
+
+
+def start_up(final, tau=3e-6):
+    return np.outer(final, 1 - np.exp(-TRIM_TIMES / tau))
+
+
+def test_settled_currents():
+    final = fit.settled_currents(TRIM_TIMES, start_up(TRIM_CURRENTS), 10e-6)
+    assert final == pytest.approx(TRIM_CURRENTS * (1 - np.exp(-100 / 3)), rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "currents, window, message",
+    [
+        (start_up(TRIM_CURRENTS, tau=20e-6), 10e-6, "did not settle"),
+        (start_up(TRIM_CURRENTS), 200e-6, "shorter"),
+        (start_up(-TRIM_CURRENTS), 10e-6, "not positive"),
+        (start_up(TRIM_CURRENTS)[:, :-1], 10e-6, "length"),
+    ],
+)
+def test_unsettled_runs_fail(currents, window, message):
+    with pytest.raises(MeasureError, match=message):
+        fit.settled_currents(TRIM_TIMES, currents, window)
+
+
+@pytest.mark.parametrize(
+    "code, pins",
+    [(-4, ["vss", "vss", "vdd"]), (-1, ["vdd", "vdd", "vdd"]), (0, ["vss", "vss", "vss"]),
+     (1, ["vdd", "vss", "vss"]), (3, ["vdd", "vdd", "vss"])],
+)
+def test_trim_pins(code, pins):
+    assert model_bench.trim_pins(code) == pins
+
+
+def test_trim_decks():
+    transistors = model_bench.transistor_trim_deck("header.spice", "cells.spice", 1.62).splitlines()
+    assert "rt2_m4 vdd_m4 t2_m4 1k" in transistors
+    assert "rt0_m4 0 t0_m4 1k" in transistors
+    assert "rt0_p3 vdd_p3 t0_p3 1k" in transistors
+    assert "xdut_0 vdd_0 0 o1_0 o2_0 t0_0 t1_0 t2_0 zebias" in transistors
+    assert "vsup vsrc 0 pwl(0 0 1u 1.62)" in transistors
+    assert ".options method=gear" in transistors
+
+    parameters = {"inom": 9.9e-6, "trim_m4": 0.78}
+    model = model_bench.model_trim_deck("header.spice", 1.62, parameters).splitlines()
+    assert "nzebias_m4 vdd_m4 0 o1_m4 o2_m4 zebias_model code=-4" in model
+    assert "nzebias_p3 vdd_p3 0 o1_p3 o2_p3 zebias_model code=3" in model
+    assert ".model zebias_model zebias inom=9.9e-06 trim_m4=0.78" in model
+    assert ".options method=gear" in model
+    assert any(line.startswith("wrdata model_trim.txt iout1_m4 iout2_m4") for line in model)
+
+
 # Model bench tables
+
+def write_trim_table(path, currents):
+    names = ["time"] + [f"iout{output}_{fit.trim_name(code)}" for code in fit.TRIM_CODES for output in (1, 2)]
+    columns = start_up(np.repeat(currents, 2))
+    write_table(path, names, TRIM_TIMES, *columns)
+
 
 def transistor_tables(folder, tc1=120e-6, tc2=0.5e-6, scale=1.0):
     dt = TEMPERATURES - 27
@@ -264,6 +377,7 @@ def transistor_tables(folder, tc1=120e-6, tc2=0.5e-6, scale=1.0):
     for name, density in [("noise", NOISE.output), ("noise_difference", NOISE.difference)]:
         write_table(folder / f"transistors_{name}.txt", ["frequency", "density"], FREQUENCIES,
                     np.sqrt(density(FREQUENCIES)))
+    write_trim_table(folder / "transistors_trim.txt", scale * TRIM_CURRENTS)
 
 
 def test_bench_fits_known_tables(tmp_path):
@@ -287,6 +401,17 @@ def test_bench_fits_known_tables(tmp_path):
     assert parameters["cout"] == pytest.approx(40e-15, rel=1e-6)
     assert parameters["idd"] == pytest.approx(27e-6, rel=1e-9)
     assert parameters["idd_tc"] == pytest.approx(2e-3, rel=1e-6)
+    trim = [parameters[f"trim_{fit.trim_name(code)}"] for code in fit.TRIM_CODES]
+    assert trim == pytest.approx(TRIM_CURRENTS / 9.92e-6, rel=1e-9)
+
+
+def test_bench_fails_on_a_dead_trim_code(tmp_path):
+    transistor_tables(tmp_path)
+    currents = TRIM_CURRENTS.copy()
+    currents[0] = 1e-12
+    write_trim_table(tmp_path / "transistors_trim.txt", currents)
+    with pytest.raises(model_bench.BenchError, match="code -4"):
+        model_bench.fitted_parameters(tmp_path, 1.8)
 
 
 def test_bench_fails_on_a_dead_circuit(tmp_path):
@@ -317,6 +442,13 @@ def test_bench_agreement(tmp_path):
     assert figures["noise_error_pct"] == 0.0
     assert figures["noise_difference_error_pct"] == 0.0
     assert figures["ripple_error_db"] == 0.0
+    assert figures["trim_error_pct"] == 0.0
+
+    # Move the model's settled current at code +3 by 0.4 % of its own
+    currents = TRIM_CURRENTS.copy()
+    currents[-1] *= 1.004
+    write_trim_table(tmp_path / "model_trim.txt", currents)
+    assert dict(model_bench.agreement(tmp_path))["trim_error_pct"] == pytest.approx(0.4, rel=1e-6)
 
 
 @pytest.mark.parametrize(
@@ -332,6 +464,10 @@ def test_bench_agreement(tmp_path):
         ("transistors_knee.txt", "v-sweep iout1\n 0.0e+00 0.0e+00\n"),
         ("transistors_temp.txt", "temp-sweep iout1 iout2\n -4.0e+01 9.9e-06 9.9e-06\n 2.7e+01 1.0e-05 1.0e-05\n"
                                  " 8.5e+01 1.0e-05 1.0e-05\n"),
+        ("transistors_trim.txt", None),
+        ("transistors_trim.txt", "time iout1_m4 iout2_m4\n 0.0e+00 0.0e+00 0.0e+00\n 1.0e-04 7.7e-06 7.7e-06\n"),
+        ("transistors_trim.txt", "Error: no such vector iout1_m4\n"),
+        ("transistors_trim.txt", "time iout1_m4\n 0.0e+00 nan\n 1.0e-04 7.7e-06\n"),
     ],
 )
 def test_bench_fails_on_missing_or_garbled_tables(tmp_path, name, text):
@@ -365,3 +501,37 @@ def test_bench_runs_a_clean_deck(tmp_path):
     text = "Zebias clean deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint i(v1)\n.endc\n.end\n"
     model_bench.ngspice(tmp_path, "clean", text)
     assert (tmp_path / "clean.log").read_text()
+
+
+# Model cards
+
+def cards_main(monkeypatch, runs, out):
+    spec = importlib.util.spec_from_file_location("cards", ROOT / "model" / "cards.py")
+    cards = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cards)
+    monkeypatch.setattr(sys, "argv", ["cards.py", "--runs", str(runs), "--out", str(out)])
+    return cards.main()
+
+
+def write_card(folder, corner, values):
+    (folder / "model" / corner).mkdir(parents=True)
+    (folder / "model" / corner / "zebias_model.txt").write_text(model_bench.model_card(values) + "\n")
+
+
+def test_cards_carry_the_trim_table(tmp_path, monkeypatch):
+    trim = {f"trim_{fit.trim_name(code)}": ratio for code, ratio in zip(fit.TRIM_CODES, TRIM_CURRENTS / 9.92e-6)}
+    write_card(tmp_path, "tt", {"inom": 9.92e-6, "tnom": 27, **trim, "vknee": 0.067})
+    assert cards_main(monkeypatch, tmp_path, tmp_path / "corners.lib") == 0
+    lines = (tmp_path / "corners.lib").read_text().splitlines()
+    assert lines[-3:] == [
+        "+ inom=9.92e-06 tnom=27 vknee=0.067",
+        "+ trim_m4=0.7822580645 trim_m3=0.8276209677 trim_m2=0.8780241935 trim_m1=0.935483871",
+        "+ trim_0=1 trim_p1=1.074596774 trim_p2=1.161290323 trim_p3=1.262096774",
+    ]
+
+
+def test_cards_refuse_a_card_without_the_trim_table(tmp_path, monkeypatch, capsys):
+    write_card(tmp_path, "tt", {"inom": 9.92e-6, "trim_m4": 0.78})
+    assert cards_main(monkeypatch, tmp_path, tmp_path / "corners.lib") == 1
+    assert "trim table" in capsys.readouterr().err
+    assert not (tmp_path / "corners.lib").exists()

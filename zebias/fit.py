@@ -10,6 +10,8 @@ from zebias.measure import MeasureError, check_monotonic, reference_index
 HALF_FRACTION = 0.5
 EDGE_SHARE = 1e-5
 POLE_STARTS = (1e2, 1e3, 1e4, 1e5, 1e6)
+TRIM_CODES = tuple(range(-4, 4))
+SETTLED_SHARE = 1e-4
 
 
 class FitError(MeasureError):
@@ -321,3 +323,63 @@ def magnitude_error_db(frequency, model, transistors, top=None):
     transistors' responses, up to the frequency top."""
     model, transistors = _paired_responses(frequency, model, transistors, top)
     return float(np.abs(20 * np.log10(np.abs(model) / np.abs(transistors))).max())
+
+
+def trim_name(code):
+    """Return the suffix of a trim code in parameter and column names: m4 for -4, 0, p3 for +3."""
+    if code == 0:
+        return "0"
+    return f"{'m' if code < 0 else 'p'}{abs(code)}"
+
+
+def settled_currents(time, currents, window):
+    """Return the last value of every current of a start-up run, each row one current.
+
+    Every current must stay within SETTLED_SHARE of its last value over the final window (s).
+    """
+    time = np.asarray(time, dtype=float)
+    currents = np.atleast_2d(np.asarray(currents, dtype=float))
+    if currents.shape[1] != time.size:
+        raise FitError("the currents and the time differ in length")
+    if not np.all(np.isfinite(currents)) or not np.all(np.isfinite(time)):
+        raise FitError("the time or the currents hold NaN or infinite values")
+    check_monotonic(time, "time", increasing_only=True)
+    if time[-1] - time[0] < window:
+        raise FitError(f"the run of {time[-1] - time[0]:g} s is shorter than the settling window of {window:g} s")
+
+    # Check the last window against the final values
+    final = currents[:, -1]
+    if not np.all(final > 0):
+        raise FitError(f"a settled current is not positive ({final.min():g} A)")
+    tail = currents[:, time >= time[-1] - window]
+    moved = (np.abs(tail - final[:, None]).max(axis=1) / final).max()
+    if moved > SETTLED_SHARE:
+        raise FitError(f"a current moved by {moved * 100:.3g} % of its final value over the last {window:g} s, "
+                       "so the run did not settle")
+    return final
+
+
+def trim_fit(codes, currents):
+    """Return the ratio of the current at every trim code to the current at code 0, one ratio for
+    each code of TRIM_CODES, from the settled currents of every output (one output a row)."""
+    codes, currents = _sweep_and_currents(codes, currents)
+    if codes.tolist() != list(TRIM_CODES):
+        raise FitError(f"the trim table holds the codes {codes.tolist()}, not {TRIM_CODES[0]} to {TRIM_CODES[-1]}")
+    if not np.all(currents > 0):
+        raise FitError(f"a current of the trim table is not positive ({currents.min():g} A)")
+
+    # Average the ratios of the outputs, which share one table
+    ratios = (currents / currents[:, [TRIM_CODES.index(0)]]).mean(axis=0)
+    if not np.all(np.diff(ratios) > 0):
+        table = ", ".join(f"{ratio:.4g}" for ratio in ratios)
+        raise FitError(f"the current does not rise with the code ({table})")
+    return ratios
+
+
+def trim_error(codes, model, transistors):
+    """Return the largest difference between the model's and the transistors' currents over every
+    code and output, in percent of the transistors' current at that code."""
+    codes, model, transistors = _paired(codes, model, transistors)
+    if not np.all(transistors > 0):
+        raise FitError("a current of the transistors' trim table is not positive")
+    return float((np.abs(model - transistors) / transistors).max() * 100)

@@ -23,6 +23,10 @@ KNEE_REFERENCE = 0.9
 TURN_OFF_REFERENCE = 1.62
 INOM_RANGE = (5e-6, 20e-6)
 RIPPLE_TOP = 10e6
+TRIM_PIN = "1k"
+TRIM_RAMP = "1u"
+TRIM_RUN = "tran 10n 100u 0 50n"
+SETTLED_WINDOW = 10e-6
 NGSPICE_MINUTES = 10
 EXIT_ERROR = 2
 
@@ -99,6 +103,24 @@ wrdata {prefix}_turn_off.txt iout1
 """
 
 
+# Each trim code gets its own copy on its own 1 ohm supply, every copy starts up from the same ramp,
+# and the settled currents come from the end of the gear-integrated run
+TRIM_CONTROL = """\
+.options method=gear
+.control
+{pre}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {ammeters}
+{run}
+{currents}
+wrdata {prefix}_trim.txt {names}
+.endc
+.end
+"""
+
+
 class BenchError(Exception):
     pass
 
@@ -142,6 +164,52 @@ def model_deck(header, vdd, parameters):
     body = "\n".join(["nzebias vdd 0 o1 o2 zebias_model", model_card(parameters)])
     return deck("Zebias model bench: compiled model sweeps", [header], body, vdd, "model",
                 pre=f"pre_osdi {OSDI}")
+
+
+def trim_deck(title, includes, copy, vdd, prefix, extra=(), pre=""):
+    lines = [title, *(f".include {path}" for path in includes)]
+    lines += [f"vsup vsrc 0 pwl(0 0 {TRIM_RAMP} {vdd})", f"vo vout 0 {VREF}", *extra]
+
+    # Add one copy for each code, with an ammeter on each output
+    vectors = {}
+    for code in fit.TRIM_CODES:
+        name = fit.trim_name(code)
+        lines += ["", f"* code {code}", f"rsup_{name} vsrc vdd_{name} 1", *copy(code, name)]
+        for output in (1, 2):
+            lines.append(f"vm{output}_{name} vout o{output}_{name} 0")
+            vectors[f"iout{output}_{name}"] = f"i(vm{output}_{name})"
+
+    control = TRIM_CONTROL.format(
+        pre=pre, run=TRIM_RUN, prefix=prefix, names=" ".join(vectors), ammeters=" ".join(vectors.values()),
+        currents="\n".join(f"let {vector} = {ammeter}" for vector, ammeter in vectors.items()),
+    )
+    return "\n".join(lines + ["", control])
+
+
+def trim_pins(code):
+    """Return what each trim pin follows, trim0 first: the supply for a 1 bit of the code, else vss."""
+    bits = code % 8
+    return ["vdd" if bits >> bit & 1 else "vss" for bit in range(3)]
+
+
+def transistor_trim_deck(header, netlist, vdd):
+    def copy(code, name):
+        pins = [f"t{bit}_{name}" for bit in range(3)]
+        lines = [f"xdut_{name} vdd_{name} 0 o1_{name} o2_{name} {' '.join(pins)} zebias"]
+        for bit, (pin, level) in enumerate(zip(pins, trim_pins(code))):
+            lines.append(f"rt{bit}_{name} {f'vdd_{name}' if level == 'vdd' else '0'} {pin} {TRIM_PIN}")
+        return lines
+
+    return trim_deck("Zebias model bench: transistor start-up at every trim code", [header, netlist, TOP], copy,
+                     vdd, "transistors")
+
+
+def model_trim_deck(header, vdd, parameters):
+    def copy(code, name):
+        return [f"nzebias_{name} vdd_{name} 0 o1_{name} o2_{name} zebias_model code={code}"]
+
+    return trim_deck("Zebias model bench: compiled model start-up at every trim code", [header], copy, vdd,
+                     "model", extra=[model_card(parameters)], pre=f"pre_osdi {OSDI}")
 
 
 def ngspice(folder, name, text):
@@ -190,6 +258,14 @@ def response(folder, name):
     return table.scale, table.column(f"{prefix}_re") + 1j * table.column(f"{prefix}_im")
 
 
+def trim_table(folder, prefix):
+    """Return the codes and the settled currents of both outputs at every code, one output a row."""
+    table = read_table(folder / f"{prefix}_trim.txt")
+    columns = [table.column(f"iout{output}_{fit.trim_name(code)}") for output in (1, 2) for code in fit.TRIM_CODES]
+    final = fit.settled_currents(table.scale, columns, SETTLED_WINDOW)
+    return np.array(fit.TRIM_CODES, dtype=float), final.reshape(2, len(fit.TRIM_CODES))
+
+
 def fitted_parameters(folder, vdd):
     temp_table = read_table(folder / "transistors_temp.txt")
     temp, (_, temp_currents) = temp_table.scale, temp_table.outputs()
@@ -236,6 +312,16 @@ def fitted_parameters(folder, vdd):
         "vdd_half": vdd_half, "vdd_edge": vdd_edge,
         "vknee": fit.knee_fit(knee, knee_current, kout),
     }
+
+    # Fit the trim table from the settled currents at every code
+    codes, trim_currents = trim_table(folder, "transistors")
+    for code, pair in zip(fit.TRIM_CODES, trim_currents.T):
+        for current in pair:
+            if not INOM_RANGE[0] <= current <= INOM_RANGE[1]:
+                raise BenchError(f"the settled current of {current:g} A at code {code} lies outside "
+                                 f"{INOM_RANGE[0]:g} to {INOM_RANGE[1]:g} A, so the transistors did not run")
+    ratios = fit.trim_fit(codes, trim_currents)
+    parameters.update({f"trim_{fit.trim_name(code)}": float(ratio) for code, ratio in zip(fit.TRIM_CODES, ratios)})
     return parameters
 
 
@@ -278,12 +364,19 @@ def agreement(folder):
     same_sweep("ripple", ripple_frequency, model_frequency)
     figures.append(("ripple_error_db", fit.magnitude_error_db(ripple_frequency, model_ripple, ripple, RIPPLE_TOP)))
     figures.append(("ripple_error_pct", fit.response_error(ripple_frequency, model_ripple, ripple, RIPPLE_TOP)))
+
+    # Compare the settled currents at every trim code
+    codes, transistors = trim_table(folder, "transistors")
+    _, model = trim_table(folder, "model")
+    figures.append(("trim_error_pct", fit.trim_error(codes, model, transistors)))
     return figures
 
 
 def parameter_figures(parameters):
+    trim = [f"trim_{fit.trim_name(code)}" for code in fit.TRIM_CODES]
     return [
         ("inom_ua", parameters["inom"] * 1e6),
+        *[(name, parameters[name]) for name in trim],
         ("tc1_ppm", parameters["tc1"] * 1e6),
         ("tc2_ppm", parameters["tc2"] * 1e6),
         ("ksup_pct", parameters["ksup"] * 100),
@@ -315,13 +408,15 @@ def main():
         if not OSDI.is_file():
             raise BenchError(f"{OSDI} is missing; run make model first")
 
-        # Sweep the transistors and fit the model to them
+        # Sweep the transistors, start them up at every trim code and fit the model to them
         ngspice(folder, "transistors", transistor_deck(header, netlist, vdd))
+        ngspice(folder, "transistors_trim", transistor_trim_deck(header, netlist, vdd))
         parameters = fitted_parameters(folder, vdd)
         (folder / "zebias_model.txt").write_text(model_card(parameters) + "\n")
 
-        # Sweep the compiled model the same way and compare
+        # Run the compiled model the same way and compare
         ngspice(folder, "model", model_deck(header, vdd, parameters))
+        ngspice(folder, "model_trim", model_trim_deck(header, vdd, parameters))
         figures = agreement(folder) + parameter_figures(parameters)
     except (BenchError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -264,9 +264,9 @@ and buses, from Magic's extraction of the macro less that of the leaves, is
 ## Model
 
 `model/zebias.va` is a Verilog-A model of the two outputs for system
-simulations. It gives each output current against temperature, supply and
-output voltage, its supply ripple and output capacitance, the supply current,
-and the noise density of each output as an own term and a term shared by
+simulations. It gives each output current against temperature, supply,
+output voltage and trim code, its supply ripple and output capacitance, the
+supply current, and the noise density of each output as an own term and a term shared by
 both outputs, each with white and flicker parameters. `make model` compiles
 it with OpenVAF to `build/model/zebias.osdi`, which is never committed. The
 model bench (`zebias/model_bench.py`) fits it to the transistors at every
