@@ -281,8 +281,20 @@ with :math:`\Delta T = T - tnom` and
 :math:`\Delta V = V_{dd} - vnom`. For ripple, the share supply_share of
 :math:`\Delta V` passes a single pole at supply_pole, which stands for the
 filter, and the rest passes directly. Each output also carries
-:math:`csup\,dV_{dd}/dt`, the feedthrough of the supply to the sinks'
-gates, and has the capacitance cout to vss. The model draws
+:math:`cgate\,dV_f/dt`, where :math:`V_f` is the supply through the same
+pole, and :math:`csup\,dV_{dd}/dt`. cgate can take either sign. It stands
+for the ripple that reaches the core ahead of the filter through the gates
+of the trim switches that sit on vdd, and csup for the feedthrough of the
+supply to the sinks' gates. With S the slope of the output current against
+the supply at the operating point, each output's ripple is
+
+.. math::
+
+   \frac{I}{V_{dd}}(f) = S\left(1 - supply\_share
+       + \frac{supply\_share}{1 + jf/supply\_pole}\right)
+       + \frac{j2\pi f\,cgate}{1 + jf/supply\_pole} + j2\pi f\,csup
+
+Each output has the capacitance cout to vss. The model draws
 :math:`idd\,(1 + idd\_tc\,\Delta T)\,on(V_{dd})` from the supply. The
 defaults are tnom = 27 C, vnom = 1.8 V and vref = 1.2 V.
 
@@ -337,6 +349,12 @@ runs the compiled model the same way and prints the largest differences
 - The cubic supply term is held to the slope of the ``.ac`` run at the
   corner's supply, so that the model's small-signal ripple starts where the
   transistors' does.
+- supply_share is held at 1, so the whole supply term passes the filter as
+  it does in the core. A smaller share gives exactly the ripple of a share
+  of 1 with cgate larger by
+  :math:`S\,(1 - supply\_share)/(2\pi\,supply\_pole)`, so the two cannot
+  be fitted apart. If you set a smaller share by hand, lower cgate by that
+  amount to keep the ripple.
 - vdd_edge is bounded so that the turn-off factor takes less than 1e-5 of
   the current at 1.62 V, and never disturbs the operating range.
 - Each trim ratio is the settled current at its code over that at code 0,
@@ -387,6 +405,11 @@ outside the rows. Note these limits of the model:
   sign of on and off only.
 - The ripple is compared up to 10 MHz. Above that the transistors' response
   bends away from the single feedthrough term.
+- At 1.62 V the turn-off factor adds a slope of its own to the supply term
+  (up to 0.026 %/V at sf_reslow_cold), so the model's low-frequency ripple
+  is 2 % to 3 % above the transistors' at sf_reslow_cold and sf_reslow_hot.
+  Near 200 kHz, where the filtered and direct parts of the ripple almost
+  cancel, this grows to 2.4 dB.
 - Noise does not follow the current inside the operating range, and the
   model has no mismatch between the two outputs.
 

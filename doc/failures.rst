@@ -272,3 +272,18 @@ MB is W 0.65 um, which lowers ncas by about 40 mV. The smallest stack
 margin over every code at the eight sign-off corners is then 87 mV (MC2,
 sf_reslow_hot, code 3), and M2 keeps 93 mV at ss_cold, code -4
 (schematic).
+
+Ripple through the trim switches
+--------------------------------
+
+Once the trim was in the core, model_ripple missed at 5 of the 8 sign-off
+corners, by up to 14.1 dB at sf_reslow_hot_high_supply (extracted cells).
+Seven switches of the tap tree have their gate at vdd, and their gate
+capacitance couples the supply ripple into R1's taps and the tap tree,
+ahead of the filter. At tt that turns the output's ripple from -22 degrees
+to -84 degrees at 100 kHz (schematic), and on the extracted cells the
+response dips to a notch near 100 to 200 kHz that a share of the supply
+term through one pole cannot follow. The model now carries a signed
+feedthrough cgate of the supply through the filter's pole. Its fitted value
+runs from -50 fF to +54 fF over the corners, and model_ripple reads
+0.29 dB to 2.38 dB.

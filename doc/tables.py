@@ -35,6 +35,7 @@ PARAMETERS = [
     ("kout_pct", "kout", "%/V"),
     ("supply_share", "supply_share", ""),
     ("supply_pole_khz", "supply_pole", "kHz"),
+    ("cgate_ff", "cgate", "fF"),
     ("csup_ff", "csup", "fF"),
     ("cout_ff", "cout", "fF"),
     ("own_white_pa", "own_white", "pA/rtHz"),

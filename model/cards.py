@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CARD = re.compile(r"^\.model zebias_model zebias (.+)$")
+RIPPLE = ["supply_share", "supply_pole", "cgate", "csup"]
 TRIM = ["trim_m4", "trim_m3", "trim_m2", "trim_m1", "trim_0", "trim_p1", "trim_p2", "trim_p3"]
 
 
@@ -38,16 +39,23 @@ def main():
             return 1
         values = match.group(1).split()
 
-        # Put the trim table on its own two lines, and refuse a card from before the trim
+        # Put the ripple terms on one line and the trim table on two, and refuse a card from before
+        # either. A card without cgate holds a share fitted alone, which misses the ripple of the
+        # trimmed core.
         trim = [value for value in values if value.split("=")[0] in TRIM]
         if [value.split("=")[0] for value in trim] != TRIM:
             print(f"{path}: the card has no complete trim table ({', '.join(TRIM)}); run the model bench again",
                   file=sys.stderr)
             return 1
-        values = [value for value in values if value not in trim]
+        ripple = [value for value in values if value.split("=")[0] in RIPPLE]
+        if [value.split("=")[0] for value in ripple] != RIPPLE:
+            print(f"{path}: the card has no complete ripple terms ({', '.join(RIPPLE)}); run the model bench again",
+                  file=sys.stderr)
+            return 1
+        values = [value for value in values if value not in trim + ripple]
         lines += ["", f".model zebias_{corner.name} zebias"]
         lines += ["+ " + " ".join(values[start:start + 4]) for start in range(0, len(values), 4)]
-        lines += ["+ " + " ".join(trim[:4]), "+ " + " ".join(trim[4:])]
+        lines += ["+ " + " ".join(ripple), "+ " + " ".join(trim[:4]), "+ " + " ".join(trim[4:])]
         print(f"card zebias_{corner.name}")
 
     out = ROOT / arguments.out

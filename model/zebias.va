@@ -36,9 +36,10 @@ module zebias(vdd, vss, iout1, iout2);
     parameter real kout = 0;
 
     // Supply ripple: the share of the supply term that passes the pole, and the feedthrough to
-    // each output, in A per V/s
+    // each output through the pole (cgate, either sign) and directly (csup), in A per V/s
     parameter real supply_share = 0 from [0:1];
     parameter real supply_pole = 1e5 from (0:inf);
+    parameter real cgate = 0;
     parameter real csup = 0 from [0:inf);
     parameter real cout = 0 from [0:inf);
 
@@ -96,6 +97,12 @@ module zebias(vdd, vss, iout1, iout2);
         // Supply through the filter pole, equal to V(vdd) at dc
         I(supply_filtered, vss) <+ V(supply_filtered, vss) - V(vdd, vss);
         I(supply_filtered, vss) <+ ddt(V(supply_filtered, vss)) / (2 * `M_PI * supply_pole);
+
+        // Ripple into the core ahead of the filter. Take it from the filtered supply with a signed
+        // cgate, because the trim switches' gates sit on vdd and couple into R1's taps, which can move
+        // the current either way depending on the corner.
+        I(iout1, vss) <+ cgate * ddt(V(supply_filtered, vss));
+        I(iout2, vss) <+ cgate * ddt(V(supply_filtered, vss));
 
         // Ripple feedthrough through the sinks' gates, and the output capacitance
         I(iout1, vss) <+ csup * ddt(V(vdd, vss));

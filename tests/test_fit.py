@@ -2,6 +2,7 @@
 
 import importlib.util
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -138,18 +139,37 @@ def test_output_knee(knee):
 AC_FREQUENCIES = np.logspace(0, 8, 81)
 
 
-@pytest.mark.parametrize("share, pole, csup", [(0.9, 4.5e4, 1e-14), (0.3, 2e5, 2e-14)])
-def test_ripple_terms(share, pole, csup):
-    response = fit.ripple_response(AC_FREQUENCIES, 33e-9, share, pole, csup)
+@pytest.mark.parametrize("pole, cgate, csup", [(4.5e4, -4e-14, 1.5e-14), (5.5e4, 5e-14, 2.4e-14)])
+def test_ripple_terms(pole, cgate, csup):
+    response = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, pole, cgate, csup)
     fitted = fit.ripple_fit(AC_FREQUENCIES, response.real, response.imag, 33e-9, 1e7)
-    assert fitted == pytest.approx((share, pole, csup), rel=1e-3)
+    assert fitted == pytest.approx((pole, cgate, csup), rel=1e-3)
+
+
+def test_ripple_share_moves_into_cgate():
+    # A share of 0.3 through the pole is a share of 1 with cgate larger by 0.7 of the static slope over 2 pi pole
+    response = fit.ripple_response(AC_FREQUENCIES, 33e-9, 0.3, 2e5, 0.0, 2e-14)
+    pole, cgate, csup = fit.ripple_fit(AC_FREQUENCIES, response.real, response.imag, 33e-9, 1e7)
+    assert pole == pytest.approx(2e5, rel=1e-3)
+    assert cgate == pytest.approx(33e-9 * 0.7 / (2 * np.pi * 2e5), rel=1e-3)
+    assert cgate == pytest.approx(1.8382e-14, rel=1e-3)
+    assert csup == pytest.approx(2e-14, rel=1e-3)
+
+
+@pytest.mark.parametrize("cgate", [-4e-14, 4e-14])
+def test_ripple_row_catches_a_wrong_cgate(cgate):
+    # A swapped sign or a factor of 2 in cgate misses the 3 dB of model_ripple
+    transistors = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, 4.5e4, cgate, 1.5e-14)
+    for wrong in (-cgate, 2 * cgate, cgate / 2):
+        model = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, 4.5e4, wrong, 1.5e-14)
+        assert fit.magnitude_error_db(AC_FREQUENCIES, model, transistors, 1e7) > 3
 
 
 def test_ripple_feedthrough_sign():
     # Feedthrough that takes current out of the output cannot be fitted with a positive csup
-    response = fit.ripple_response(AC_FREQUENCIES, 33e-9, 0.9, 4.5e4, -1e-14)
+    response = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, 4.5e4, 0.0, -1e-14)
     fitted = fit.ripple_fit(AC_FREQUENCIES, response.real, response.imag, 33e-9, 1e7)
-    model = fit.ripple_response(AC_FREQUENCIES, 33e-9, *fitted)
+    model = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, *fitted)
     assert fit.magnitude_error_db(AC_FREQUENCIES, model, response, 1e7) > 3
 
 
@@ -161,7 +181,7 @@ def test_output_capacitance():
 
 @pytest.mark.parametrize("worst_first", [True, False])
 def test_response_errors_pick_the_worst(worst_first):
-    transistors = fit.ripple_response(AC_FREQUENCIES, 33e-9, 0.9, 4.5e4, 1e-14)
+    transistors = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, 4.5e4, -4e-14, 1e-14)
     model = transistors.copy()
     index = 20 if worst_first else 70
     model[index] *= 2
@@ -360,7 +380,7 @@ def transistor_tables(folder, tc1=120e-6, tc2=0.5e-6, scale=1.0):
     vout = scale * 10e-6 * (1 + 3e-4 * (OUTPUTS - 1.2))
     knee = np.round(np.arange(0.0, 0.905, 0.01), 2)
     low = np.round(np.arange(1.98, 0.595, -0.01), 2)
-    ripple = fit.ripple_response(AC_FREQUENCIES, scale * 10e-6 * 0.004, 0.9, 4.5e4, 1e-14)
+    ripple = fit.ripple_response(AC_FREQUENCIES, scale * 10e-6 * 0.004, 1.0, 4.5e4, -4e-14, 1e-14)
     admittance = 3e-9 + 2j * np.pi * AC_FREQUENCIES * 40e-15
     write_table(folder / "transistors_temp.txt", ["temp-sweep", "iout1", "iout2", "idd"], TEMPERATURES,
                 temp, temp, idd)
@@ -395,8 +415,9 @@ def test_bench_fits_known_tables(tmp_path):
     assert parameters["vdd_half"] == pytest.approx(1.1, abs=2e-3)
     assert parameters["vdd_edge"] == pytest.approx(0.04, rel=0.05)
     assert parameters["shared_pole"] == pytest.approx(NOISE.shared_pole, rel=1e-3)
-    assert parameters["supply_share"] == pytest.approx(0.9, rel=1e-3)
+    assert parameters["supply_share"] == 1.0
     assert parameters["supply_pole"] == pytest.approx(4.5e4, rel=1e-3)
+    assert parameters["cgate"] == pytest.approx(-4e-14, rel=1e-3)
     assert parameters["csup"] == pytest.approx(1e-14, rel=1e-3)
     assert parameters["cout"] == pytest.approx(40e-15, rel=1e-6)
     assert parameters["idd"] == pytest.approx(27e-6, rel=1e-9)
@@ -518,20 +539,77 @@ def write_card(folder, corner, values):
     (folder / "model" / corner / "zebias_model.txt").write_text(model_bench.model_card(values) + "\n")
 
 
-def test_cards_carry_the_trim_table(tmp_path, monkeypatch):
+RIPPLE = {"supply_share": 1, "supply_pole": 44700, "cgate": -4.4e-14, "csup": 1.5e-14}
+
+
+def test_cards_carry_the_ripple_terms_and_the_trim_table(tmp_path, monkeypatch):
     trim = {f"trim_{fit.trim_name(code)}": ratio for code, ratio in zip(fit.TRIM_CODES, TRIM_CURRENTS / 9.92e-6)}
-    write_card(tmp_path, "tt", {"inom": 9.92e-6, "tnom": 27, **trim, "vknee": 0.067})
+    write_card(tmp_path, "tt", {"inom": 9.92e-6, "tnom": 27, **RIPPLE, **trim, "vknee": 0.067})
     assert cards_main(monkeypatch, tmp_path, tmp_path / "corners.lib") == 0
     lines = (tmp_path / "corners.lib").read_text().splitlines()
-    assert lines[-3:] == [
+    assert lines[-4:] == [
         "+ inom=9.92e-06 tnom=27 vknee=0.067",
+        "+ supply_share=1 supply_pole=44700 cgate=-4.4e-14 csup=1.5e-14",
         "+ trim_m4=0.7822580645 trim_m3=0.8276209677 trim_m2=0.8780241935 trim_m1=0.935483871",
         "+ trim_0=1 trim_p1=1.074596774 trim_p2=1.161290323 trim_p3=1.262096774",
     ]
 
 
 def test_cards_refuse_a_card_without_the_trim_table(tmp_path, monkeypatch, capsys):
-    write_card(tmp_path, "tt", {"inom": 9.92e-6, "trim_m4": 0.78})
+    write_card(tmp_path, "tt", {"inom": 9.92e-6, **RIPPLE, "trim_m4": 0.78})
     assert cards_main(monkeypatch, tmp_path, tmp_path / "corners.lib") == 1
     assert "trim table" in capsys.readouterr().err
     assert not (tmp_path / "corners.lib").exists()
+
+
+def test_cards_refuse_a_card_without_cgate(tmp_path, monkeypatch, capsys):
+    trim = {f"trim_{fit.trim_name(code)}": 1.0 for code in fit.TRIM_CODES}
+    ripple = {name: value for name, value in RIPPLE.items() if name != "cgate"}
+    write_card(tmp_path, "tt", {"inom": 9.92e-6, **ripple, **trim})
+    assert cards_main(monkeypatch, tmp_path, tmp_path / "corners.lib") == 1
+    assert "ripple terms" in capsys.readouterr().err
+    assert not (tmp_path / "corners.lib").exists()
+
+
+# Compiled model
+
+@pytest.mark.parametrize("cgate", [-4e-14, 4e-14])
+def test_compiled_ripple_follows_the_fit(tmp_path, cgate):
+    if shutil.which("openvaf") is None:
+        pytest.skip("openvaf is not on PATH")
+
+    # Compile the model on its own, since make test runs ahead of make model
+    osdi = tmp_path / "zebias.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "zebias.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+
+    # Run the fixture's ripple sweep on a card with the supply term and the ripple terms alone
+    parameters = {"inom": 10e-6, "ksup": 0.004, "supply_share": 1, "supply_pole": 4.5e4, "cgate": cgate,
+                  "csup": 1.5e-14, "vdd_half": 1.0}
+    text = "\n".join([
+        "Zebias compiled ripple",
+        "vsup vdd 0 dc 1.8 ac 1",
+        "vm1 vout o1 0",
+        "vm2 vout o2 0",
+        "vo vout 0 dc 1.2",
+        "nzebias vdd 0 o1 o2 zebias_model",
+        model_bench.model_card(parameters),
+        ".control",
+        f"pre_osdi {osdi}",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 10 1 10meg",
+        "let ripple_re = real(i(vm1))",
+        "let ripple_im = imag(i(vm1))",
+        "wrdata model_ripple.txt ripple_re ripple_im",
+        ".endc",
+        ".end",
+        "",
+    ])
+    model_bench.ngspice(tmp_path, "ripple", text)
+    frequency, ripple = model_bench.response(tmp_path, "model_ripple.txt")
+
+    # Match the fit's response to a part in a million, which the knee and turn-off factors leave at 1.8 V and 1.2 V
+    expected = fit.ripple_response(frequency, 10e-6 * 0.004, 1.0, 4.5e4, cgate, 1.5e-14)
+    assert np.abs(ripple - expected) / np.abs(expected) == pytest.approx(0, abs=1e-6)

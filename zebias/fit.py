@@ -221,31 +221,40 @@ def _complex_table(frequency, real, imaginary):
     return frequency, response
 
 
-def ripple_response(frequency, static, share, pole, csup):
+def ripple_response(frequency, static, share, pole, cgate, csup):
     """Output current per volt of supply ripple: the static slope, a share of it through one pole,
-    and a feedthrough of csup (A per V/s) that adds to the output current."""
+    a feedthrough of cgate (A per V/s, either sign) through the same pole, and a feedthrough of
+    csup (A per V/s) that adds to the output current."""
     frequency = np.asarray(frequency, dtype=float)
-    return static * ((1 - share) + share / (1 + 1j * frequency / pole)) + 2j * np.pi * frequency * csup
+    omega = 2j * np.pi * frequency
+    filtered = 1 / (1 + 1j * frequency / pole)
+    return static * ((1 - share) + share * filtered) + omega * cgate * filtered + omega * csup
 
 
 def ripple_fit(frequency, real, imaginary, static, top=None):
-    """Fit the share, pole and csup of ripple_response to an ac sweep of the output current against
-    the supply up to the frequency top, with the static slope (A/V) given. Returns (share, pole, csup)."""
+    """Fit the pole, cgate and csup of ripple_response, with the whole supply term through the pole,
+    to an ac sweep of the output current against the supply up to the frequency top, with the static
+    slope (A/V) given. Returns (pole, cgate, csup).
+
+    Any share gives the same response as a share of 1 with cgate larger by static (1 - share) / (2 pi
+    pole), so the share is held at 1 and cgate carries the rest.
+    """
     frequency, response = _complex_table(frequency, real, imaginary)
     within = _within(frequency, top)
     frequency, response = frequency[within], response[within]
     scale = np.abs(response)
 
     def unpack(values):
-        return 1 / (1 + np.exp(-values[0])), np.exp(values[1]), np.exp(values[2])
+        return np.exp(values[0]), values[1] * 1e-15, np.exp(values[2])
 
     def residuals(values):
-        error = (ripple_response(frequency, static, *unpack(values)) - response) / scale
+        error = (ripple_response(frequency, static, 1.0, *unpack(values)) - response) / scale
         return np.concatenate([error.real, error.imag])
 
-    # Start the feedthrough from the top of the sweep, and try several poles
-    feedthrough = max(response[-1].imag, 0.0) / (2 * np.pi * frequency[-1])
-    starts = [np.array([0.0, np.log(pole), np.log(max(feedthrough, 1e-18))]) for pole in POLE_STARTS]
+    # Start the feedthrough from the top of the sweep, and try several poles and both signs of cgate
+    feedthrough = max(response[-1].imag / (2 * np.pi * frequency[-1]), 1e-18)
+    starts = [np.array([np.log(pole), sign * feedthrough * 1e15, np.log(feedthrough)])
+              for pole in POLE_STARTS for sign in (-1, 1)]
     best = _best_fit(residuals, starts, 5000)
     if best is None:
         raise FitError("the ripple fit did not converge")
