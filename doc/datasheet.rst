@@ -3,20 +3,23 @@ Zebias datasheet
 
 Zebias is a 10 uA bias-current reference for the LNA and VCO of a low-power
 SKY130 radio. It has two cascoded NMOS sink outputs, runs from 1.62 V to
-1.98 V over -40 C to 85 C, and has no bipolar device, no op-amp and no trim.
+1.98 V over -40 C to 85 C, and has no bipolar device and no op-amp.
 A single-peak NMOS Nagata core, self-biased by a long-channel PMOS mirror and
 held at the top of its peak, sets a gate voltage that does not depend on the
 loop current. A threshold diode and a tap on a res_high_po string lift that
 voltage by a small, negatively drifting term, and an RC filter carries it to
 the two sinks. A start-up circuit pulls the loop out of its zero state at
-power-up and turns itself off once the loop runs.
+power-up and turns itself off once the loop runs. A 3-bit trim of R1, set by
+three static pins, corrects the absolute current at 27 C; with every pin on
+vss the IP is untrimmed.
 
 The IP is delivered as the drawn macro ``zebias``, 97.97 um x 161.69 um
 (0.0158 mm2), with its pins on met4 at its edges, and as the SPICE netlists
 of its five cells.
 
-The IP is analog only. It has no logic, so it has no logic testbench, no
-OpenROAD flow and no planted logic fault.
+The IP is analog only. The trim pins reach the tap tree through two
+inverters each, with no decoder, so the IP has no logic, no logic
+testbench, no OpenROAD flow and no planted logic fault.
 
 Block diagram
 -------------
@@ -33,7 +36,8 @@ Block diagram
    (senses nin,       |           |           |
    pulls nd low)      |           |           |
       +----+----------+-----------+-----------+---------+
-      | zebias_core: M1, R1, M2, MC2, MD, MB             |
+      | zebias_core: M1, R1, M2, MC2, MD, MB,            |
+      | trim units and tap tree  <-- trim0, trim1, trim2 |
       +---------------+-----------+-----------+---------+
                    nb |         S |      ncas |
       +---------------+-----------+--+        |
@@ -75,6 +79,18 @@ Pins
      - output
      - second 10 uA sink, to the VCO bias mirror
      - (2.5, 0) to (4.5, 2) at the bottom edge
+   * - trim0
+     - input
+     - trim code, bit 0, static CMOS level; an open pin reads low
+     - (0, 84.09) to (1.6, 85.29) at the left edge
+   * - trim1
+     - input
+     - trim code, bit 1, static CMOS level; an open pin reads low
+     - (0, 85.84) to (1.6, 87.04) at the left edge
+   * - trim2
+     - input
+     - trim code, sign bit, static CMOS level; an open pin reads low
+     - (0, 88.54) to (1.6, 89.74) at the left edge
 
 Each output sinks its current from the pin. Connect it to the diode of your
 PMOS mirror. "Connecting the outputs" below gives the voltage that each
@@ -117,6 +133,11 @@ Operating conditions
      -
      - 1 ms
      -
+   * - Trim pins, each held at vss or vdd
+     - 0
+     -
+     - vdd
+     - V
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
 and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and five
@@ -163,8 +184,9 @@ of every cascode and mirror, the residual start-up kick, the sinks' margin
 over temperature, the time to settle within 1 % of the final current
 (settle_time, which any ringing fails), the lowest output voltage that keeps
 the current within 1 % (output_floor), the current into a plain PMOS diode
-load (diode_load), the model's supply, output and noise terms, one row on
-each drawn cell alone and the output current of the extracted macro.
+load (diode_load), the model's supply, output and noise terms, the trim
+(described under "Trimming the current"), one row on each drawn cell alone
+and the output current of the extracted macro.
 
 Curves
 ------
@@ -208,7 +230,7 @@ pin boxes from the table of pins above and the outline from the layout
 table below.
 
 For simulation, the netlist is ``cells/zebias.spice`` (subcircuit ``zebias
-vdd vss iout1 iout2``) with its five cells, ``cells/zebias_core.spice``,
+vdd vss iout1 iout2 trim0 trim1 trim2``) with its five cells, ``cells/zebias_core.spice``,
 ``zebias_mirror.spice``, ``zebias_startup.spice``, ``zebias_filter.spice``
 and ``zebias_sinks.spice``. Include all six with the kit's models, for
 example as below, with PDK_ROOT replaced by the folder of your kit::
@@ -220,10 +242,10 @@ example as below, with PDK_ROOT replaced by the folder of your kit::
    .include cells/zebias_filter.spice
    .include cells/zebias_sinks.spice
    .include cells/zebias.spice
-   xbias vdd 0 lna_bias vco_bias zebias
+   xbias vdd 0 lna_bias vco_bias 0 0 0 zebias
 
 The top netlist carries the capacitance of the macro's straps and buses to
-vss, 2 fF to 28 fF a net. The sign-off simulates the five cells from their
+vss, 2 fF to 30 fF a net. The sign-off simulates the five cells from their
 extracted layouts, which these schematics match in LVS; ``signoff extract
 signoff/zebias_layout.toml zebias`` writes the extracted macro as one
 netlist, ``build/extracted/zebias.spice``, with the same ports.
@@ -235,7 +257,7 @@ The specification holds each output within 1 % of its 1.2 V current from
 0.9 V to the supply, and the output_voltage row judges that range. The
 output cascode holds the current well below 0.9 V: the output_floor row
 measures the lowest voltage down to which each output stays within 1 % of
-its 1.2 V current, by a sweep from 1.2 V to 0 V, and it is 0.19 V to 0.29 V
+its 1.2 V current, by a sweep from 1.2 V to 0 V, and it is 0.18 V to 0.26 V
 over the sign-off corners (highest at sf_reslow_hot_high_supply). The project holds it
 under 0.5 V. So:
 
@@ -246,7 +268,7 @@ under 0.5 V. So:
   output_voltage row holds as well.
 - A plain pfet_01v8 diode from the supply is a good load. The diode_load row
   feeds each output into a pfet_01v8 diode of W 20 um, L 1 um on vdd, and
-  the current moves by at most 0.056 % from its 1.2 V value. The diode
+  the current moves by at most 0.054 % from its 1.2 V value. The diode
   sits at 0.36 V to 0.95 V across the sign-off corners, lowest at sf_reslow_cold
   (-40 C, 1.62 V, res low), above the floor at each. A narrower or longer
   diode sits lower; keep it above about 0.35 V at -40 C, 1.62 V and res low.
@@ -258,10 +280,85 @@ Power-up and supply
 
 - Supply ramps from 1 us to 1 ms were run. The start-up circuit needs no
   enable. The reference reaches 90 % of its final current within 20 us of
-  the supply passing 1.62 V (startup_time, 16.9 us worst), and stays within
-  1 % of it from 26.1 us after that point at the latest (settle_time).
+  the supply passing 1.62 V (startup_time, 17.0 us worst, and 17.0 us at the
+  trim's end codes), and stays within 1 % of it from 26.4 us after that
+  point at the latest (settle_time and trim_settle_time).
 - The IP has no power-down pin. Its supply current, without the two
-  outputs, is in the table above.
+  outputs, is in the table above at the untrimmed code. It moves with the
+  loop current, about -24 % at code -4 and +30 % at code +3 at tt.
+
+Trimming the current
+--------------------
+
+The untrimmed output current follows the sheet resistance of res_high_po
+through R1, and the trim changes R1 in eight steps. R1 is the resistance
+between M1's gate and nb. It is made of four fixed segments (W 1.695 um,
+L 12.5 um) from nb up to the first tap, and seven equal trim units
+(W 6.38 um, L 12.5 um, each 1/18 of the untrimmed R1) from there up to nin.
+The loop current flows through the whole string at every code, and a tree
+of nfet_01v8 switches, one level for each pin, connects one of the eight
+taps to M1's gate. The tree carries no current, so its on-resistance and
+its drift over temperature make no error. Every unit has the length of R1's
+segments, so the poly heads, which have no temperature coefficient in the
+kit's models, keep the same share of each resistance and the temperature
+slope of R1 does not move with the code.
+
+The pins read as a signed code in two's complement, with trim2 as the sign
+bit. The table gives the current of each code at 27 C and 1.8 V, with the
+process and passives of three sign-off corners, from the trim testbench of
+the release run:
+
+.. include:: trim_codes.rst
+
+Code 0, with every pin on vss, selects the untrimmed R1, and the locked rows
+of the specification are judged there. Each count up takes one unit out of
+R1 and raises the current by one step. The step grows towards the high codes
+(5.7 % to 9.1 % over the table), because the current falls about as R1 to the
+power -1.25 and a unit is a larger share of a smaller R1.
+
+To trim a part:
+
+1. At 27 C and 1.8 V, measure one output at code 0, with the output at
+   1.2 V.
+2. Pick the code whose current is nearest 10 uA. Either measure every code,
+   or scale the code-0 current by the ratios of the corner that the part
+   is nearest (the model parameters trim_m4 to trim_p3 below).
+3. Hold the code on the pins: tie each pin to vss or vdd, or drive it from
+   a static register. Do not change the code while the receiver runs,
+   because each change steps M1's gate and the outputs settle again
+   through the filter.
+
+The trim testbench (``python3 -m zebias.trim``, the bench "trim" of
+``signoff/zebias.toml``) does this at every sign-off corner. It runs every
+code at 27 C and 1.8 V, picks the code nearest 10 uA, and then sweeps the
+temperature from -40 C to 85 C at that code and the corner's own supply.
+The untrimmed drift below is the temperature row at code 0, and the trimmed
+drift is the same figure at the picked code:
+
+.. include:: trim_results.rst
+
+The trim also takes out most of the temperature tilt of the resistor
+corners, because that tilt comes through R1's value: the worst drift falls
+from 2.12 % untrimmed to 1.34 % trimmed, under the 1.5 %
+of the stretch row. The stretch row of the specification is still judged at
+code 0.
+
+Each pin has a keeper: a weak nfet_01v8 (W 0.42 um, L 8 um) from the pin to
+vss, gated by the pin's own inverter, so it holds an open pin on vss and
+turns off when the pin is driven high. A gate of W 3 um, L 3 um from the pin
+to vss keeps an open pin low while the supply ramps. A source that holds a
+pin at vss or vdd through 1 kohm supplies at most 0.0036 nA
+(pin_current), and with every pin left open the highest pin stays within
+1e-11 mV of vss (open_pins). A plain pull-down in place of the keeper would
+draw microamps from a pin held high.
+
+The trim rows of the table above are the project's own. trim_range_low and
+trim_range_high hold the codes of least and most current on either side of
+10 uA, trimmed_current the picked code within 4 % of 10 uA, and
+trimmed_temperature its drift within 1.5 %. The stack margins and the loop
+gain are judged at every code at every corner, and the start-up at codes -4
+and +3 at ss_cold and ff_hot on both ramps. model_trim holds the model's
+current within 0.5 % of the transistors' at every code.
 
 The model
 ---------
@@ -427,7 +524,12 @@ and catches both by LVS).
 
 - zebias_core: M1 and M2 form one common-centroid row of equal units with a
   shorted dummy at each end, and R1's segments lie side by side with
-  shorted dummies.
+  shorted dummies. The seven trim units are one array of equal segments
+  with a shorted dummy at each end, across the top of the cell beside MD,
+  and R1's segments sit under its right end. The tap tree is a row of
+  two-finger switches under the units, with each pin's inverters in gaps of
+  that row in n-wells of their own, and the keepers and gate capacitors in a
+  row above the vss track.
 - zebias_mirror: MP0, MP1, MP3 and MP4 are eight fingers each of W 18.75 um,
   L 3 um, as drain-sharing pairs in two equal rows ordered ABCD DCBA, so
   that every device has its centroid at the middle, with a shorted dummy
@@ -446,7 +548,9 @@ and catches both by LVS).
   cross straight to the start-up, and ng rises on met4 from the filter's
   top-plate strap to the sinks. A met4 spine at the right joins every vss
   rail, and a met4 strap along the top edge joins the mirror's n-tap ring
-  and the start-up's vdd rail.
+  and the start-up's vdd rail. The trim pins come in from the left edge on
+  met4 straps over MD to met3 pads in the core, and a short met2 strap
+  feeds the core's vdd from the mirror's n-tap ring.
 
 .. list-table::
    :header-rows: 1
@@ -457,9 +561,9 @@ and catches both by LVS).
      - Area
      - Pins (metal)
    * - zebias_core
-     - 82.39 um x 43.65 um
-     - 3596 um2
-     - nin, nb, nd, S, ncas (met2), vss (met1)
+     - 81.30 um x 43.65 um
+     - 3548 um2
+     - nin, nb, nd, S, ncas, vdd (met2), trim0, trim1, trim2 (met3), vss (met1)
    * - zebias_mirror
      - 67.59 um x 44.94 um
      - 3038 um2
@@ -479,7 +583,7 @@ and catches both by LVS).
    * - zebias
      - 97.97 um x 161.69 um
      - 15841 um2
-     - vdd, vss, iout1, iout2 (met4)
+     - vdd, vss, iout1, iout2, trim0, trim1, trim2 (met4)
 
 The macro takes 0.0158 mm2 of the 0.02 mm2 that the plan budgets. The
 extracted capacitance of nd, which the start-up budget holds under 20 pF, is
@@ -501,7 +605,7 @@ What is not met
 ---------------
 
 - The stretch row temperature_stretch (1.5 %) is missed. Its best figure is
-  2.11 % at sf_reslow_cold, and 1.59 % at ff_hot, the worst locked corner.
+  2.12 % at sf_reslow_cold, and 1.63 % at ff_hot, the worst locked corner.
   Three recorded attempts (``make robust``, schematic) reached 2.47 %,
   1.96 % and 2.11 % at their worst crossings. The sinks sit about 0.22 V
   below their temperature cross-point, so every millivolt of gate error
@@ -513,4 +617,6 @@ What is not met
   point was built in three attempts (``make vcp``, schematic) and was worse
   over mismatch at four of the five corners compared, so it was not taken.
   The README and the design review give both sets of figures.
-- The absolute current is not trimmed. A 3-bit resistor trim is later work.
+- The trimmed temperature drift is met at every sign-off corner
+  (trimmed_temperature, see "Trimming the current"), but the locked stretch
+  row is judged at the untrimmed code, where it is missed as above.

@@ -583,3 +583,107 @@ five cells extracted; its figures are those of the results table.
      - macro_iout (8.95 uA to 11.74 uA) and the lvs and drc checks of
        signoff run on zebias; the planted open ng strap,
        ``tests/faults/macro_ng_open.patch``, is caught by the macro's LVS.
+
+Review of the trim
+------------------
+
+The plan of the 3-bit trim was read by hand against the cells as built
+before the trim was designed (findings 22 to 24 of the fourth reading of the
+plan's review, and 29 of the fifth). The trim as built then added the last
+two cases. "release run" here means ``make release`` on both configurations
+with all five cells extracted; its figures are those of the results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - A trim unit of about 0.9 kohm at R1's width (W 1.41 um) is about
+       2.7 um long, and its poly head, which has no temperature coefficient
+       in the kit's models, is a quarter of its resistance against 7 % in
+       R1's segments. The added units change R1's temperature slope with
+       the code, and cutting R1 itself into such units reads about 4.3 % at
+       sf, res low.
+     - The temperature slope moves with the code.
+     - Every trim unit has R1's length, 12.5 um (W 6.38 um, 1/18 of the
+       untrimmed R1), and R1's four fixed segments (W 1.695 um) stay in the
+       path at every code, so the heads keep about the same share (7.5 %
+       and 7.1 %) everywhere.
+     - trimmed_temperature in the release run (1.34 % worst, at
+       sf_reslow_cold, against 1.5 %), and the temperature row at code 0
+       (2.12 % worst).
+   * - 40
+     - A default code at one end of the range cannot bracket 10 uA at both
+       ss_cold and ff_hot, and a mid-range default with switches in series
+       with Iin needs a switch that is on with every pin on vss.
+     - trim_range fails as first written.
+     - The pins read as a signed code from -4 to +3 in two's complement
+       (trim2 is the sign bit). Code 0, every pin on vss, selects the tap
+       at 3/18 above R1's fixed segments, which is the untrimmed R1. trim0
+       and trim1 reach the tree through one inverter and trim2 through two,
+       so no decoder is needed, and a keeper on each pin makes an open pin
+       read as code 0. The locked rows are judged at code 0.
+     - trim_range_low and trim_range_high in the release run (9.80 uA at
+       ss_reslow_cold and 11.09 uA at ss_cold at their worst), the locked rows at
+       code 0, and open_pins (every pin left open through the supply
+       ramp stays within 1e-11 mV of vss).
+   * - 41
+     - At the code of most current Iin rises by up to 1.45, which raises
+       ncas through MB and lowers nd through MP0. With MB at W 0.5 um, MC2
+       kept 11.7 mV at sf_reslow_hot and 46 mV at ss_reslow_cold at code +3
+       (schematic).
+     - stack_margin at the end codes.
+     - MB is W 0.65 um, which lowers ncas by about 40 mV, and the stack
+       margins and the loop gain are judged at every code at every
+       sign-off corner.
+     - trim_stack_margin (87.2 mV worst, at sf_reslow_hot, code +3) and
+       trim_loop_gain (0.133 worst, at tt, code -4) in the release run.
+   * - 42
+     - A weak pull-down on each trim pin (an nfet_01v8 of W 0.42 um, L 20 um
+       with its gate on vdd) draws 2 to 4 uA from a pin held high.
+     - pin_current fails by 200 to 400 times whenever a bit is set.
+     - Each pin has a keeper (W 0.42 um, L 8 um) gated by the pin's own
+       inverter, which is off once the pin is high, and a gate of W 3 um,
+       L 3 um to vss that keeps an open pin low while the supply ramps.
+     - pin_current in the release run (0.0036 nA worst, against 10 nA),
+       open_pins, and the planted fault
+       ``tests/faults/trim_keeper_on_vdd.patch`` (the keeper of trim0 with
+       its gate on vdd, in the schematic and the layout script), which
+       fails pin_current at every corner with the pins held high, by up
+       to 12.7 uA (sf_reslow_cold_high_supply), in the faults check of the
+       release run.
+   * - 43
+     - The plan's stage per bit routes Iin through its unit or around it,
+       with three closed switches in the path at every code. At ss_cold
+       those switches sit near 0.70 V with their gates at 1.62 V, and a
+       switch of W 10 um, L 0.15 um measured 525 ohm at 0.65 V and
+       1.02 kohm at 0.70 V (schematic), against a tenth of a step of about
+       90 ohm, and its resistance falls steeply towards the hot end.
+     - The absolute current and the temperature drift move with the
+       switches.
+     - The switches select which tap drives M1's gate and carry no current.
+       The tree's path is up to about 10 kohm at ss_cold, which adds less
+       thermal noise than R1 itself.
+     - trimmed_current (2.23 % worst, at ss_cold, against 4 %) and noise (10.59
+       pA/rtHz worst) in the release run.
+   * - 44
+     - Seven of the tree's switches always have their gates at vdd, and
+       their gate capacitance couples supply ripple into the string, which
+       reaches the outputs ahead of the filter. The output's ripple moved
+       from 0.116 %/V at -22 degrees to 0.106 %/V at -84 degrees at
+       100 kHz at tt (schematic, the drivers on a clean supply against
+       vdd), and the model's one-pole ripple term missed model_ripple at
+       five of the eight corners by up to 16 dB. A supply for the drivers
+       filtered at about 200 kHz (a long pfet gated by nd and 0.85 pF)
+       removed the difference above 1 MHz but not at 100 kHz.
+     - model_ripple fails; about 1 %/V more at 10 MHz at tt.
+     - The circuit is kept, because its ripple is no larger than before
+       below 1 MHz. The model gains cgate, a signed dV/dt term through the
+       filter pole. The filtered driver supply is left for the supply
+       ripple work above 1 MHz.
+     - model_ripple in the release run (2.38 dB worst, at sf_reslow_cold, against 3 dB).

@@ -287,3 +287,17 @@ term through one pole cannot follow. The model now carries a signed
 feedthrough cgate of the supply through the filter's pole. Its fitted value
 runs from -50 fF to +54 fF over the corners, and model_ripple reads
 0.29 dB to 2.38 dB.
+
+DC sweeps five times slower with the tap tree
+---------------------------------------------
+
+With the tap tree in the core, the temp, vout and floor testbenches took
+about five times as long (58 s against 11 s for the slowest corner of the
+temp testbench, ``signoff sim`` at eight corners). At ss_cold nearly every
+point of the temperature sweep fell back to gmin and source stepping. The
+switches pass M1's gate voltage, about 0.7 V, with little overdrive, so
+their conductance changes steeply with the node voltages while Newton
+iterates. Wiring M1's gate straight to the tap restored the old time, while
+switches of W 10 um or L 0.5 um, a 10 nA bleed on M1's gate, rshunt and a
+larger gmin did not help. The circuit is kept, and the sign-off runs take
+longer.
