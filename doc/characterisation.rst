@@ -652,65 +652,83 @@ bench sweeps each output from 0.9 V to the supply. A crossing becomes a
 sign-off corner when it fails a row, leaves a stack under 50 mV or reads more
 than 1.8 % on the temperature row, which leaves about 1.2 % for mismatch.
 
-The table comes from the last ``make crossings``. The stack column is the
-smallest VDS minus Vdsat at the dc point with its device, MS the sinks'
-smallest margin over the temperature sweep, gain the magnitude of the loop
-gain and kick the start-up kick at the settled point as a share of I(M2). The
-noise is the larger output's density at 100 kHz, t90 and settle the slower
-of the 1 us and 1 ms ramps (settle to within 1 % of the final current), and
-floor the output floor of the floor bench.
+The table comes from the last ``make crossings``, run after the trim was
+added. The stack column is the smallest VDS minus Vdsat at the dc point with
+its device, MS the sinks' smallest margin over the temperature sweep, gain
+the magnitude of the loop gain and kick the start-up kick at the settled
+point as a share of I(M2). Because the sign-off configuration runs the dc
+bench at every trim code, the iout, stack and gain columns span the eight
+codes, and the other columns are those of code 0. The noise is the larger
+output's density at 100 kHz, t90 and settle the slower of the 1 us and 1 ms
+ramps (settle to within 1 % of the final current), and floor the output
+floor of the floor bench.
 
-=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ===========  =========  ========  ==========  =======  =====  ========  ======================
-Process  Passives  T (C)  VDD (V)  iout (uA)  temp (%)  supply (%)  vout (%)  noise (pA)  t90 (us)  settle (us)  floor (V)  end (uA)  stack (mV)  MS (mV)  gain   kick (%)  verdict
-=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ===========  =========  ========  ==========  =======  =====  ========  ======================
-tt       low       -40    1.62     11.91      1.54      0.19        0.016     10.17       11.84     18.46        0.206      11.91     142 MC2     206      0.091  9.7e-10   holds
-tt       low       -40    1.98     11.94      1.49      0.19        0.048     10.19       11.84     18.46        0.207      11.94     157 M2      207      0.096  1.9e-09   holds
-tt       low       85     1.62     12.28      1.54      0.19        0.008     9.93        11.44     18.20        0.294      12.28     140 MC2     206      0.091  1.2e-05   holds
-tt       low       85     1.98     12.30      1.49      0.19        0.020     9.94        11.44     18.20        0.294      12.30     244 M2      207      0.095  1.6e-05   holds
-tt       high      -40    1.62     8.52       0.73      0.12        0.021     6.96        17.44     27.01        0.182      8.52      122 M2      169      0.121  1.7e-09   holds
-tt       high      -40    1.98     8.53       0.79      0.12        0.065     6.97        17.44     27.01        0.182      8.53      125 M2      170      0.127  4.5e-09   holds
-tt       high      85     1.62     8.45       0.73      0.12        0.011     6.62        16.78     26.52        0.251      8.45      182 M2      169      0.142  1.9e-05   holds
-tt       high      85     1.98     8.46       0.79      0.12        0.029     6.63        16.78     26.52        0.252      8.46      185 M2      170      0.146  3.0e-05   holds
-ss       low       -40    1.62     12.50      1.47      0.25        0.014     10.59       11.47     17.87        0.217      12.49     107 MC2     226      0.090  3.9e-10   holds
-ss       low       -40    1.98     12.54      1.42      0.25        0.043     10.61       11.47     17.87        0.218      12.54     178 M2      227      0.094  7.2e-10   holds
-ss       low       85     1.62     12.87      1.47      0.25        0.008     10.32       11.11     17.66        0.313      12.87     88 MC2      226      0.088  6.4e-06   holds
-ss       low       85     1.98     12.89      1.42      0.25        0.017     10.34       11.11     17.66        0.315      12.89     279 M2      227      0.091  8.6e-06   holds
-ss       high      -40    1.62     8.95       0.90      0.16        0.018     7.29        16.90     26.13        0.190      8.95      140 M2      186      0.122  6.7e-10   holds
-ss       high      -40    1.98     8.97       0.97      0.16        0.058     7.30        16.90     26.13        0.191      8.97      143 M2      187      0.127  1.7e-09   holds
-ss       high      85     1.62     8.85       0.90      0.16        0.010     6.92        16.31     25.73        0.265      8.85      209 M2      186      0.141  1.0e-05   holds
-ss       high      85     1.98     8.86       0.97      0.16        0.026     6.92        16.31     25.73        0.266      8.86      213 M2      187      0.145  1.6e-05   holds
-ff       low       -40    1.62     11.35      1.64      0.14        0.017     9.75        12.23     19.10        0.197      11.35     135 M2      187      0.091  2.4e-09   holds
-ff       low       -40    1.98     11.37      1.59      0.14        0.054     9.77        12.23     19.10        0.197      11.37     138 M2      188      0.096  4.8e-09   holds
-ff       low       85     1.62     11.72      1.64      0.14        0.009     9.55        11.78     18.78        0.278      11.72     185 MC2     187      0.095  2.1e-05   holds
-ff       low       85     1.98     11.74      1.59      0.14        0.022     9.55        11.78     18.78        0.279      11.74     216 M2      188      0.099  3.0e-05   holds
-ff       high      -40    1.62     8.11       0.54      0.10        0.023     6.63        18.02     27.96        0.175      8.11      107 M2      154      0.119  4.1e-09   holds
-ff       high      -40    1.98     8.12       0.58      0.10        0.072     6.64        18.02     27.96        0.175      8.12      110 M2      155      0.125  1.2e-08   holds
-ff       high      85     1.62     8.07       0.54      0.10        0.012     6.33        17.29     27.37        0.240      8.07      159 M2      154      0.143  3.6e-05   holds
-ff       high      85     1.98     8.08       0.58      0.10        0.032     6.34        17.29     27.37        0.241      8.08      163 M2      155      0.148  5.7e-05   holds
-sf       low       -40    1.62     11.39      2.11      0.12        0.016     9.88        11.80     18.42        0.201      11.39     116 MC2     196      0.090  3.6e-09   temperature over 1.8 %
-sf       low       -40    1.98     11.41      2.07      0.12        0.051     9.89        11.80     18.42        0.201      11.41     145 M2      197      0.095  6.4e-09   temperature over 1.8 %
-sf       low       85     1.62     11.86      2.11      0.12        0.009     9.71        11.36     18.12        0.287      11.86     115 MC2     196      0.092  2.8e-05   temperature over 1.8 %
-sf       low       85     1.98     11.88      2.07      0.12        0.021     9.72        11.36     18.12        0.288      11.88     231 M2      197      0.096  3.7e-05   temperature over 1.8 %
-sf       high      -40    1.62     8.11       0.43      0.08        0.022     6.72        17.37     26.95        0.177      8.11      111 M2      160      0.119  5.9e-09   holds
-sf       high      -40    1.98     8.12       0.40      0.08        0.070     6.73        17.37     26.95        0.177      8.12      114 M2      160      0.125  1.4e-08   holds
-sf       high      85     1.62     8.14       0.43      0.08        0.011     6.45        16.66     26.39        0.246      8.14      170 M2      160      0.142  4.5e-05   holds
-sf       high      85     1.98     8.14       0.40      0.08        0.031     6.45        16.66     26.39        0.246      8.14      173 M2      160      0.146  6.6e-05   holds
-fs       low       -40    1.62     12.44      1.15      0.32        0.015     10.45       11.88     18.49        0.212      12.44     136 MP3     215      0.091  2.7e-10   holds
-fs       low       -40    1.98     12.49      1.09      0.32        0.045     10.49       11.88     18.49        0.212      12.49     169 M2      217      0.096  5.6e-10   holds
-fs       low       85     1.62     12.71      1.15      0.32        0.008     10.15       11.51     18.28        0.300      12.71     165 MC2     215      0.091  5.0e-06   holds
-fs       low       85     1.98     12.74      1.09      0.32        0.019     10.17       11.51     18.28        0.301      12.74     257 M2      217      0.094  7.0e-06   holds
-fs       high      -40    1.62     8.94       1.33      0.19        0.019     7.19        17.50     27.06        0.187      8.94      134 M2      179      0.122  4.7e-10   holds
-fs       high      -40    1.98     8.96       1.43      0.19        0.061     7.21        17.50     27.06        0.188      8.96      137 M2      180      0.128  1.7e-09   holds
-fs       high      85     1.62     8.78       1.33      0.19        0.010     6.80        16.90     26.64        0.257      8.78      194 M2      179      0.142  8.4e-06   holds
-fs       high      85     1.98     8.79       1.43      0.19        0.027     6.80        16.90     26.64        0.258      8.79      198 M2      180      0.146  1.4e-05   holds
-=======  ========  =====  =======  =========  ========  ==========  ========  ==========  ========  ===========  =========  ========  ==========  =======  =====  ========  ======================
+=======  ========  =====  =======  ==========  ========  ==========  ========  ==========  ========  ===========  =========  ========  ==========  =======  =====  ========  ======================
+Process  Passives  T (C)  VDD (V)  iout (uA)   temp (%)  supply (%)  vout (%)  noise (pA)  t90 (us)  settle (us)  floor (V)  end (uA)  stack (mV)  MS (mV)  gain   kick (%)  verdict
+=======  ========  =====  =======  ==========  ========  ==========  ========  ==========  ========  ===========  =========  ========  ==========  =======  =====  ========  ======================
+tt       low       -40    1.62     9.38-14.87  1.56      0.19        0.019     10.13       11.94     18.64        0.191      9.38      100 M2      169      0.098  1.4e-09   holds
+tt       low       -40    1.98     9.39-14.92  1.50      0.19        0.059     10.11       11.97     18.67        0.191      9.39      103 M2      170      0.107  3.4e-09   holds
+tt       low       85     1.62     9.41-15.82  1.56      0.19        0.009     9.91        11.45     18.24        0.265      9.41      115 MC2     169      0.118  1.7e-05   holds
+tt       low       85     1.98     9.42-15.85  1.50      0.19        0.025     9.91        11.49     18.26        0.265      9.42      145 M2      170      0.123  2.5e-05   holds
+tt       high      -40    1.62     6.77-10.51  0.70      0.11        0.026     6.90        17.59     27.30        0.171      6.77      82 M2       140      0.123  2.5e-09   holds
+tt       high      -40    1.98     6.78-10.54  0.76      0.11        0.078     6.90        17.63     27.34        0.171      6.78      85 M2       141      0.130  1.2e-08   holds
+tt       high      85     1.62     6.58-10.68  0.70      0.11        0.013     6.59        16.82     26.60        0.231      6.58      110 M2      140      0.155  2.8e-05   holds
+tt       high      85     1.98     6.59-10.69  0.76      0.11        0.036     6.59        16.85     26.62        0.231      6.59      113 M2      141      0.160  4.8e-05   holds
+ss       low       -40    1.62     9.81-15.55  1.47      0.24        0.034     10.59       11.50     17.94        0.198      9.81      96 MC2      184      0.098  5.8e-10   holds
+ss       low       -40    1.98     9.83-15.63  1.42      0.24        0.053     10.52       11.60     18.06        0.199      9.83      116 M2      185      0.109  1.3e-09   holds
+ss       low       85     1.62     9.82-16.55  1.47      0.24        0.009     10.30       11.13     17.69        0.276      9.82      67 MC2      184      0.154  9.1e-06   holds
+ss       low       85     1.98     9.83-16.59  1.42      0.24        0.022     10.28       11.17     17.71        0.277      9.83      167 M2      185      0.122  1.3e-05   holds
+ss       high      -40    1.62     7.09-11.02  0.88      0.16        0.022     7.24        17.04     26.39        0.177      7.09      93 M2       152      0.127  9.9e-10   holds
+ss       high      -40    1.98     7.11-11.05  0.96      0.16        0.071     7.22        17.08     26.43        0.177      7.11      96 M2       153      0.134  3.9e-09   holds
+ss       high      85     1.62     6.87-11.16  0.88      0.16        0.010     6.88        16.34     25.80        0.239      6.87      127 M2      152      0.157  1.5e-05   holds
+ss       high      85     1.98     6.88-11.18  0.96      0.16        0.033     6.87        16.38     25.81        0.240      6.88      130 M2      153      0.162  2.5e-05   holds
+ff       low       -40    1.62     8.96-14.20  1.68      0.14        0.021     9.70        12.33     19.30        0.184      8.96      88 M2       155      0.098  3.5e-09   holds
+ff       low       -40    1.98     8.97-14.24  1.63      0.14        0.065     9.70        12.37     19.34        0.185      8.97      90 M2       156      0.104  9.0e-09   holds
+ff       low       85     1.62     9.02-15.12  1.68      0.14        0.010     9.53        11.80     18.83        0.254      9.02      123 M2      155      0.117  3.1e-05   holds
+ff       low       85     1.98     9.03-15.14  1.63      0.14        0.028     9.53        11.84     18.85        0.254      9.03      126 M2      156      0.122  4.7e-05   holds
+ff       high      -40    1.62     6.46-10.03  0.49      0.10        0.028     6.58        18.18     28.29        0.166      6.46      71 M2       129      0.117  6.1e-09   holds
+ff       high      -40    1.98     6.47-10.05  0.54      0.10        0.086     6.59        18.22     28.33        0.166      6.47      74 M2       130      0.125  3.9e-08   holds
+ff       high      85     1.62     6.31-10.21  0.49      0.10        0.014     6.31        17.33     27.47        0.223      6.31      94 M2       129      0.150  5.1e-05   holds
+ff       high      85     1.98     6.31-10.22  0.54      0.10        0.041     6.31        17.36     27.49        0.223      6.31      97 M2       130      0.155  9.3e-05   holds
+sf       low       -40    1.62     8.94-14.27  2.12      0.12        0.020     9.81        11.90     18.61        0.187      8.94      91 M2       162      0.098  5.1e-09   temperature over 1.8 %
+sf       low       -40    1.98     8.95-14.30  2.08      0.12        0.062     9.81        11.93     18.64        0.187      8.95      94 M2       163      0.105  1.1e-08   temperature over 1.8 %
+sf       low       85     1.62     9.07-15.32  2.12      0.12        0.010     9.68        11.37     18.16        0.260      9.07      87 MC2      162      0.117  3.9e-05   temperature over 1.8 %
+sf       low       85     1.98     9.08-15.34  2.08      0.12        0.026     9.68        11.41     18.18        0.260      9.08      136 M2      163      0.122  5.6e-05   temperature over 1.8 %
+sf       high      -40    1.62     6.43-10.04  0.45      0.08        0.032     6.66        17.53     27.27        0.167      6.43      73 M2       134      0.117  8.5e-09   holds
+sf       high      -40    1.98     6.43-10.06  0.43      0.08        0.083     6.66        17.56     27.30        0.168      6.43      76 M2       135      0.125  2.7e-08   holds
+sf       high      85     1.62     6.33-10.30  0.45      0.08        0.013     6.41        16.69     26.48        0.227      6.33      101 M2      134      0.152  6.3e-05   holds
+sf       high      85     1.98     6.33-10.31  0.43      0.08        0.038     6.41        16.72     26.49        0.227      6.33      104 M2      135      0.157  1.0e-04   holds
+fs       low       -40    1.62     9.82-15.46  1.17      11.25       0.018     10.50       11.91     18.58        0.855      9.82      105 MP3     175      0.103  4.0e-10   supply, output floor
+fs       low       -40    1.98     9.85-15.55  1.11      11.25       0.056     10.41       12.01     18.70        0.195      9.85      111 M2      176      0.109  1.1e-09   supply
+fs       low       85     1.62     9.76-16.32  1.17      11.25       0.009     10.15       11.52     18.31        0.268      9.76      143 MC2     175      0.119  7.2e-06   supply
+fs       low       85     1.98     9.78-16.37  1.11      11.25       0.024     10.13       11.57     18.34        0.269      9.78      155 M2      176      0.123  1.1e-05   supply
+fs       high      -40    1.62     7.12-11.00  1.30      29.08       0.024     7.16        17.57     27.23        0.175      7.12      90 M2       147      0.128  7.4e-10   supply
+fs       high      -40    1.98     7.14-11.03  1.40      29.08       0.074     7.14        17.69     27.37        0.175      7.14      93 M2       147      0.134  1.4e-08   supply
+fs       high      85     1.62     6.85-11.06  1.30      29.08       0.017     6.77        16.93     26.72        0.236      6.85      119 M2      147      0.157  1.2e-05   supply
+fs       high      85     1.98     6.86-11.08  1.40      29.08       0.035     6.77        16.97     26.74        0.235      6.86      121 M2      147      0.162  2.3e-05   supply
+=======  ========  =====  =======  ==========  ========  ==========  ========  ==========  ========  ===========  =========  ========  ==========  =======  =====  ========  ======================
 
-Every row holds at every crossing. The four sf products with res low read
-2.07 % to 2.11 % on the temperature row, so they are sign-off corners, where
-temperature_mismatch holds them over 30 samples. The slowest start-up is
-18.0 us to 90 % and 28.0 us to within 1 % (ff, -40 C, res and cap high,
-where the filter is slowest), the highest output floor 0.315 V (ss, 85 C,
-1.98 V, res low) and the tightest stack 88 mV (MC2 at ss, 85 C, 1.62 V, res
-low). ss_reslow_cold stays a sign-off corner because the supply row once
-failed there. The table comes from one ``make crossings`` run with all five
-cells drawn and extracted.
+The four sf products with res low read 2.08 % to 2.12 % on the temperature
+row, so they are sign-off corners, where temperature_mismatch holds them
+over 30 samples. The slowest start-up is 18.2 us to 90 % and 28.3 us to
+within 1 % (ff, -40 C, res and cap high, where the filter is slowest), and
+the tightest stack 67 mV (MC2 at ss, 85 C, 1.62 V, res low, over all codes).
+
+The eight fs products fail the supply row, and fs, res low, -40 C, 1.62 V
+also the output floor, but not through the circuit. At -40 C ngspice found
+no operating point at a few points of the supply sweep (and of the floor
+sweep) by Newton iteration, gmin stepping or source stepping, and took the
+point from its transient fallback. Those points read 11.5 uA where their
+neighbours read 8.9 uA, and the two outputs differ there, which identical
+sinks on one gate cannot do. The other points read 0.32 % (res low) and
+0.19 % (res high) on the supply row. The fallback started with the tap
+tree: its three switches in series pass M1's gate voltage, about 0.7 V,
+with their gates at 1.62 V, which at fs and -40 C leaves them 3.3 kohm to
+38 kohm each (0.70 V to 0.80 V), and gmin stepping starts from 1 mS on
+every node, which pulls M1's gate away from its tap. In a schematic trial,
+switches of W 20 um in place of W 4 um removed the fallback at fs, res
+high, -40 C, 1.62 V (0.19 %), and left four source-stepped points and a
+right figure (0.32 %) at res low. The fs products are therefore not made
+sign-off corners, and the case stands on the pending list until the wider
+switches are drawn. ss_reslow_cold stays a sign-off corner because the
+supply row once failed there.

@@ -263,8 +263,9 @@ under 0.5 V. So:
 
 - Any node that stays above 0.5 V at every corner keeps the current within
   1 % of its 1.2 V value, with the margin that output_floor signs off.
-  Over the 40 crossings of ``make crossings`` the highest floor was
-  0.315 V (ss, 85 C, 1.98 V, res low). From 0.9 V to the supply the finer
+  Over the crossings of ``make crossings`` the highest floor was
+  0.277 V (ss, 85 C, 1.98 V, res low), leaving out one fs sweep whose
+  points ngspice could not solve (see "What is not met"). From 0.9 V to the supply the finer
   output_voltage row holds as well.
 - A plain pfet_01v8 diode from the supply is a good load. The diode_load row
   feeds each output into a pfet_01v8 diode of W 20 um, L 1 um on vdd, and
@@ -321,8 +322,8 @@ To trim a part:
 1. At 27 C and 1.8 V, measure one output at code 0, with the output at
    1.2 V.
 2. Pick the code whose current is nearest 10 uA. Either measure every code,
-   or scale the code-0 current by the ratios of the corner that the part
-   is nearest (the model parameters trim_m4 to trim_p3 below).
+   or scale the code-0 current by the ratios of the column of the table
+   above whose code-0 current is nearest the part's.
 3. Hold the code on the pins: tie each pin to vss or vdd, or drive it from
    a static register. Do not change the code while the receiver runs,
    because each change steps M1's gate and the outputs settle again
@@ -617,6 +618,13 @@ What is not met
   point was built in three attempts (``make vcp``, schematic) and was worse
   over mismatch at four of the five corners compared, so it was not taken.
   The README and the design review give both sets of figures.
+- At the eight fs crossings, outside the sign-off corners, the supply
+  sweep at -40 C reads 11.25 % and 29.08 %, and one floor sweep 0.855 V,
+  from points that ngspice solved only by its transient fallback after
+  Newton iteration, gmin stepping and source stepping failed. The tap
+  tree's switches have little overdrive there. Wider switches removed the
+  fallback in a schematic trial and are not yet drawn, so the case stands
+  on the pending list.
 - The trimmed temperature drift is met at every sign-off corner
   (trimmed_temperature, see "Trimming the current"), but the locked stretch
   row is judged at the untrimmed code, where it is missed as above.

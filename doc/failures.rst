@@ -301,3 +301,13 @@ iterates. Wiring M1's gate straight to the tap restored the old time, while
 switches of W 10 um or L 0.5 um, a 10 nA bleed on M1's gate, rshunt and a
 larger gmin did not help. The circuit is kept, and the sign-off runs take
 longer.
+
+At the fs crossings at -40 C the same sweeps went further: at a few points
+gmin and source stepping failed too, and ngspice took the point from its
+transient fallback, which read 11.5 uA where the neighbours read 8.9 uA,
+with the two outputs unequal. The supply row read 11.25 % and 29.08 % there,
+and one floor sweep 0.855 V. Dynamic gmin stepping starts from 1 mS on every
+node, more than the three series switches of the tree conduct at fs and
+-40 C (3.3 kohm to 38 kohm each), so it pulls M1's gate away from its tap.
+Switches of W 20 um removed the fallback in a schematic trial. They are not
+drawn yet, and the case is on the pending list.

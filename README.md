@@ -160,13 +160,19 @@ because trapezoidal integration rang on the outputs at ss_cold.
 `make crossings` ran the short benches once on all 40 products of process
 (tt, ss, ff, sf, fs), resistor and capacitor corner, temperature (-40 C,
 85 C) and supply (1.62 V, 1.98 V), outside CI, with all five cells
-extracted. Every row holds at every product. The worst figures there are
-2.11 % on the temperature row (sf, res low), 0.32 % on the supply row (fs,
-res low), 10.6 pA/rtHz of noise (ss, res low, -40 C, 1.98 V), 18.0 us of
-start-up and 28.0 us to settle within 1 % (ff, -40 C, res high), an output
-floor of 0.315 V (ss, 85 C, 1.98 V, res low) and 88 mV on the tightest stack
-(MC2 at ss, 85 C, 1.62 V, res low). The characterisation guide gives the
-whole table.
+extracted and the trim in. Apart from the fs products, every row holds at
+every product. The worst figures there are 2.12 % on the temperature row
+(sf, res low), 0.24 % on the supply row (ss, res low), 10.6 pA/rtHz of
+noise (ss, res low, -40 C, 1.62 V), 18.2 us of start-up and 28.3 us to
+settle within 1 % (ff, -40 C, res high), an output floor of 0.277 V (ss,
+85 C, 1.98 V, res low) and 67 mV on the tightest stack over all trim codes
+(MC2 at ss, 85 C, 1.62 V, res low). At the eight fs products the supply
+sweep at -40 C reads 11.25 % (res low) and 29.08 % (res high), and one
+floor sweep 0.855 V, from a few points that ngspice solved only by its
+transient fallback, where the two outputs differ. The tap tree's switches,
+which have little overdrive at fs and -40 C, started that fallback. The
+case is on the pending list, and the characterisation guide gives the
+whole table and a trial with wider switches that removed it.
 
 The stack margins (VDS minus Vdsat) at the settled point, printed by the dc
 bench of the same run, are at least 106 mV at every sign-off corner, and at
