@@ -5,13 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
+from zebias.fit import TRIM_CODES, trim_name
 from zebias.measure import REFERENCES, MeasureError, Table, drift_figures, format_value, read_table
 from zebias.model_bench import BenchError, corner, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "zebias.spice"
 
-CODES = tuple(range(-4, 4))
+CODES = TRIM_CODES
 TARGET = 10e-6
 SEARCH_TEMP = REFERENCES["temp"]
 SEARCH_VDD = REFERENCES["supply"]
@@ -75,14 +76,8 @@ rtherm ntherm 0 1k tc1={THERMOMETER_TC}
 """
 
 
-def code_name(code):
-    if code < 0:
-        return f"m{-code}"
-    return f"p{code}" if code > 0 else "0"
-
-
 def table_name(code):
-    return f"code_{code_name(code)}.txt"
+    return f"code_{trim_name(code)}.txt"
 
 
 def deck(title, includes, code, control):
@@ -239,7 +234,7 @@ def trim_figures(currents):
         ("low_ua", current.min() * 1e6),
         ("high_ua", current.max() * 1e6),
     ]
-    figures += [(f"iout_{code_name(code)}_ua", value * 1e6) for code, value in zip(CODES, current)]
+    figures += [(f"iout_{trim_name(code)}_ua", value * 1e6) for code, value in zip(CODES, current)]
     return figures
 
 
