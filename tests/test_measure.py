@@ -40,10 +40,30 @@ def drift(tmp_path, capsys, sweep, *currents, kind="temp"):
     return figures
 
 
-def startup(tmp_path, capsys, time, t0, *currents):
+def fast_path(time, **signals):
+    """Return the byp, ng, tap, nk and vdd columns of a clean release halfway through the run.
+
+    A signal given as None is left out of the table.
+    """
+    time = np.asarray(time, dtype=float)
+    columns = {
+        "byp": np.where(time < 0.5 * (time[0] + time[-1]), 1.8, 0.0),
+        "ng": np.full(time.size, 0.6),
+        "tap": np.full(time.size, 0.6),
+        "nk": np.zeros(time.size),
+        "vdd": np.full(time.size, 1.8),
+    }
+    columns.update(signals)
+    return {name: values for name, values in columns.items() if values is not None}
+
+
+def startup(tmp_path, capsys, time, t0, *currents, **signals):
     names = ["time"] + [f"iout{number}" for number in range(1, len(currents) + 1)] + ["t0"]
-    path = write_table(tmp_path / "startup.txt", names, time, *currents, np.full(len(time), t0))
-    return run("startup", path, capsys)
+    columns = [time, *currents, np.full(len(time), t0)]
+    for name, values in fast_path(time, **signals).items():
+        names.append(name)
+        columns.append(values)
+    return run("startup", write_table(tmp_path / "startup.txt", names, *columns), capsys)
 
 
 def assert_error(code, figures, err):
@@ -289,7 +309,8 @@ def test_band_settling_before_t0(tmp_path, capsys):
 
 def test_startup_without_t0(tmp_path, capsys):
     time = np.linspace(0, 20e-6, 21)
-    path = write_table(tmp_path / "startup.txt", ["time", "iout1", "iout2"], time, time, time)
+    names = ["time", "iout1", "iout2", *fast_path(time)]
+    path = write_table(tmp_path / "startup.txt", names, time, time, time, *fast_path(time).values())
     code, figures, err = run("startup", path, capsys)
     assert_error(code, figures, err)
     assert "t0" in err
@@ -302,6 +323,170 @@ def test_t0_outside_run(tmp_path, capsys, t0):
     code, figures, err = startup(tmp_path, capsys, time, t0, current, current)
     assert_error(code, figures, err)
     assert "outside the run" in err
+
+
+# Kick firings
+
+@pytest.mark.parametrize(
+    "gate, kicks",
+    [
+        ([0, 0.6, 0.45, 0.6, 0.3, 0.55, 0.39, 0.2], 2),
+        ([0, 0.6, 0.41, 0.9, 0.41, 0.6], 1),
+        ([0.7, 0.3, 0.51, 0.39, 0.52], 3),
+        ([0, 0.5, 0.45, 0.2], 0),
+    ],
+)
+def test_count_kicks(gate, kicks):
+    assert measure.count_kicks(gate) == kicks
+
+
+def test_startup_kicks(tmp_path, capsys):
+    time = np.linspace(0, 20e-6, 201)
+    current = np.full(time.size, 10e-6)
+    kick = np.interp(time, [0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6], [0, 1.8, 0.45, 1.8, 0.1, 1.0, 0])
+    code, figures, err = startup(tmp_path, capsys, time, 1e-6, current, current, nk=kick)
+
+    # The dip to 0.45 V stays above 0.4 V, so it splits no firing
+    assert code == 0, err
+    assert figures["kicks"] == [2.0]
+
+
+# Release of the fast path
+
+def test_release_at_half_supply():
+    time = np.array([0, 1, 2, 3, 4]) * 1e-6
+    supply = np.array([1.0, 1.2, 1.4, 1.6, 1.8])
+    byp = np.array([1.0, 1.0, 1.0, 0.2, 0.0])
+
+    # byp - vdd/2 runs 0.3 V to -0.6 V between 2 and 3 us, not 0.9 V against a fixed 0.9 V
+    assert measure.release_time(time, byp, supply) == pytest.approx(2e-6 + 1e-6 / 3, abs=1e-15)
+
+
+def test_release_takes_last_fall():
+    time = np.arange(11) * 1e-6
+    byp = np.array([1.8, 1.8, 1.8, 0, 0, 1.8, 1.8, 1.8, 0, 0, 0])
+    assert measure.release_time(time, byp, np.full(11, 1.8)) == pytest.approx(7.5e-6, abs=1e-15)
+
+
+@pytest.mark.parametrize(
+    "byp, message",
+    [
+        (np.zeros(11), "no release"),
+        (np.full(11, 1.8), "no release"),
+        (np.array([1.8, 1.8, 0, 0, 0, 0, 0, 1.8, 1.8, 1.8, 1.8]), "still on"),
+    ],
+)
+def test_release_missing(byp, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.release_time(np.arange(11) * 1e-6, byp, np.full(11, 1.8))
+
+
+@pytest.mark.parametrize("t0, release", [(1e-6, 8.95), (15e-6, -5.05)])
+def test_release_from_t0(tmp_path, capsys, t0, release):
+    time = np.linspace(0, 20e-6, 201)
+    current = np.full(time.size, 10e-6)
+    byp = np.where(time < 10e-6, 1.8, 0.0)
+    code, figures, err = startup(tmp_path, capsys, time, t0, current, current, byp=byp)
+
+    # Fall between 9.9 and 10 us, at 9.95 us, before t0 in the second case
+    assert code == 0, err
+    assert figures["release_us"] == [pytest.approx(release, abs=1e-6)]
+
+
+def test_startup_without_release(tmp_path, capsys):
+    time = np.linspace(0, 20e-6, 201)
+    current = np.full(time.size, 10e-6)
+    code, figures, err = startup(tmp_path, capsys, time, 1e-6, current, current, byp=np.full(time.size, 1.8))
+    assert_error(code, figures, err)
+    assert "byp" in err
+
+
+# Gate at the release
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gate_error(tmp_path, capsys, sign):
+    time = np.linspace(0, 20e-6, 201)
+    current = np.full(time.size, 10e-6)
+    byp = np.where(time < 10e-6, 1.8, 0.0)
+    gate = 0.6 + sign * np.interp(time, [0, 9.9e-6, 10e-6, 20e-6], [0.1, 1.3e-3, 1.1e-3, 0.3e-3])
+    tap = np.interp(time, [0, 10e-6, 20e-6], [0.5, 0.6, 0.6])
+    code, figures, err = startup(tmp_path, capsys, time, 1e-6, current, current, byp=byp, ng=gate, tap=tap)
+
+    # Take ng at the 9.95 us release, 1.2 mV off the tap's final value, with its sign, and never settle
+    assert code == 0, err
+    assert figures["gate_error_mv"] == [pytest.approx(sign * 1.2, abs=1e-9)]
+    assert figures["release_margin_us"] == [pytest.approx(-(20 - 9.95), abs=1e-9)]
+
+
+MARGIN_TIME = np.linspace(0, 20e-6, 201)
+
+
+def approach(sign):
+    # 2 mV falling to zero at 8 us, within 0.25 mV from 7 us on
+    return sign * 2e-3 * np.clip(1 - MARGIN_TIME / 8e-6, 0, None)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("release, margin", [(10e-6, 3.0), (7.05e-6, 0.05), (5e-6, -2.0), (6.95e-6, -0.05)])
+def test_release_margin_approach(sign, release, margin):
+    gate = 0.6 + approach(sign)
+    value = measure.release_margin(MARGIN_TIME, gate, 0.6, release)
+    assert value * 1e6 == pytest.approx(margin, abs=1e-9)
+
+
+def test_release_margin_never_settles():
+    gate = np.full(MARGIN_TIME.size, 0.601)
+    assert measure.release_margin(MARGIN_TIME, gate, 0.6, 5e-6) * 1e6 == pytest.approx(-15.0, abs=1e-9)
+
+
+def test_release_margin_ignores_later_step():
+    gate = 0.6 + approach(1) + np.where(MARGIN_TIME > 10.5e-6, 0.4e-3, 0.0)
+
+    # Charge injection after the release moves the gate out of the band and is not counted
+    assert measure.release_margin(MARGIN_TIME, gate, 0.6, 10e-6) * 1e6 == pytest.approx(3.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_release_margin_excursion(sign):
+    bump = np.interp(MARGIN_TIME, [0, 4e-6, 5e-6, 6e-6, 20e-6], [0, 0, 1e-3, 0, 0])
+    gate = 0.6 + sign * bump
+
+    # Count from the return into the band at 5.75 us, not from the first entry
+    assert measure.release_margin(MARGIN_TIME, gate, 0.6, 10e-6) * 1e6 == pytest.approx(4.25, abs=1e-9)
+
+
+def test_release_margin_from_table(tmp_path, capsys):
+    current = np.full(MARGIN_TIME.size, 10e-6)
+    gate = 0.6 + approach(1)
+    byp = np.where(MARGIN_TIME < 10e-6, 1.8, 0.0)
+    code, figures, err = startup(tmp_path, capsys, MARGIN_TIME, 1e-6, current, current, byp=byp, ng=gate)
+    assert code == 0, err
+    assert figures["release_margin_us"] == [pytest.approx(2.95, abs=1e-9)]
+    assert figures["gate_error_mv"] == [pytest.approx(0.0, abs=1e-9)]
+
+
+# Unreadable start-up tables
+
+@pytest.mark.parametrize("name", ["byp", "ng", "tap", "nk", "vdd"])
+def test_startup_missing_column(tmp_path, capsys, name):
+    time = np.linspace(0, 20e-6, 21)
+    current = np.full(time.size, 10e-6)
+    code, figures, err = startup(tmp_path, capsys, time, 1e-6, current, current, **{name: None})
+    assert_error(code, figures, err)
+    assert f"no column named {name}" in err
+
+
+@pytest.mark.parametrize("garble", ["nan", "cut"])
+def test_startup_garbled_table(tmp_path, capsys, garble):
+    time = np.linspace(0, 20e-6, 21)
+    current = np.full(time.size, 10e-6)
+    startup(tmp_path, capsys, time, 1e-6, current, current)
+    path = tmp_path / "startup.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    lines[5] = " ".join(fields[:-1] + ["nan"]) if garble == "nan" else " ".join(fields[:-2])
+    path.write_text("\n".join(lines) + "\n")
+    assert_error(*run("startup", path, capsys))
 
 
 # Output floor

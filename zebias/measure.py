@@ -15,6 +15,9 @@ SETTLED_FRACTION = 0.9
 SETTLED_BAND = 0.01
 FLOOR_BAND = 0.01
 MIN_FINAL_CURRENT = 5e-6
+KICK_ON = 0.5
+KICK_OFF = 0.4
+GATE_BAND = 0.25e-3
 OUTPUT_NAME = re.compile(r"iout\d+")
 
 EXIT_OK = 0
@@ -218,6 +221,99 @@ def output_floor(voltage, current, reference=REFERENCES["vout"]):
     return voltage[index - 1] + fraction * (voltage[index] - voltage[index - 1])
 
 
+def count_kicks(gate):
+    """Return the number of kick firings, each a rise of the kick gate above 0.5 V after it was under 0.4 V."""
+    count = 0
+    armed = True
+    for value in np.asarray(gate, dtype=float):
+        if armed and value > KICK_ON:
+            count += 1
+            armed = False
+        elif value < KICK_OFF:
+            armed = True
+    return count
+
+
+def release_time(time, byp, supply):
+    """Return the time in seconds of the last fall of byp through half the supply."""
+    time = np.asarray(time, dtype=float)
+    excess = np.asarray(byp, dtype=float) - 0.5 * np.asarray(supply, dtype=float)
+
+    # Refuse a run in which the fast path never turns off, or turns on again
+    falling = np.flatnonzero((excess[:-1] > 0) & (excess[1:] <= 0))
+    if falling.size == 0:
+        raise MeasureError("byp never falls through half the supply, so the run has no release")
+    if excess[-1] > 0:
+        raise MeasureError("byp is above half the supply at the end of the run, so the fast path is still on")
+
+    # Interpolate the last crossing
+    index = falling[-1]
+    fraction = excess[index] / (excess[index] - excess[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def samples_until(time, values, moment):
+    """Return the samples before moment, with the value at moment interpolated and appended."""
+    before = time < moment
+    return (np.append(time[before], moment),
+            np.append(values[before], np.interp(moment, time, values)))
+
+
+def samples_from(time, values, moment):
+    """Return the samples after moment, with the value at moment interpolated and put first."""
+    after = time > moment
+    return (np.insert(time[after], 0, moment),
+            np.insert(values[after], 0, np.interp(moment, time, values)))
+
+
+def band_edge_time(time, error, outside, inside, band):
+    """Interpolate where error passes the band edge between an outside and an inside sample."""
+    edge = math.copysign(band, error[outside])
+    first, last = sorted((outside, inside))
+    fraction = (edge - error[first]) / (error[last] - error[first])
+    return time[first] + fraction * (time[last] - time[first])
+
+
+def gate_error(time, gate, tap, release):
+    """Return the sink gate at the release less the settled gate, the tap at the end of the run, in volts."""
+    return float(np.interp(release, time, gate) - tap[-1])
+
+
+def release_margin(time, gate, settled, release):
+    """Return how long in seconds the gate had been within 0.25 mV of settled at the release.
+
+    A gate still outside the band at the release gives minus the time it then takes to enter it, or minus
+    the rest of the run if it never does. Leaving the band after the release does not count.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(gate, dtype=float) - settled
+
+    # Look back from a release inside the band
+    if abs(np.interp(release, time, error)) <= GATE_BAND:
+        times, errors = samples_until(time, error, release)
+        outside = np.flatnonzero(np.abs(errors) > GATE_BAND)
+        if outside.size == 0:
+            return release - times[0]
+        index = outside[-1]
+        return release - band_edge_time(times, errors, index, index + 1, GATE_BAND)
+
+    # Look ahead from a release outside it
+    times, errors = samples_from(time, error, release)
+    inside = np.flatnonzero(np.abs(errors) <= GATE_BAND)
+    if inside.size == 0:
+        return -(times[-1] - release)
+    index = inside[0]
+    return -(band_edge_time(times, errors, index - 1, index, GATE_BAND) - release)
+
+
+def constant(table, name):
+    column = table.column(name)
+    value = float(column[0])
+    if not np.all(column == value):
+        raise MeasureError(f"{table.path}: the {name} column is not constant")
+    return value
+
+
 def drift_figures(table, reference):
     _, currents = table.outputs()
     iref, percent = deviation(table.scale, currents, reference)
@@ -234,11 +330,9 @@ def drift_figures(table, reference):
 
 def startup_figures(table):
     names, currents = table.outputs()
-    t0_column = table.column("t0")
-    t0 = float(t0_column[0])
-    if not np.all(t0_column == t0):
-        raise MeasureError(f"{table.path}: the t0 column is not constant")
+    t0 = constant(table, "t0")
     check_run(table.scale, t0)
+    byp, gate, tap, kick, supply = (table.column(name) for name in ("byp", "ng", "tap", "nk", "vdd"))
 
     figures = []
     failures = []
@@ -255,6 +349,15 @@ def startup_figures(table):
             continue
         figures.append(("t90_us", settling_time(table.scale, current, t0) * 1e6))
         figures.append(("settle_us", band_settling_time(table.scale, current, t0) * 1e6))
+
+    # Time the release of the fast path against the gate
+    release = release_time(table.scale, byp, supply)
+    figures += [
+        ("kicks", float(count_kicks(kick))),
+        ("release_us", (release - t0) * 1e6),
+        ("gate_error_mv", gate_error(table.scale, gate, tap, release) * 1e3),
+        ("release_margin_us", release_margin(table.scale, gate, tap[-1], release) * 1e6),
+    ]
     return figures, failures
 
 
