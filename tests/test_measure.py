@@ -489,6 +489,136 @@ def test_startup_garbled_table(tmp_path, capsys, garble):
     assert_error(*run("startup", path, capsys))
 
 
+# Supply dip
+
+DIP_TIME = np.linspace(0, 170e-6, 1701)
+DIP_START = 60e-6
+DIP_RETURN = 67e-6
+
+
+def dip(tmp_path, capsys, *currents, nk=None, t_dip=DIP_START, t_return=DIP_RETURN, time=DIP_TIME, drop=()):
+    columns = {"time": time}
+    columns.update({f"iout{number}": current for number, current in enumerate(currents, 1)})
+    columns["nk"] = np.zeros(time.size) if nk is None else nk
+    columns["t_dip"] = np.full(time.size, t_dip)
+    columns["t_return"] = np.full(time.size, t_return)
+    columns = {name: values for name, values in columns.items() if name not in drop}
+    path = write_table(tmp_path / "dip.txt", list(columns), *columns.values())
+    return run("dip", path, capsys)
+
+
+def dip_current(before, low, tau):
+    # Linear fall to low over the dip, then an exponential recovery from the return
+    recovery = before - (before - low) * np.exp(-np.clip(DIP_TIME - DIP_RETURN, 0, None) / tau)
+    falling = np.interp(DIP_TIME, [DIP_START, DIP_RETURN], [before, low])
+    return np.where(DIP_TIME < DIP_RETURN, falling, recovery)
+
+
+def piecewise(times_us, currents_ua):
+    return np.interp(DIP_TIME, np.array(times_us) * 1e-6, np.array(currents_ua) * 1e-6)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_dip_exponential_recovery(tmp_path, capsys, slow_first):
+    slow = dip_current(10e-6, 8e-6, 5e-6)
+    fast = dip_current(12e-6, 11.4e-6, 2e-6)
+    columns = (slow, fast) if slow_first else (fast, slow)
+    code, figures, err = dip(tmp_path, capsys, *columns)
+
+    # Enter 1 % at tau ln(drop / 1 %) after the return
+    assert code == 0, err
+    recovery = [5 * math.log(20), 2 * math.log(5)]
+    low = [80.0, 95.0]
+    if not slow_first:
+        recovery.reverse()
+        low.reverse()
+    assert figures["dip_recovery_us"] == [pytest.approx(value, rel=1e-3) for value in recovery]
+    assert figures["dip_low_pct"] == [pytest.approx(value, abs=1e-6) for value in low]
+    assert figures["dip_kicks"] == [0.0]
+
+
+@pytest.mark.parametrize(
+    "currents, low, recovery",
+    [
+        ([10, 10, 8, 10, 9, 10, 10], 80.0, 75 + 5 * 0.9 - 67),
+        ([10, 10, 9, 10, 8.5, 10, 10], 85.0, 75 + 5 * 1.4 / 1.5 - 67),
+    ],
+)
+def test_dip_lowest_trough(tmp_path, capsys, currents, low, recovery):
+    current = piecewise([0, 60, 67, 70, 75, 80, 170], currents)
+    code, figures, err = dip(tmp_path, capsys, current)
+
+    # Take the deeper of the dip and the later undershoot, whichever comes first
+    assert code == 0, err
+    assert figures["dip_low_pct"] == [pytest.approx(low, abs=1e-6)]
+    assert figures["dip_recovery_us"] == [pytest.approx(recovery, abs=1e-6)]
+
+
+def test_dip_overshoot(tmp_path, capsys):
+    current = piecewise([0, 60, 67, 70, 72, 170], [10, 10, 8, 11, 10, 10])
+    code, figures, err = dip(tmp_path, capsys, current)
+
+    # Enter the band from above at 71.8 us
+    assert code == 0, err
+    assert figures["dip_recovery_us"] == [pytest.approx(4.8, abs=1e-6)]
+
+
+def test_dip_within_band(tmp_path, capsys):
+    current = piecewise([0, 60, 67, 70, 170], [10, 10, 9.95, 10, 10])
+    code, figures, err = dip(tmp_path, capsys, current)
+    assert code == 0, err
+    assert figures["dip_recovery_us"] == [0.0]
+    assert figures["dip_low_pct"] == [pytest.approx(99.5, abs=1e-6)]
+
+
+def test_dip_ends_outside_band(tmp_path, capsys):
+    settled = piecewise([0, 60, 67, 80, 170], [10, 10, 8, 10, 10])
+    drifting = piecewise([0, 60, 67, 80, 170], [10, 10, 8, 10, 10.2])
+    code, figures, err = dip(tmp_path, capsys, settled, drifting)
+    assert_error(code, figures, err)
+    assert "iout2" in err and "outside the 1 % band" in err
+
+
+def test_dip_before_start(tmp_path, capsys):
+    current = piecewise([0, 60, 67, 80, 170], [1, 1, 0.5, 1, 1])
+    code, figures, err = dip(tmp_path, capsys, current)
+    assert_error(code, figures, err)
+    assert "before the dip" in err
+
+
+def test_dip_kicks(tmp_path, capsys):
+    current = piecewise([0, 60, 67, 80, 170], [10, 10, 8, 10, 10])
+    kick = np.interp(DIP_TIME, np.array([0, 5, 6, 62, 63, 64, 65, 70, 71, 170]) * 1e-6,
+                     [0, 1.8, 0, 1.2, 0.45, 1.2, 0, 1.5, 0, 0])
+
+    # Leave out the power-up kick at 5 us and the chatter at 0.45 V
+    code, figures, err = dip(tmp_path, capsys, current, nk=kick)
+    assert code == 0, err
+    assert figures["dip_kicks"] == [2.0]
+
+
+@pytest.mark.parametrize("name", ["nk", "t_dip", "t_return", "iout1"])
+def test_dip_missing_column(tmp_path, capsys, name):
+    current = piecewise([0, 60, 67, 80, 170], [10, 10, 8, 10, 10])
+    code, figures, err = dip(tmp_path, capsys, current, drop=(name,))
+    assert_error(code, figures, err)
+    assert name.rstrip("1") in err
+
+
+@pytest.mark.parametrize("t_dip, t_return", [(60e-6, 180e-6), (67e-6, 60e-6), (-1e-6, 67e-6)])
+def test_dip_edges_outside_run(tmp_path, capsys, t_dip, t_return):
+    current = piecewise([0, 60, 67, 80, 170], [10, 10, 8, 10, 10])
+    assert_error(*dip(tmp_path, capsys, current, t_dip=t_dip, t_return=t_return))
+
+
+def test_dip_garbled_table(tmp_path, capsys):
+    current = piecewise([0, 60, 67, 80, 170], [10, 10, 8, 10, 10])
+    dip(tmp_path, capsys, current)
+    path = tmp_path / "dip.txt"
+    path.write_text(path.read_text().replace(" 0.000000000000000e+00", " nan", 1))
+    assert_error(*run("dip", path, capsys))
+
+
 # Output floor
 
 def knee(voltage, corner):

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 REFERENCES = {"temp": 27.0, "supply": 1.8, "vout": 1.2}
-KINDS = ("temp", "supply", "vout", "floor", "startup")
+KINDS = ("temp", "supply", "vout", "floor", "startup", "dip")
 REFERENCE_TOLERANCE = 1e-6
 SETTLED_FRACTION = 0.9
 SETTLED_BAND = 0.01
@@ -18,6 +18,7 @@ MIN_FINAL_CURRENT = 5e-6
 KICK_ON = 0.5
 KICK_OFF = 0.4
 GATE_BAND = 0.25e-3
+RECOVERY_BAND = 0.01
 OUTPUT_NAME = re.compile(r"iout\d+")
 
 EXIT_OK = 0
@@ -306,6 +307,28 @@ def release_margin(time, gate, settled, release):
     return -(band_edge_time(times, errors, index - 1, index, GATE_BAND) - release)
 
 
+def recovery_time(time, current, before, back):
+    """Return the time in seconds from back until the current stays within 1% of before."""
+    times, errors = samples_from(np.asarray(time, dtype=float), np.asarray(current, dtype=float) / before - 1, back)
+    if abs(errors[-1]) > RECOVERY_BAND:
+        raise MeasureError(
+            f"the current ends {errors[-1] * 100:+.3g} % from its value before the dip, outside the 1 % band"
+        )
+
+    # Find the last sample outside the band
+    outside = np.flatnonzero(np.abs(errors) > RECOVERY_BAND)
+    if outside.size == 0:
+        return 0.0
+    index = outside[-1]
+    return band_edge_time(times, errors, index, index + 1, RECOVERY_BAND) - back
+
+
+def lowest_share(time, current, before, start):
+    """Return the lowest current from start to the end of the run, in percent of before."""
+    _, currents = samples_from(np.asarray(time, dtype=float), np.asarray(current, dtype=float), start)
+    return float(currents.min() / before * 100)
+
+
 def constant(table, name):
     column = table.column(name)
     value = float(column[0])
@@ -361,6 +384,34 @@ def startup_figures(table):
     return figures, failures
 
 
+def dip_figures(table):
+    names, currents = table.outputs()
+    time = table.scale
+    start, back = constant(table, "t_dip"), constant(table, "t_return")
+    check_run(time, start)
+    check_run(time, back)
+    if not start < back < time[-1]:
+        raise MeasureError(f"{table.path}: the dip from {start:g} s to {back:g} s does not end inside the run")
+    kick = table.column("nk")
+
+    figures = []
+    for name, current in zip(names, currents):
+        before = float(np.interp(start, time, current))
+        if before < MIN_FINAL_CURRENT:
+            raise MeasureError(
+                f"{name} carries {before * 1e6:.3g} uA before the dip, under {MIN_FINAL_CURRENT * 1e6:g} uA"
+            )
+        try:
+            figures.append(("dip_recovery_us", recovery_time(time, current, before, back) * 1e6))
+        except MeasureError as error:
+            raise MeasureError(f"{table.path}: {name}: {error}") from error
+        figures.append(("dip_low_pct", lowest_share(time, current, before, start)))
+
+    # Count only the kicks from the start of the dip on
+    figures.append(("dip_kicks", float(count_kicks(kick[time >= start]))))
+    return figures
+
+
 def floor_figures(table):
     _, currents = table.outputs()
     return [("floor_v", float(output_floor(table.scale, current))) for current in currents]
@@ -372,6 +423,8 @@ def measure(kind, path):
     table = read_table(path)
     if kind == "startup":
         return startup_figures(table)
+    if kind == "dip":
+        return dip_figures(table), []
     if kind == "floor":
         return floor_figures(table), []
     return drift_figures(table, REFERENCES[kind]), []
