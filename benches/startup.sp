@@ -39,15 +39,20 @@ cl2 o2 0 1p
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) v(nt0)
+save i(vm1) i(vm2) v(nt0) v(vdd) v(xdut.byp) v(xdut.ng) v(xdut.xfilter.nt) v(xdut.xstartup.nk)
 run
 
-* write the table for the post script
+* write the table for the post script, with the fast path, the sink gate, the filter tap and the kick gate
 let iout1 = i(vm1)
 let iout2 = i(vm2)
 let t0 = v(nt0)
+let byp = v(xdut.byp)
+let ng = v(xdut.ng)
+let tap = v(xdut.xfilter.nt)
+let nk = v(xdut.xstartup.nk)
+let vdd = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt iout1 iout2 t0
+wrdata startup.txt iout1 iout2 t0 byp ng tap nk vdd
 .endc
 .end
