@@ -1,4 +1,4 @@
-Zebias noise: output noise current at 100 kHz
+Zebias noise: output noise current at 100 kHz and 10 kHz
 .include $ROOT/cells/zebias.spice
 
 * supply through 1 ohm, also the noise input reference
@@ -25,5 +25,13 @@ print in_pa
 noise v(nmeas2) vsup lin 1 100k 100k
 let in_pa = onoise_spectrum*1e12
 print in_pa
+
+* run each output again at 10 kHz, nearer the flicker corner
+noise v(nmeas1) vsup lin 1 10k 10k
+let in_10k_pa = onoise_spectrum*1e12
+print in_10k_pa
+noise v(nmeas2) vsup lin 1 10k 10k
+let in_10k_pa = onoise_spectrum*1e12
+print in_10k_pa
 .endc
 .end
