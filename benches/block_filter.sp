@@ -7,7 +7,8 @@ Zebias block_filter: settling of the sink gate after a step on S
 vnb nb 0 0.65
 vs nsrc 0 pwl(0 0.65 {tstep} 0.65 {tstep + 100n} 1.35)
 rs nsrc S 1k
-xdut S nb ng 0 zebias_filter
+vdd vdd 0 1.8
+xdut S nb ng 0 vdd 0 zebias_filter
 
 * step time, carried as a voltage
 vt0 nt0 0 {tstep}

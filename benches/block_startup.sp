@@ -11,7 +11,7 @@ vmd nhold nd 0
 
 * sense input, set by the sweep
 vnin nin 0 0
-xdut vdd nin nd 0 zebias_startup
+xdut vdd nin nd byp 0 zebias_startup
 
 .control
 set num_threads=1

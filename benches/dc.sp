@@ -69,8 +69,8 @@ rsupl vsrcl vddl 1
 xlmirror vddl lnd lnin lS lncas zebias_mirror
 vml2 lnd lndc 0
 xlcore lnin lnb lndc lS lncas lt0 lt1 lt2 vddl 0 zebias_core
-xlstartup vddl lnin lnd 0 zebias_startup
-xlfilter lS lnb lng 0 zebias_filter
+xlstartup vddl lnin lnd lbyp 0 zebias_startup
+xlfilter lS lnb lng lbyp vddl 0 zebias_filter
 xlsinks lo1 lo2 lng lncas 0 zebias_sinks
 vlo lo1 0 1.2
 vlo2 lo2 0 1.2

@@ -7,12 +7,25 @@ from pathlib import Path
 
 HEADER = """* Zebias gate filter
 * Typed out by cells/make_filter.py ({arguments}); edit the script, not this file.
-.subckt zebias_filter S nb ng vss
+.subckt zebias_filter S nb ng byp vdd vss
 """
 
 RF_NOTE = ("* RF, about 0.7 Mohm in {segments} equal segments as drawn, half the planned value, "
            "because the sinks' gates add about 2 pF to CF")
-CF_NOTE = "* CF, 2 x 2 units of 13.5 um as drawn (about 1.5 pF), tau about 2.4 us with the gates"
+CF_NOTE = ("* CF, the filter's own 2 x 2 units of 13.5 um (about 1.5 pF); the rest of CF is the macro's MIM "
+           "over the mirror, core and sinks")
+FAST_PATH = """
+* fast path, on while byp is asserted: the follower pre-charges ng from vdd, and the bypass shorts RF.
+* The follower's gate is three segments under S, so it is nearly off once ng reaches the tap: with the
+* bypass closed its leftover current flows into the tap, whose Thevenin is about 30 kohm, and a gate on S
+* left 1 to 2 mV on ng at the release. L 3 as MD, which sets S - nb, so the two track.
+xmsw vdd byp nfd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmf nfd {follower_gate} ng vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bypass across RF, W 10 because ng near 0.67 V leaves a 1.62 V gate about 0.15 V of overdrive at ss, -40 C
+xmb nt byp ng vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+"""
+FOLLOWER_DROP = 3
 CF_UNITS = 4
 CF_SIDE = 13.5
 
@@ -32,6 +45,7 @@ def netlist(segments, tap, length, width=0.35, rf_segments=20, rf_length=35.0):
     # Type the string from nb up to S with its tap
     nodes = ["nb"] + [f"n{index}" for index in range(1, segments)] + ["S"]
     nodes[tap] = "nt"
+    nodes_string = nodes
     lines.append(f"* string S to nb, {segments} equal segments, tap {tap} up from nb (f = {tap}/{segments}), "
                  "which balances the resistor-corner tilts")
     lines += chain("rs", nodes, width, length)
@@ -41,6 +55,8 @@ def netlist(segments, tap, length, width=0.35, rf_segments=20, rf_length=35.0):
     lines += ["", RF_NOTE.format(segments=rf_segments), *chain("rf", nodes, 0.35, rf_length), "", CF_NOTE]
     lines += [f"xcf{index + 1} ng vss sky130_fd_pr__cap_mim_m3_1 w={CF_SIDE:g} l={CF_SIDE:g}"
               for index in range(CF_UNITS)]
+    follower_gate = nodes_string[segments - FOLLOWER_DROP]
+    lines.append(FAST_PATH.format(follower_gate=follower_gate).rstrip("\n"))
     lines.append(".ends zebias_filter")
     return "\n".join(lines) + "\n"
 

@@ -7,15 +7,20 @@
 .subckt zebias vdd vss iout1 iout2 trim0 trim1 trim2
 xmirror vdd nd nin S ncas zebias_mirror
 xcore nin nb nd S ncas trim0 trim1 trim2 vdd vss zebias_core
-xstartup vdd nin nd vss zebias_startup
-xfilter S nb ng vss zebias_filter
+xstartup vdd nin nd byp vss zebias_startup
+xfilter S nb ng byp vdd vss zebias_filter
 xsinks iout1 iout2 ng ncas vss zebias_sinks
+
+* CF over the devices: MIM with the vss plate on met3 and ng on the met4 plate, because the mirror's
+* gates, well and taps move with vdd and would couple the supply into an ng plate on met3
+xcfm ng vss sky130_fd_pr__cap_mim_m3_1 w=88 l=88
 cw_nd nd vss 13f        $ the nd bus up the left channel and the straight strap over to the start-up
 cw_nin nin vss 13f      $ the nin bus and the met3 jog down to the start-up
 cw_S S vss 30f          $ the longest bus, from the filter's head to the mirror
 cw_ncas ncas vss 16f    $ the ncas bus from the sinks to the mirror
 cw_nb nb vss 17f        $ the nb bus from the filter's head to the core, crossing the filter on met2
 cw_ng ng vss 2f         $ the short met4 riser from the filter's top plate strap to the sinks
+cw_byp byp vss 10f     $ the byp strap from the start-up to the filter (estimate, not yet extracted)
 cw_iout1 iout1 vss 12f  $ the out1 bus and its pin; about 12 fF of it couples to iout2
 cw_iout2 iout2 vss 15f  $ the out2 bus, its jog and its pin
 cw_trim0 trim0 vss 6f   $ the trim0 pin and its met4 strap over MD to the core's pad

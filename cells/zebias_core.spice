@@ -103,4 +103,10 @@ xip2 trim2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 xdn2 trim2_d trim2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp2 trim2_d trim2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+
+* latch release: below about 1.5 V of supply a kick or a dip can leave nin near vdd, where the tree's
+* nfet switches cannot pass a tap, so M1 loses its gate and the loop holds nd at vss with the outputs at
+* up to 280 % of their current. This pfet drives M1's gate from nin whenever nd falls that far; running,
+* nd is within 0.3 V of nin or above it, so it is off.
+xmpl nsel nd nin vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends zebias_core

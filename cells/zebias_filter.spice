@@ -1,6 +1,6 @@
 * Zebias gate filter
 * Typed out by cells/make_filter.py (--segments 30 --tap 1 --length 26.1 --width 0.35 --rf-segments 20 --rf-length 35); edit the script, not this file.
-.subckt zebias_filter S nb ng vss
+.subckt zebias_filter S nb ng byp vdd vss
 
 * string S to nb, 30 equal segments, tap 1 up from nb (f = 1/30), which balances the resistor-corner tilts
 xrs1 nb nt vss sky130_fd_pr__res_high_po w=0.35 l=26.1
@@ -56,9 +56,19 @@ xrf18 nf17 nf18 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xrf19 nf18 nf19 vss sky130_fd_pr__res_high_po w=0.35 l=35
 xrf20 nf19 ng vss sky130_fd_pr__res_high_po w=0.35 l=35
 
-* CF, 2 x 2 units of 13.5 um as drawn (about 1.5 pF), tau about 2.4 us with the gates
+* CF, the filter's own 2 x 2 units of 13.5 um (about 1.5 pF); the rest of CF is the macro's MIM over the mirror, core and sinks
 xcf1 ng vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xcf2 ng vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xcf3 ng vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xcf4 ng vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
+
+* fast path, on while byp is asserted: the follower pre-charges ng from vdd, and the bypass shorts RF.
+* The follower's gate is three segments under S, so it is nearly off once ng reaches the tap: with the
+* bypass closed its leftover current flows into the tap, whose Thevenin is about 30 kohm, and a gate on S
+* left 1 to 2 mV on ng at the release. L 3 as MD, which sets S - nb, so the two track.
+xmsw vdd byp nfd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmf nfd n27 ng vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bypass across RF, W 10 because ng near 0.67 V leaves a 1.62 V gate about 0.15 V of overdrive at ss, -40 C
+xmb nt byp ng vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends zebias_filter
