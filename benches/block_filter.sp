@@ -7,7 +7,7 @@ Zebias block_filter: settling of the sink gate after a step on S
 vnb nb 0 0.65
 vs nsrc 0 pwl(0 0.65 {tstep} 0.65 {tstep + 100n} 1.35)
 rs nsrc S 1k
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 xdut S nb ng 0 vdd 0 zebias_filter
 
 * step time, carried as a voltage
@@ -18,11 +18,16 @@ vout out 0 1.2
 vcas ncas 0 1.0
 xsinks out out ng ncas 0 zebias_sinks
 
+* fast path, a second copy with byp held at the supply from the start and its own sinks
+xfast Sf nb ngf vdd vdd 0 zebias_filter
+rsf nsrc Sf 1k
+xsinksf out out ngf ncas 0 zebias_sinks
+
 .options method=gear
 
 .control
 set num_threads=1
-save v(ng) v(nt0)
+save v(ng) v(nt0) v(ngf)
 tran 10n 80u 0 50n
 
 * take the levels before the step, at the end and at 90 % of the change
@@ -58,6 +63,20 @@ else
     let t90_us = (t_cross - t0)*1e6
     print t90_us
   end
+end
+
+* time the fast path's gate into 0.25 mV of its end value
+let vfast = v(ngf)
+let f_end = vfast[last]
+let k = last
+while k > 0 and abs(vfast[k] - f_end) <= 0.25m
+  let k = k - 1
+end
+if k = 0 or abs(f_end - vfast[0]) < 1m
+  echo "block_filter: FAILED, the fast path's gate did not move after the step"
+else
+  let fast_settle_us = (t[k] - t0)*1e6
+  print fast_settle_us
 end
 .endc
 .end

@@ -13,9 +13,18 @@ vmd nhold nd 0
 vnin nin 0 0
 xdut vdd nin nd byp 0 zebias_startup
 
+* release timer, a second copy: the mirror diode on nd carries a fixed 6.6 uA, and nin steps from 0 V to
+* 0.7 V at 2 us, which ends the kick
+xmpd ndr ndr vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=3
+idiode ndr 0 6.6u
+vninr ninr 0 pwl(0 0 2u 0 2.1u 0.7)
+xtimer vdd ninr ndr bypr 0 zebias_startup
+
+.options method=gear
+
 .control
 set num_threads=1
-save i(vmd)
+save i(vmd) v(bypr) v(vdd)
 
 * take nin at 0 V, then at 0.65 V
 dc vnin 0 0.65 0.65
@@ -27,6 +36,16 @@ else
   let kick_off_na = ind[1]*1e9
   print kick_on_ua
   print kick_off_na
+end
+
+* time the release from the end of the kick to byp under 90 % of the supply
+tran 10n 30u 0 50n
+meas tran t_release when v(bypr)='0.9*v(vdd)' fall=last
+if t_release > 2u
+  let release_delay_us = (t_release - 2u)*1e6
+  print release_delay_us
+else
+  echo "block_startup: FAILED, byp did not fall after the kick"
 end
 .endc
 .end

@@ -353,19 +353,19 @@ def test_startup_kicks(tmp_path, capsys):
 
 # Release of the fast path
 
-def test_release_at_half_supply():
+def test_release_at_edge_start():
     time = np.array([0, 1, 2, 3, 4]) * 1e-6
     supply = np.array([1.0, 1.2, 1.4, 1.6, 1.8])
-    byp = np.array([1.0, 1.0, 1.0, 0.2, 0.0])
+    byp = np.array([1.0, 1.1, 1.3, 0.2, 0.0])
 
-    # byp - vdd/2 runs 0.3 V to -0.6 V between 2 and 3 us, not 0.9 V against a fixed 0.9 V
-    assert measure.release_time(time, byp, supply) == pytest.approx(2e-6 + 1e-6 / 3, abs=1e-15)
+    # byp - 0.9 vdd runs 0.04 V to -1.24 V between 2 and 3 us, which a fixed level would not give
+    assert measure.release_time(time, byp, supply) == pytest.approx(2e-6 + 1e-6 / 32, abs=1e-15)
 
 
 def test_release_takes_last_fall():
     time = np.arange(11) * 1e-6
     byp = np.array([1.8, 1.8, 1.8, 0, 0, 1.8, 1.8, 1.8, 0, 0, 0])
-    assert measure.release_time(time, byp, np.full(11, 1.8)) == pytest.approx(7.5e-6, abs=1e-15)
+    assert measure.release_time(time, byp, np.full(11, 1.8)) == pytest.approx(7.1e-6, abs=1e-15)
 
 
 @pytest.mark.parametrize(
@@ -381,14 +381,14 @@ def test_release_missing(byp, message):
         measure.release_time(np.arange(11) * 1e-6, byp, np.full(11, 1.8))
 
 
-@pytest.mark.parametrize("t0, release", [(1e-6, 8.95), (15e-6, -5.05)])
+@pytest.mark.parametrize("t0, release", [(1e-6, 8.91), (15e-6, -5.09)])
 def test_release_from_t0(tmp_path, capsys, t0, release):
     time = np.linspace(0, 20e-6, 201)
     current = np.full(time.size, 10e-6)
     byp = np.where(time < 10e-6, 1.8, 0.0)
     code, figures, err = startup(tmp_path, capsys, time, t0, current, current, byp=byp)
 
-    # Fall between 9.9 and 10 us, at 9.95 us, before t0 in the second case
+    # Fall through 1.62 V between 9.9 and 10 us, at 9.91 us, before t0 in the second case
     assert code == 0, err
     assert figures["release_us"] == [pytest.approx(release, abs=1e-6)]
 
@@ -412,10 +412,10 @@ def test_gate_error(tmp_path, capsys, sign):
     tap = np.interp(time, [0, 10e-6, 20e-6], [0.5, 0.6, 0.6])
     code, figures, err = startup(tmp_path, capsys, time, 1e-6, current, current, byp=byp, ng=gate, tap=tap)
 
-    # Take ng at the 9.95 us release, 1.2 mV off the tap's final value, with its sign, and never settle
+    # Take ng at the 9.91 us release, 1.28 mV off the tap's final value, with its sign, and never settle
     assert code == 0, err
-    assert figures["gate_error_mv"] == [pytest.approx(sign * 1.2, abs=1e-9)]
-    assert figures["release_margin_us"] == [pytest.approx(-(20 - 9.95), abs=1e-9)]
+    assert figures["gate_error_mv"] == [pytest.approx(sign * 1.28, abs=1e-9)]
+    assert figures["release_margin_us"] == [pytest.approx(-(20 - 9.91), abs=1e-9)]
 
 
 MARGIN_TIME = np.linspace(0, 20e-6, 201)
@@ -461,7 +461,7 @@ def test_release_margin_from_table(tmp_path, capsys):
     byp = np.where(MARGIN_TIME < 10e-6, 1.8, 0.0)
     code, figures, err = startup(tmp_path, capsys, MARGIN_TIME, 1e-6, current, current, byp=byp, ng=gate)
     assert code == 0, err
-    assert figures["release_margin_us"] == [pytest.approx(2.95, abs=1e-9)]
+    assert figures["release_margin_us"] == [pytest.approx(2.91, abs=1e-9)]
     assert figures["gate_error_mv"] == [pytest.approx(0.0, abs=1e-9)]
 
 

@@ -18,6 +18,7 @@ MIN_FINAL_CURRENT = 5e-6
 KICK_ON = 0.5
 KICK_OFF = 0.4
 GATE_BAND = 0.25e-3
+RELEASE_LEVEL = 0.9
 RECOVERY_BAND = 0.01
 OUTPUT_NAME = re.compile(r"iout\d+")
 
@@ -236,16 +237,20 @@ def count_kicks(gate):
 
 
 def release_time(time, byp, supply):
-    """Return the time in seconds of the last fall of byp through half the supply."""
+    """Return the time in seconds of the last fall of byp through 90 % of the supply.
+
+    The bypass starts to open there. Its edge is slow, so at half the supply the switch is already off and
+    its charge is already on the gate.
+    """
     time = np.asarray(time, dtype=float)
-    excess = np.asarray(byp, dtype=float) - 0.5 * np.asarray(supply, dtype=float)
+    excess = np.asarray(byp, dtype=float) - RELEASE_LEVEL * np.asarray(supply, dtype=float)
 
     # Refuse a run in which the fast path never turns off, or turns on again
     falling = np.flatnonzero((excess[:-1] > 0) & (excess[1:] <= 0))
     if falling.size == 0:
-        raise MeasureError("byp never falls through half the supply, so the run has no release")
+        raise MeasureError("byp never falls through 90 % of the supply, so the run has no release")
     if excess[-1] > 0:
-        raise MeasureError("byp is above half the supply at the end of the run, so the fast path is still on")
+        raise MeasureError("byp is above 90 % of the supply at the end of the run, so the fast path is still on")
 
     # Interpolate the last crossing
     index = falling[-1]
