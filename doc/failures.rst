@@ -311,3 +311,50 @@ node, more than the three series switches of the tree conduct at fs and
 -40 C (3.3 kohm to 38 kohm each), so it pulls M1's gate away from its tap.
 Switches of W 20 um removed the fallback in a schematic trial. They are not
 drawn yet, and the case is on the pending list.
+
+Follower on S left the gate off at the release
+----------------------------------------------
+
+The first fast path had the follower's gate on S (W 2 um, L 1 um). With the
+bypass closed, the follower's leftover current flows into the tap, whose
+Thevenin is about 30 kohm, and when byp fell that current stopped, so the
+gate was 1.1 mV (ss_cold) to 4.0 mV (ff_hot) off its settled value and
+settled on the slow pole (schematic, ideal release at 8 us). S sits one MD
+threshold over nb, so a follower from S at the tap still runs at about half
+of MD's current density. The follower's gate is now three segments under S
+and the follower is W 1 um, L 3 um. The gate then stays within 0.3 mV of its
+settled value at the release, and the follower still cuts the time to 90 %
+by 0.2 us to 0.3 us at every corner against the bypass alone.
+
+Timer copy and capacitor
+------------------------
+
+The first timer released 1.5 us after the kick. Its copy of the loop
+current, a pfet_01v8 of W 0.42 um and L 8 um, carried 1/17 of a mirror
+finger at tt and 1/9 at ss_cold instead of the 1/119 of its geometry,
+because a narrow pfet has a lower threshold. Its capacitor, an nfet gate,
+holds little charge under the threshold, where most of the ramp lies, and
+the sizes given to a later run were lost because ``--at`` with commas
+sweeps one parameter (a second ``--at`` is needed for a second one). The
+copy is now W 1.5 um, L 20 um, which keeps 1/38 to 1/34 of a finger at
+tt, ss_cold, ff_hot and ss_reslow_cold, and the capacitor is MIM.
+
+Loop held at high current at low supply
+---------------------------------------
+
+On the 1 ms ramp at ss_cold, and in the supply dip to 1.2 V at tt and
+ff_hot, the loop sat with nd near vss and the outputs at up to 111 uA
+(280 % at tt in the dip) for as long as the supply stayed under about 1.5 V
+(schematic, with and without the fast path). nin then rises near vdd, where
+the tap tree's nfet switches, with their gates on vdd, cannot pass a tap, so
+M1 loses its gate and M2 holds nd down. Before the fast path the case was
+hidden: the loop left it before the ramp reached 1.62 V, and the gate's fast
+pole recovered in a few microseconds. With CF grown, the gate holds the
+state's voltage on a pole of about 14 us. A pfet from nin to M1's gate,
+gated by nd, now drives M1 whenever nd falls that far (three sizes tried:
+W 0.42 um L 1 um on nd, W 1 um L 1 um on vss, W 4 um L 0.5 um on nd, the
+last kept). It takes the dip at tt from 78 us back to 2 us and the peak
+current there from 280 % to 7 % over its value, but on the 1 ms ramp at
+ss_cold the loop still kicks about 70 times under 1.5 V, and after the dip
+the gate still recovers on its slow pole at five corners. Both are on the
+pending list.

@@ -37,6 +37,8 @@ PARAMETERS = [
     ("supply_pole_khz", "supply_pole", "kHz"),
     ("cgate_ff", "cgate", "fF"),
     ("csup_ff", "csup", "fF"),
+    ("cfast_ff", "cfast", "fF"),
+    ("fast_pole_mhz", "fast_pole", "MHz"),
     ("cout_ff", "cout", "fF"),
     ("own_white_pa", "own_white", "pA/rtHz"),
     ("own_flicker_pa", "own_flicker", "pA/rtHz at 1 Hz"),

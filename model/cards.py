@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CARD = re.compile(r"^\.model zebias_model zebias (.+)$")
-RIPPLE = ["supply_share", "supply_pole", "cgate", "csup"]
+RIPPLE = ["supply_share", "supply_pole", "cgate", "csup", "cfast", "fast_pole"]
 TRIM = ["trim_m4", "trim_m3", "trim_m2", "trim_m1", "trim_0", "trim_p1", "trim_p2", "trim_p3"]
 
 

@@ -7,8 +7,8 @@ module zebias(vdd, vss, iout1, iout2);
     inout vdd, vss, iout1, iout2;
     electrical vdd, vss, iout1, iout2;
 
-    // Supply seen through the filter, and the noise of the shared gate
-    electrical supply_filtered, gate_noise;
+    // Supply seen through the filter, its fast part, and the noise of the shared gate
+    electrical supply_filtered, supply_fast, gate_noise;
 
     // Output current at tnom, vnom and vref, untrimmed
     parameter real inom = 10e-6 from (0:inf);
@@ -41,6 +41,10 @@ module zebias(vdd, vss, iout1, iout2);
     parameter real supply_pole = 1e5 from (0:inf);
     parameter real cgate = 0;
     parameter real csup = 0 from [0:inf);
+
+    // Second-order feedthrough above the fast pole, in A per V/s of the supply's fast part
+    parameter real cfast = 0;
+    parameter real fast_pole = 1e7 from (0:inf);
     parameter real cout = 0 from [0:inf);
 
     // Noise densities in A/rtHz, the flicker terms at 1 Hz
@@ -103,6 +107,13 @@ module zebias(vdd, vss, iout1, iout2);
         // the current either way depending on the corner.
         I(iout1, vss) <+ cgate * ddt(V(supply_filtered, vss));
         I(iout2, vss) <+ cgate * ddt(V(supply_filtered, vss));
+
+        // Supply above the fast pole, zero at dc. With ng held by the large CF, the ripple that reaches
+        // the outputs through ncas rises faster than one feedthrough capacitance above 1 MHz.
+        I(supply_fast, vss) <+ V(supply_fast, vss);
+        I(supply_fast, vss) <+ ddt(V(supply_fast, vss) - V(vdd, vss)) / (2 * `M_PI * fast_pole);
+        I(iout1, vss) <+ cfast * ddt(V(supply_fast, vss));
+        I(iout2, vss) <+ cfast * ddt(V(supply_fast, vss));
 
         // Ripple feedthrough through the sinks' gates, and the output capacitance
         I(iout1, vss) <+ csup * ddt(V(vdd, vss));

@@ -139,6 +139,22 @@ def test_output_knee(knee):
 AC_FREQUENCIES = np.logspace(0, 8, 81)
 
 
+@pytest.mark.parametrize("cfast, fast_pole", [(3e-14, 4e6), (-2e-14, 2e6)])
+def test_ripple_fast_term(cfast, fast_pole):
+    print("fitting a ripple sweep with a second-order feedthrough")
+    response = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, 2e4, -6e-15, 3.5e-15, cfast, fast_pole)
+    fitted = fit.ripple_fit(AC_FREQUENCIES, response.real, response.imag, 33e-9, 1e7, fast=True)
+    model = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, *fitted)
+    assert fit.magnitude_error_db(AC_FREQUENCIES, model, response, 1e7) < 0.1
+
+
+def test_ripple_fast_term_zero_without_it():
+    response = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, 4.5e4, -4e-14, 1.5e-14)
+    fitted = fit.ripple_fit(AC_FREQUENCIES, response.real, response.imag, 33e-9, 1e7, fast=True)
+    model = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, *fitted)
+    assert fit.magnitude_error_db(AC_FREQUENCIES, model, response, 1e7) < 0.1
+
+
 @pytest.mark.parametrize("pole, cgate, csup", [(4.5e4, -4e-14, 1.5e-14), (5.5e4, 5e-14, 2.4e-14)])
 def test_ripple_terms(pole, cgate, csup):
     response = fit.ripple_response(AC_FREQUENCIES, 33e-9, 1.0, pole, cgate, csup)
@@ -539,7 +555,8 @@ def write_card(folder, corner, values):
     (folder / "model" / corner / "zebias_model.txt").write_text(model_bench.model_card(values) + "\n")
 
 
-RIPPLE = {"supply_share": 1, "supply_pole": 44700, "cgate": -4.4e-14, "csup": 1.5e-14}
+RIPPLE = {"supply_share": 1, "supply_pole": 44700, "cgate": -4.4e-14, "csup": 1.5e-14, "cfast": -2e-15,
+          "fast_pole": 4.2e6}
 
 
 def test_cards_carry_the_ripple_terms_and_the_trim_table(tmp_path, monkeypatch):
@@ -549,7 +566,7 @@ def test_cards_carry_the_ripple_terms_and_the_trim_table(tmp_path, monkeypatch):
     lines = (tmp_path / "corners.lib").read_text().splitlines()
     assert lines[-4:] == [
         "+ inom=9.92e-06 tnom=27 vknee=0.067",
-        "+ supply_share=1 supply_pole=44700 cgate=-4.4e-14 csup=1.5e-14",
+        "+ supply_share=1 supply_pole=44700 cgate=-4.4e-14 csup=1.5e-14 cfast=-2e-15 fast_pole=4200000",
         "+ trim_m4=0.7822580645 trim_m3=0.8276209677 trim_m2=0.8780241935 trim_m1=0.935483871",
         "+ trim_0=1 trim_p1=1.074596774 trim_p2=1.161290323 trim_p3=1.262096774",
     ]

@@ -221,20 +221,23 @@ def _complex_table(frequency, real, imaginary):
     return frequency, response
 
 
-def ripple_response(frequency, static, share, pole, cgate, csup):
+def ripple_response(frequency, static, share, pole, cgate, csup, cfast=0.0, fast_pole=np.inf):
     """Output current per volt of supply ripple: the static slope, a share of it through one pole,
-    a feedthrough of cgate (A per V/s, either sign) through the same pole, and a feedthrough of
-    csup (A per V/s) that adds to the output current."""
+    a feedthrough of cgate (A per V/s, either sign) through the same pole, a feedthrough of csup
+    (A per V/s) that adds to the output current, and a feedthrough of cfast (either sign) from the
+    supply high-passed at fast_pole."""
     frequency = np.asarray(frequency, dtype=float)
     omega = 2j * np.pi * frequency
     filtered = 1 / (1 + 1j * frequency / pole)
-    return static * ((1 - share) + share * filtered) + omega * cgate * filtered + omega * csup
+    fast = (1j * frequency / fast_pole) / (1 + 1j * frequency / fast_pole)
+    return (static * ((1 - share) + share * filtered) + omega * cgate * filtered + omega * csup
+            + omega * cfast * fast)
 
 
-def ripple_fit(frequency, real, imaginary, static, top=None):
+def ripple_fit(frequency, real, imaginary, static, top=None, fast=False):
     """Fit the pole, cgate and csup of ripple_response, with the whole supply term through the pole,
     to an ac sweep of the output current against the supply up to the frequency top, with the static
-    slope (A/V) given. Returns (pole, cgate, csup).
+    slope (A/V) given. Returns (pole, cgate, csup), and cfast and fast_pole after them when fast is set.
 
     Any share gives the same response as a share of 1 with cgate larger by static (1 - share) / (2 pi
     pole), so the share is held at 1 and cgate carries the rest.
@@ -245,16 +248,24 @@ def ripple_fit(frequency, real, imaginary, static, top=None):
     scale = np.abs(response)
 
     def unpack(values):
-        return np.exp(values[0]), values[1] * 1e-15, np.exp(values[2])
+        terms = (np.exp(values[0]), values[1] * 1e-15, np.exp(values[2]))
+        if fast:
+            terms += (values[3] * 1e-15, np.exp(values[4]))
+        return terms
 
     def residuals(values):
         error = (ripple_response(frequency, static, 1.0, *unpack(values)) - response) / scale
         return np.concatenate([error.real, error.imag])
 
     # Start the feedthrough from the top of the sweep, and try several poles and both signs of cgate
+    # (and of cfast, from a fast pole near the top)
     feedthrough = max(response[-1].imag / (2 * np.pi * frequency[-1]), 1e-18)
     starts = [np.array([np.log(pole), sign * feedthrough * 1e15, np.log(feedthrough)])
               for pole in POLE_STARTS for sign in (-1, 1)]
+    if fast:
+        starts = [np.concatenate([start, [fast_sign * feedthrough * 1e15, np.log(fast_pole)]])
+                  for start in starts for fast_sign in (-1, 1)
+                  for fast_pole in (frequency[-1] / 10, frequency[-1] / 2)]
     best = _best_fit(residuals, starts, 5000)
     if best is None:
         raise FitError("the ripple fit did not converge")

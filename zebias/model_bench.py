@@ -299,12 +299,14 @@ def fitted_parameters(folder, vdd):
     # share at 1, because any other share gives the same response with cgate moved.
     current = supply_currents[:, fit.reference_index(supply, vdd)].mean()
     static = current * (ksup + 2 * ksup2 * offset + 3 * ksup3 * offset**2) / supply_term
-    supply_pole, cgate, csup = fit.ripple_fit(ripple_frequency, ripple.real, ripple.imag, static, RIPPLE_TOP)
+    supply_pole, cgate, csup, cfast, fast_pole = fit.ripple_fit(ripple_frequency, ripple.real, ripple.imag, static,
+                                                                RIPPLE_TOP, fast=True)
     vdd_half, vdd_edge = fit.edge_fit(low, low_current, TURN_OFF_REFERENCE)
     parameters = {
         "inom": inom, "tnom": TNOM, "vnom": VNOM, "vref": VREF,
         "tc1": tc1, "tc2": tc2, "ksup": ksup, "ksup2": ksup2, "ksup3": ksup3, "kout": kout,
         "supply_share": 1.0, "supply_pole": supply_pole, "cgate": cgate, "csup": csup,
+        "cfast": cfast, "fast_pole": fast_pole,
         "cout": fit.capacitance_fit(admittance_frequency, admittance.real, admittance.imag),
         "own_white": noise.own_white, "own_flicker": noise.own_flicker, "own_exponent": noise.own_exponent,
         "shared_white": noise.shared_white, "shared_flicker": noise.shared_flicker,
@@ -395,6 +397,8 @@ def parameter_figures(parameters):
         ("supply_pole_khz", parameters["supply_pole"] * 1e-3),
         ("cgate_ff", parameters["cgate"] * 1e15),
         ("csup_ff", parameters["csup"] * 1e15),
+        ("cfast_ff", parameters["cfast"] * 1e15),
+        ("fast_pole_mhz", parameters["fast_pole"] * 1e-6),
         ("cout_ff", parameters["cout"] * 1e15),
         ("idd_ua", parameters["idd"] * 1e6),
         ("idd_tc_ppm", parameters["idd_tc"] * 1e6),
