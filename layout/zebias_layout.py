@@ -13,6 +13,7 @@ SIZES = {
     "mc2": {"w": 4.0, "l": 1.0},
     "md": {"w": 120.0, "l": 3.0, "fingers": 4},
     "mb": {"w": 0.65, "l": 1.5},
+    "mpl": {"w": 4.0, "l": 0.5},
     "r1": {"w": 1.695, "l": 50.0, "segments": 4},  # the fixed part, from the lowest tap to nb
     "trim": {"w": 6.38, "l": 12.5, "units": 7},
     "switch": {"w": 4.0, "l": 0.15},
@@ -22,7 +23,14 @@ SIZES = {
     "mpu": {"w": 0.5, "l": 20.0},
     "msn": {"w": 2.0, "l": 1.0},
     "mk": {"w": 1.0, "l": 1.0},
+    "mtc": {"w": 1.5, "l": 20.0},
+    "mtr": {"w": 0.42, "l": 1.0},
+    "ctm": {"w": 8.5, "l": 8.5},
+    "release": {"w": 0.42, "l": 1.0},  # both devices of the release inverter
     "string": {"w": 0.35, "l": 26.1, "segments": 30, "tap": 1},  # l of one segment
+    "msw": {"w": 2.0, "l": 0.15},
+    "mf": {"w": 1.0, "l": 3.0},
+    "mb_filter": {"w": 10.0, "l": 0.15},  # drawn as two fingers
     "rf": {"w": 0.35, "l": 700.0, "segments": 20},
     "cf": {"w": 27.0, "l": 27.0, "array": 2},  # array x array equal units
     "ms": {"w": 47.0, "l": 6.0, "units": 4},  # each of MS1 and MS2; the row dummies are one unit
@@ -116,6 +124,11 @@ class Canvas:
         centre = box.center()
         self.cell.shapes(self.layout.layer(number, TEXT)).insert(db.Text(net, db.Trans(snap(centre.x), snap(centre.y))))
         self.cell.shapes(self.layout.layer(number, PIN)).insert(box)
+
+    def name(self, net, metal, box):
+        """Name a net with a text alone, which is no port."""
+        centre = box.center()
+        self.cell.shapes(self.layout.layer(LAYERS[metal][0], TEXT)).insert(db.Text(net, db.Trans(snap(centre.x), snap(centre.y))))
 
     def label_tracks(self, track, nets):
         """Label each net's met2 track as a port at its left end."""
@@ -355,6 +368,9 @@ def draw_core(layout):
     cascode = transistor(canvas, x, ROW_Y, nm(mc2["w"]), nm(mc2["l"]))
     bottom_devices = [device for _, device in row] + [bias, cascode]
     implant(canvas, "nsdm", [device["box"] for device in bottom_devices])
+    release = SIZES["mpl"]
+    latch = transistor(canvas, cascode["box"].right + DEVICE_GAP, ROW_Y, nm(release["w"]), nm(release["l"]))
+    implant(canvas, "psdm", [latch["box"]])
     nsel_x = snap([device for role, device in row if role == "m1"][-1]["gates"][0].center().x)
 
     # Place MD above the track stack
@@ -391,8 +407,11 @@ def draw_core(layout):
     nin_x = side + TAP_HEIGHT + 790
 
     # Stop each track at its last device, clear of R1's bodies
-    ends = {"nc": cascode["box"].right + 300, "nd": cascode["box"].right + 300, "ncas": cascode["box"].right + 300,
-            "nsel": nsel_x + 500, "nb": nb_x + 500, "S": far_tie.right, "nin": nin_x + 400,
+    latch_nin_x = latch["box"].right + 1230
+    latch_vdd_x = latch_nin_x + 605
+    ends = {"nc": cascode["box"].right + 300, "nd": snap(latch["gates"][0].center().x) + 300,
+            "ncas": cascode["box"].right + 300, "nsel": snap(latch["columns"][0].center().x) + 300, "nb": nb_x + 500,
+            "S": far_tie.right, "nin": latch_nin_x + 250,
             "vss": snap(segments[0][0].center().x) + 400}
     track = tracks(canvas, order, left - 600, ends, track_y)
     rail = tap_rail(canvas, MARGIN, cell_right, 0, "psdm")
@@ -440,7 +459,7 @@ def draw_core(layout):
     for dummy in (segments[0], segments[-1]):
         tie_dummy(canvas, dummy)
     via1(canvas, snap(segments[0][0].center().x), snap(track["vss"].center().y))
-    drop(canvas, segments[-1][0], rail)
+    dummy_head = segments[-1][1]
 
     # Wire the trim units from nin down to tap0
     links, tap0_head, _ = series(canvas, units[1:-1], 1)
@@ -456,6 +475,9 @@ def draw_core(layout):
     canvas.rect("met1", far_tie.left, units[0][0].bottom, units[0][0].right, units[0][0].bottom + 400)
     foot = units[-1][0]
     canvas.rect("met1", foot.right - WIRE, rail.bottom, foot.right, foot.top)
+
+    # Tie R1's right dummy across to that strip at its top head, which leaves room for the latch release below
+    canvas.rect("met1", dummy_head.left, dummy_head.top - 400, foot.right, dummy_head.top)
 
     # Place the tap tree under the units. Each first-level pair lies below the gap that brings its upper tap down,
     # and the output pair over the last M1 gate, so that nsel drops straight onto that gate's riser.
@@ -645,6 +667,25 @@ def draw_core(layout):
     for net, xs in reach.items():
         line(canvas, min(xs), max(xs), levels[net])
 
+    # Wire the latch release: drain to nsel, gate to nd, source round its well tap to nin
+    riser(canvas, latch["columns"][0], track["nsel"])
+    riser(canvas, latch["gates"][0], track["nd"])
+    latch_source = latch["columns"][1]
+    jog_y = latch["gates"][0].top + 400
+    canvas.rect("met1", latch_source.left, latch_source.bottom, latch_source.right, jog_y + WIRE)
+    canvas.rect("met1", latch_source.left, jog_y, latch_nin_x + WIRE // 2, jog_y + WIRE)
+    canvas.rect("met1", latch_nin_x - WIRE // 2, jog_y, latch_nin_x + WIRE // 2, track["nin"].top)
+    via1(canvas, latch_nin_x, snap(track["nin"].center().y))
+
+    # Give it its own n-well, tapped to vdd by a met2 line from the drivers' vdd line
+    well_tap = tap_strip(canvas, db.Box(latch_vdd_x - TAP_HEIGHT // 2, ROW_Y, latch_vdd_x + TAP_HEIGHT // 2,
+                                        latch["box"].top), "nsdm")
+    canvas.rect("nwell", latch["box"].left - 300, ROW_Y - 400, well_tap.right + 180, latch["box"].top + 400)
+    via1(canvas, latch_vdd_x, snap(well_tap.center().y))
+    canvas.rect("met2", latch_vdd_x - WIRE // 2, snap(well_tap.center().y) - WIRE // 2, latch_vdd_x + WIRE // 2,
+                driver_y["vdd"] + WIRE // 2)
+    line(canvas, max(spans["vdd"]), latch_vdd_x, driver_y["vdd"])
+
     # Carry vdd up to the top edge
     canvas.rect("met2", vdd_x - WIRE // 2, driver_y["vdd"] - WIRE // 2, vdd_x + WIRE // 2, cell_top)
 
@@ -659,52 +700,115 @@ def draw_core(layout):
 
 def draw_startup(layout):
     canvas = Canvas(layout, "zebias_startup")
-    pull_up, sense, kick = (SIZES[name] for name in ("mpu", "msn", "mk"))
+    pull_up, sense, kick, timer, reset, release = (SIZES[name] for name in ("mpu", "msn", "mk", "mtc", "mtr", "release"))
 
-    # Place the NMOS row
-    sensor = transistor(canvas, MARGIN, ROW_Y, nm(sense["w"]), nm(sense["l"]))
-    kicker = transistor(canvas, sensor["box"].right + DEVICE_GAP, ROW_Y, nm(kick["w"]), nm(kick["l"]))
-    implant(canvas, "nsdm", [sensor["box"], kicker["box"]])
-    row_top = max(sensor["box"].top, kicker["box"].top) + PAD_REACH
-    order = ["nin", "nd", "nk"]
+    # Place the NMOS row: sense, kick, timer reset and the release inverter's nfet
+    x, nmos = MARGIN, []
+    for size in (sense, kick, reset, release):
+        nmos.append(transistor(canvas, x, ROW_Y, nm(size["w"]), nm(size["l"])))
+        x = nmos[-1]["box"].right + DEVICE_GAP
+    sensor, kicker, resetter, release_n = nmos
+    implant(canvas, "nsdm", [device["box"] for device in nmos])
+    row_top = max(device["box"].top for device in nmos) + PAD_REACH
+    order = ["nin", "nk", "byp", "nd", "ct"]
     track_y = row_top + 800
     tracks_top = track_y + (len(order) - 1) * TRACK_PITCH + WIRE
 
-    # Place the PMOS in its n-well with the vdd tap above it
+    # Place the pull-up, the timer source and the release pfet in three rows of one n-well, with a vdd tap
+    # above the pull-up and another above the release pfet
     pmos_y = tracks_top + 800 + PAD_REACH
     width = nm(pull_up["w"])
     pmos = transistor(canvas, MARGIN, pmos_y, width, nm(pull_up["l"]), 1, "bottom")
-    implant(canvas, "psdm", [pmos["box"]])
-    cell_right = max(pmos["box"].right, kicker["box"].right + 2000) + MARGIN
+    cell_right = max(pmos["box"].right, x - DEVICE_GAP + 2000) + MARGIN
     tap_y = pmos_y + width + ENDCAP + 800
     supply = tap_rail(canvas, MARGIN, cell_right, tap_y, "nsdm")
-    canvas.rect("nwell", MARGIN - 400, pmos_y - PAD_REACH - 400, cell_right + 400, tap_y + TAP_HEIGHT + 400)
+    source_y = supply.top + 400 + PAD_REACH
+    charger = transistor(canvas, MARGIN, source_y, nm(timer["w"]), nm(timer["l"]), 1, "bottom")
+    verticals = {"ct": 12200, "nd": 13000, "byp": 13800}
+    release_y = charger["box"].top + 1200
+    release_p = transistor(canvas, verticals["ct"] - SD_END - nm(release["l"]) // 2, release_y, nm(release["w"]),
+                           nm(release["l"]), 1, "bottom")
+    for device in (pmos, charger, release_p):
+        implant(canvas, "psdm", [device["box"]])
+    crown_y = release_p["box"].top + ENDCAP + 800
+    crown = tap_rail(canvas, MARGIN, cell_right, crown_y, "nsdm")
+    canvas.rect("nwell", MARGIN - 400, pmos_y - PAD_REACH - 400, cell_right + 400, crown.top + 400)
 
-    track = tracks(canvas, order, MARGIN, cell_right, track_y)
+    # Stop the tracks in steps, so that ct, nd and byp can rise to the upper rows on met2 past the ends of
+    # the tracks above them
+    ends = {"nin": snap(sensor["gates"][0].center().x) + 300, "nk": snap(pmos["columns"][1].center().x) + 300, "byp": cell_right,
+            "nd": verticals["nd"] + WIRE // 2, "ct": verticals["ct"] + WIRE // 2}
+    track = tracks(canvas, order, MARGIN, ends, track_y)
     rail = tap_rail(canvas, MARGIN, cell_right, 0, "psdm")
 
     # Wire the NMOS row
-    drop(canvas, sensor["columns"][0], rail)
+    for device in nmos:
+        drop(canvas, device["columns"][0], rail)
     riser(canvas, sensor["gates"][0], track["nin"])
     riser(canvas, sensor["columns"][1], track["nk"])
-    drop(canvas, kicker["columns"][0], rail)
     riser(canvas, kicker["gates"][0], track["nk"])
     riser(canvas, kicker["columns"][1], track["nd"])
+    riser(canvas, resetter["gates"][0], track["nk"])
+    riser(canvas, resetter["columns"][1], track["ct"])
+    riser(canvas, release_n["gates"][0], track["ct"])
+    riser(canvas, release_n["columns"][1], track["byp"])
 
-    # Wire the PMOS, with its gate strap run down to vss clear of the NMOS row
+    # Wire the pull-up, with its gate strap run down to vss clear of the NMOS row
     source, drain = pmos["columns"]
     canvas.rect("met1", source.left, source.bottom, source.right, supply.top)
     riser(canvas, drain, track["nk"])
     gate = pmos["gates"][0]
     strap_x = snap(gate.right - 600)
-    if strap_x - WIRE // 2 < kicker["box"].right + 1000:
+    if strap_x - WIRE // 2 < release_n["box"].right + 1000:
         raise ValueError("the MPU gate strap would cross the NMOS row; lengthen the cell")
     canvas.rect("met1", strap_x - WIRE // 2, rail.bottom, strap_x + WIRE // 2, gate.top)
 
-    # Label the ports
+    # Raise ct, nd and byp on met2 over the pull-up
+    lift = {}
+    for net, x in verticals.items():
+        bottom = track[net].bottom
+        top = {"ct": release_p["gates"][0].top, "nd": charger["gates"][0].top, "byp": release_p["box"].top}[net]
+        lift[net] = canvas.rect("met2", x - WIRE // 2, bottom, x + WIRE // 2, top)
+
+    # Wire the timer source: drain to ct, gate to nd, and source on vdd from one tap rail to the other
+    drain, source = charger["columns"]
+    body_y = snap(drain.center().y)
+    canvas.rect("met2", drain.center().x - WIRE // 2, body_y - WIRE // 2, verticals["ct"], body_y + WIRE // 2)
+    via1(canvas, snap(drain.center().x), body_y)
+    via1(canvas, verticals["nd"], snap(charger["gates"][0].center().y))
+    canvas.rect("met1", source.left, supply.bottom, source.right, crown.top)
+
+    # Wire the release pfet: gate to ct, drain to byp, source up to its tap rail
+    source, drain = release_p["columns"]
+    via1(canvas, verticals["ct"], snap(release_p["gates"][0].center().y))
+    drain_y = snap(drain.center().y)
+    canvas.rect("met2", drain.center().x - WIRE // 2, drain_y - WIRE // 2, verticals["byp"] + WIRE // 2, drain_y + WIRE // 2)
+    via1(canvas, snap(drain.center().x), drain_y)
+    climb(canvas, source, crown)
+
+    # Draw the timer capacitor over the NMOS row, its bottom plate tied to the vss rail beside it
+    side = nm(SIZES["ctm"]["w"])
+    tie = stack(canvas, MARGIN, 0, "met3")
+    cap = canvas.rect("capm", tie.right + 250, tie.bottom + PLATE_MARGIN, tie.right + 250 + side, tie.bottom + PLATE_MARGIN + side)
+    canvas.cuts("via3", cap.enlarged(-300, -300), VIA3, VIA3_SPACE)
+    plate = canvas.rect("met4", cap.left + 200, cap.bottom + 200, cap.right - 200, cap.top - 200)
+    canvas.rect("met3", MARGIN, 0, cap.right + PLATE_MARGIN, cap.top + PLATE_MARGIN)
+
+    # Take the top plate to ct on met4, landing at the foot of the ct riser
+    ct_y = snap(track["ct"].center().y)
+    landing = canvas.rect("met3", verticals["ct"] - 300, ct_y - 250, verticals["ct"] + 300, ct_y + 750)
+    canvas.rect("met2", verticals["ct"] - 250, ct_y - 250, verticals["ct"] + 250, ct_y + 250)
+    via2_at(canvas, verticals["ct"], ct_y)
+    canvas.cuts("via3", db.Box(landing.left, ct_y + 250, landing.right, landing.top).enlarged(-100, -100), VIA3, VIA3_SPACE)
+    canvas.rect("met4", plate.right - 1200, ct_y + 150, landing.right, landing.top)
+
+    # Label the ports, and name nk and ct for probes
     canvas.label_tracks(track, ("nin", "nd"))
+    canvas.label("byp", "met2", db.Box(track["byp"].right - WIRE, track["byp"].bottom, track["byp"].right, track["byp"].top))
     canvas.label_rail("vdd", supply)
     canvas.label_rail("vss", rail)
+    canvas.name("nk", "met2", track["nk"])
+    canvas.name("ct", "met2", track["ct"])
     return canvas.cell
 
 
@@ -777,11 +881,66 @@ def draw_filter(layout):
     canvas.rect("met4", ng.left, strap_y, top_plate.left + 1200, strap_y + 1200)
     canvas.rect("met4", top_plate.left, min(strap_y, top_plate.bottom), top_plate.left + 1200, max(strap_y + 1200, top_plate.top))
 
+    # Place the fast path over the top of the string, with the follower's gate pad over the tap three
+    # segments under S
+    bypass, switch, follower = SIZES["mb_filter"], SIZES["msw"], SIZES["mf"]
+    gate_link = links[string["segments"] - 4]
+    if (string["segments"] - 4) % 2:
+        raise ValueError("the follower's tap must lie on a top link")
+    track_y = snap(gate_link.top + 650)
+    order = ["byp", "vdd", "nt", "ng"]
+    fast_y = track_y + (len(order) - 1) * TRACK_PITCH + WIRE + 400 + PAD_REACH
+    follower_x = snap(gate_link.center().x) - nm(follower["l"]) // 2 - SD_END
+    drive = transistor(canvas, follower_x, fast_y, nm(follower["w"]), nm(follower["l"]), 1, "bottom")
+    switch_width = 2 * (SHORT_GAP + LICON + 60) + nm(switch["l"])
+    closer = transistor(canvas, follower_x - DEVICE_GAP - switch_width, fast_y, nm(switch["w"]), nm(switch["l"]), 1,
+                        "bottom", SHORT_GAP)
+    bypass_width = 4 * (SHORT_GAP + LICON + 60) + 2 * nm(bypass["l"]) + (2 * SHORT_GAP + LICON)
+    shunt = transistor(canvas, closer["box"].left - DEVICE_GAP - bypass_width, fast_y, share(bypass["w"], 2, "MB finger width"),
+                       nm(bypass["l"]), 2, "bottom", SHORT_GAP)
+    implant(canvas, "nsdm", [device["box"] for device in (shunt, closer, drive)])
+
+    # Tap the substrate beside them on the string's right dummy, since the rail lies beyond latch-up reach
+    dummy_x = snap(chain[-1][1].center().x)
+    well_tie = tap_strip(canvas, db.Box(dummy_x - TAP_HEIGHT // 2, fast_y, dummy_x + TAP_HEIGHT // 2, fast_y + nm(follower["w"]) + 2000), "psdm")
+    canvas.rect("met1", dummy_x - WIRE // 2, chain[-1][1].top - 400, dummy_x + WIRE // 2, well_tie.bottom)
+
+    # Run the fast path's tracks under it; byp and vdd go on to the right edge, and nt starts on the tap's riser
+    shunt_columns, shunt_gates = shunt["columns"], shunt["gates"]
+    tap_x = snap(tap_link.center().x)
+    rf_x = snap(rf_end.center().x)
+    spans = {"byp": (shunt["box"].left, cell_right), "vdd": (closer["box"].left, cell_right),
+             "nt": (tap_x - WIRE // 2, snap(shunt_columns[2].center().x) + 300),
+             "ng": (shunt["box"].left, rf_x + WIRE // 2)}
+    fast = {net: canvas.rect("met2", spans[net][0], track_y + index * TRACK_PITCH, spans[net][1],
+                             track_y + index * TRACK_PITCH + WIRE) for index, net in enumerate(order)}
+    canvas.rect("met2", rf_x - WIRE // 2, fast["ng"].bottom, rf_x + WIRE // 2, ng.bottom + 300)
+
+    # Wire the bypass across RF, the drain switch and the follower
+    for column in (shunt_columns[0], shunt_columns[2]):
+        riser(canvas, column, fast["nt"])
+    riser(canvas, shunt_columns[1], fast["ng"])
+    for pad in shunt_gates + closer["gates"]:
+        riser(canvas, pad, fast["byp"])
+    riser(canvas, closer["columns"][0], fast["vdd"])
+    riser(canvas, drive["columns"][1], fast["ng"])
+    bridge_y = closer["box"].top + 300
+    for column in (closer["columns"][1], drive["columns"][0]):
+        x = snap(column.center().x)
+        canvas.rect("met1", x - WIRE // 2, column.bottom, x + WIRE // 2, bridge_y + WIRE)
+    canvas.rect("met1", snap(closer["columns"][1].center().x) - WIRE // 2, bridge_y,
+                snap(drive["columns"][0].center().x) + WIRE // 2, bridge_y + WIRE)
+    gate_x = snap(gate_link.center().x)
+    canvas.rect("met1", gate_x - WIRE // 2, gate_link.bottom, gate_x + WIRE // 2, drive["gates"][0].top)
+
     # Label the ports
     canvas.label("nb", "met1", active[0][0])
     canvas.label("S", "met1", far_end)
     canvas.label("ng", "met4", db.Box(top_plate.left, top_plate.bottom, top_plate.left + 1200, top_plate.bottom + 1200))
     canvas.label_rail("vss", rail)
+    for net in ("byp", "vdd"):
+        canvas.label(net, "met2", db.Box(cell_right - WIRE, fast[net].bottom, cell_right, fast[net].top))
+    canvas.name("nt", "met2", fast["nt"])
     return canvas.cell
 
 
@@ -923,6 +1082,7 @@ BUSES = ["out1", "out2", "nb", "S", "ncas", "nin", "nd"]  # met3 buses of the le
 PAD = 2000            # the output pins, met3 under met4
 SPINE = 1600          # the vss spine and the vdd strap, on met4
 STRAP_STACKS = 6      # stacks from the mirror's top ring rail up to the vdd strap
+FEED_BYP = 280        # byp's met2 riser at the right edge, beside the filter's vdd feed
 
 
 def shape_at(cell, metal, x, y):
@@ -979,6 +1139,18 @@ def pad(canvas, x, y, met3_top):
     canvas.rect("met3", x, y, x + PAD, met3_top)
     canvas.cuts("via3", db.Box(x, y, x + PAD, y + PAD).enlarged(-150, -150), VIA3, VIA3_SPACE)
     return canvas.rect("met4", x, y, x + PAD, y + PAD)
+
+
+def narrow_stack(canvas, box, bottom_metal):
+    """Vias from bottom_metal up to met4 in a box narrower than a stack, with met2 and met3 pads."""
+    metals = ["met1", "met2", "met3", "met4"]
+    cuts = {"met1": ("via1", VIA1), "met2": ("via2", VIA2), "met3": ("via3", VIA3)}
+    for metal in metals[metals.index(bottom_metal):3]:
+        if metal != "met1":
+            canvas.rect(metal, box.left, box.bottom, box.right, box.top)
+        cut, size = cuts[metal]
+        x, y = snap(box.center().x) - size // 2, snap(box.center().y) - size // 2
+        canvas.rect(cut, x, y, x + size, y + size)
 
 
 def draw_macro(layout):
@@ -1063,10 +1235,18 @@ def draw_macro(layout):
     step = (ring.width() - 1200) // (STRAP_STACKS - 1)
     for index in range(STRAP_STACKS):
         stack(canvas, snap(ring.left + index * step), ring.bottom, "met4")
-    startup_vdd = startup.port("vdd")
-    climb_x = snap(startup_vdd.right - 2400)
-    stack(canvas, climb_x, startup_vdd.top - TAP_HEIGHT, "met4")
-    canvas.rect("met4", climb_x, startup_vdd.top - TAP_HEIGHT, climb_x + 1200, vdd.top)
+
+    # Drop a narrow met4 feed down the right edge, through the start-up's vdd rail to the filter's vdd track,
+    # and run byp beside it on met2 from the start-up's byp track to the filter's
+    startup_vdd, startup_byp = startup.port("vdd"), startup.port("byp")
+    filter_vdd, filter_byp = filter_.port("vdd"), filter_.port("byp")
+    byp_x = startup_byp.right - FEED_BYP
+    feed = canvas.rect("met4", vss.right + 320, snap(filter_vdd.center().y) - 300, byp_x - 140, vdd.top)
+    narrow_stack(canvas, db.Box(feed.left, startup_vdd.center().y - 300, feed.right, startup_vdd.center().y + 300), "met1")
+    narrow_stack(canvas, db.Box(feed.left, feed.bottom, feed.right, feed.bottom + 600), "met2")
+    canvas.rect("met2", filter_vdd.right - WIRE, filter_vdd.bottom, feed.right, filter_vdd.top)
+    canvas.rect("met2", byp_x, filter_byp.bottom, startup_byp.right, startup_byp.top)
+    canvas.rect("met2", filter_byp.right - WIRE, filter_byp.bottom, startup_byp.right, filter_byp.top)
 
     # Bring the trim pins in on met4 from the left edge straight to the core's met3 pads
     for net in ("trim0", "trim1", "trim2"):
