@@ -33,8 +33,8 @@ Block diagram
         nd |      nin |         S |      ncas |
            |          |           |           |
    zebias_startup     |           |           |
-   (senses nin,       |           |           |
-   pulls nd low)      |           |           |
+   (senses nin, pulls |           |           |
+   nd low, times byp) |           |           |
       +----+----------+-----------+-----------+---------+
       | zebias_core: M1, R1, M2, MC2, MD, MB,            |
       | trim units and tap tree  <-- trim0, trim1, trim2 |
@@ -42,7 +42,7 @@ Block diagram
                    nb |         S |      ncas |
       +---------------+-----------+--+        |
       | zebias_filter: string, tap,  |        |
-      | RF and CF                    |        |
+      | RF, CF, fast path  <-- byp   |        |
       +---------------+--------------+        |
                    ng |                       |
       +---------------+-----------------------+---------+
@@ -279,11 +279,30 @@ under 0.5 V. So:
 Power-up and supply
 ~~~~~~~~~~~~~~~~~~~
 
-- Supply ramps from 1 us to 1 ms were run. The start-up circuit needs no
-  enable. The reference reaches 90 % of its final current within 20 us of
-  the supply passing 1.62 V (startup_time, 17.0 us worst, and 17.0 us at the
-  trim's end codes), and stays within 1 % of it from 26.4 us after that
-  point at the latest (settle_time and trim_settle_time).
+The sinks' gate sits behind a large filter capacitor for low noise, so the
+IP charges it on a fast path at power-up. While the internal signal byp is
+asserted, a source follower from vdd pre-charges the gate and a switch of
+W 10 um shorts RF, so the gate follows the filter's tap with a time
+constant under 1 us. A copy of the loop current charges a timer capacitor
+from the last firing of the start-up kick, and byp falls once the timer
+passes its inverter's trip, 4.6 us to 9.1 us after the supply reaches
+1.62 V. The gate is then within 0.25 mV of its settled value, and the rest
+settles on RF and CF. The timer and its inverter draw no current
+afterwards. The start-up circuit needs no enable.
+
+- With a 1 us ramp the reference reaches 90 % of its final current within
+  STARTUP_T90 of the supply passing 1.62 V and stays within 1 % from
+  STARTUP_SETTLE at the latest (fast_start and settle_time, every sign-off
+  corner).
+- With a 1 ms ramp the loop starts, and the fast path is released, while
+  the supply is still under 1.62 V. Under about 1.5 V at ss_cold the loop
+  can kick repeatedly, and the gate can then take up to 32 us (41 us at
+  code +3) after the supply reaches 1.62 V to come within 1 % (see "What is
+  not met").
+- A dip of the supply to 1.2 V for 5 us does not fire the kick at the sf
+  crossings, so the fast path stays released and the gate returns on its
+  slow pole, within 1 % after up to 50 us (see "What is not met"). At tt,
+  ss_cold, ff_hot and ss_reslow_cold it returns within 8.8 us.
 - The IP has no power-down pin. Its supply current, without the two
   outputs, is in the table above at the untrimmed code. It moves with the
   loop current, about -24 % at code -4 and +30 % at code +3 at tt.
@@ -625,6 +644,13 @@ What is not met
   tree's switches have little overdrive there. Wider switches removed the
   fallback in a schematic trial and are not yet drawn, so the case stands
   on the pending list.
+- dip_recovery (20 us) is missed at the four sf crossings, by up to
+  50.4 us at sf_reslow_cold. The dip moves the filter's tap without firing
+  the kick, so the bypass stays open and the gate returns on the slow pole
+  of RF and the grown CF. A detector of a sagging loop current that re-arms
+  the fast path is the planned repair and is not yet built.
+- settle_time (10 us) is missed on the 1 ms ramp at ss_cold (31.6 us) and
+  ss_reslow_cold (18.1 us). It is met on the 1 us ramp at every corner.
 - The trimmed temperature drift is met at every sign-off corner
   (trimmed_temperature, see "Trimming the current"), but the locked stretch
   row is judged at the untrimmed code, where it is missed as above.
