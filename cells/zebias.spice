@@ -13,7 +13,10 @@ xsinks iout1 iout2 ng ncas vss zebias_sinks
 
 * CF over the devices: MIM with the vss plate on met3 and ng on the met4 plate, because the mirror's
 * gates, well and taps move with vdd and would couple the supply into an ng plate on met3
-xcfm ng vss sky130_fd_pr__cap_mim_m3_1 w=88 l=88
+xcfm1 ng vss sky130_fd_pr__cap_mim_m3_1 w=56.65 l=32.92
+xcfm2 ng vss sky130_fd_pr__cap_mim_m3_1 w=26.12 l=38.57
+xcfm3 ng vss sky130_fd_pr__cap_mim_m3_1 w=66.09 l=65.95
+xcfm4 ng vss sky130_fd_pr__cap_mim_m3_1 w=19.78 l=36.15
 cw_nd nd vss 13f        $ the nd bus up the left channel and the straight strap over to the start-up
 cw_nin nin vss 13f      $ the nin bus and the met3 jog down to the start-up
 cw_S S vss 30f          $ the longest bus, from the filter's head to the mirror

@@ -1082,6 +1082,9 @@ BUSES = ["out1", "out2", "nb", "S", "ncas", "nin", "nd"]  # met3 buses of the le
 PAD = 2000            # the output pins, met3 under met4
 SPINE = 1600          # the vss spine and the vdd strap, on met4
 STRAP_STACKS = 6      # stacks from the mirror's top ring rail up to the vdd strap
+CAPM_REACH = 1400     # capm to unrelated met3
+CAPM_SPACE = 900      # between capm plates
+CF_VDD_GAP = 3000     # ng top plates to the vdd strap
 FEED_BYP = 280        # byp's met2 riser at the right edge, beside the filter's vdd feed
 
 
@@ -1139,6 +1142,10 @@ def pad(canvas, x, y, met3_top):
     canvas.rect("met3", x, y, x + PAD, met3_top)
     canvas.cuts("via3", db.Box(x, y, x + PAD, y + PAD).enlarged(-150, -150), VIA3, VIA3_SPACE)
     return canvas.rect("met4", x, y, x + PAD, y + PAD)
+
+
+def snap_10(value):
+    return value - value % 10
 
 
 def narrow_stack(canvas, box, bottom_metal):
@@ -1259,6 +1266,52 @@ def draw_macro(layout):
     core_vdd, ring = core.port("vdd"), mirror.port("vdd")
     canvas.rect("met2", core_vdd.left, core_vdd.top - WIRE, core_vdd.right, ring.top)
     via1(canvas, snap(core_vdd.center().x), snap(ring.center().y))
+
+    # Lay CF over the sinks, the core and the mirror: vss on the met3 bottom plate and ng on the met4 top
+    # plates, because the mirror's gates, well and taps move with vdd. The plates clear the ng landing, the trim
+    # pads and straps, the spine, and by CF_VDD_GAP the vdd strap. The last plate stops 2.4 um under the
+    # start-up, clear of its timer's bottom plate and of the spine's stack at its vss rail.
+    trim_pads = [core.port(net) for net in ("trim0", "trim1", "trim2")]
+    landing = db.Box(riser_x, landing_y, riser_x + 1200, landing_y + 1200)
+    low = sinks.box.bottom + PLATE_MARGIN
+    band_low = min(box.bottom for box in trim_pads) - CAPM_REACH
+    band_high = max(box.top for box in trim_pads) + CAPM_REACH
+    left = BUSES.index("nd") * BUS_PITCH + BUS + CAPM_REACH
+    right = spine_x - CAPM_REACH
+    mirror_top = vdd.bottom - CF_VDD_GAP
+    plates = [
+        db.Box(left, low, landing.left - CAPM_REACH, band_low),
+        db.Box(landing.right + CAPM_REACH, low, right, band_high - 2 * CAPM_REACH),
+        db.Box(left, band_high, mirror.box.right - 900, mirror_top),
+        db.Box(mirror.box.right - 900 + CAPM_SPACE, band_high, right, startup.box.bottom - 2400),
+    ]
+    plates = [db.Box(snap_10(box.left), snap_10(box.bottom), snap_10(box.right), snap_10(box.top)) for box in plates]
+    for plate in plates:
+        canvas.rect("capm", plate.left, plate.bottom, plate.right, plate.top)
+        top_plate = canvas.rect("met4", plate.left + 200, plate.bottom + 200, plate.right - 200, plate.top - 200)
+        for edge in (top_plate.left, top_plate.right - 1000):
+            canvas.cuts("via3", db.Box(edge, top_plate.bottom, edge + 1000, top_plate.top).enlarged(-100, -100), VIA3, VIA3_SPACE)
+
+    # Join the bottom plates in one met3 sheet, which meets the spine's stacks at the rails
+    sheet = db.Region()
+    for plate in plates:
+        sheet.insert(plate.enlarged(PLATE_MARGIN, PLATE_MARGIN))
+    sheet.insert(db.Box(left - PLATE_MARGIN, low - PLATE_MARGIN, spine_x + SPINE - 200, plates[3].top + PLATE_MARGIN))
+    sheet.insert(db.Box(left - PLATE_MARGIN, low - PLATE_MARGIN, plates[3].left, mirror_top + PLATE_MARGIN))
+    sheet -= db.Region(landing.enlarged(PLATE_MARGIN, PLATE_MARGIN))
+    for box in trim_pads:
+        sheet -= db.Region(box.enlarged(PLATE_MARGIN, PLATE_MARGIN))
+    top.shapes(layout.layer(*LAYERS["met3"])).insert(sheet.merged())
+
+    # Join the top plates to the ng riser and to each other on met4
+    bridge_y = low + 1500
+    canvas.rect("met4", plates[0].right - 400, bridge_y, plates[1].left + 400, bridge_y + 1200)
+    column_x = plates[3].left + 2000
+    canvas.rect("met4", column_x, plates[1].top - 400, column_x + 1200, plates[3].bottom + 400)
+    bridge_y = plates[3].bottom + 1500
+    canvas.rect("met4", plates[2].right - 400, bridge_y, plates[3].left + 400, bridge_y + 1200)
+    print("  CF plates (w x l um): " + ", ".join(f"{plate.width() / 1000:g} x {plate.height() / 1000:g}" for plate in plates)
+          + f", {sum(plate.area() for plate in plates) / 1e6:.0f} um2")
 
     # Label the pins on met4 at the edges
     canvas.label("iout1", "met4", iout1)
