@@ -237,10 +237,10 @@ figures of every corner.
 |---|---|---|
 | zebias_core | nin nb nd S ncas trim0 trim1 trim2 vdd vss | M1 (four units), R1 (four fixed segments and seven trim units on a tapped string, with a tap tree into M1's gate), M2 (eight units of M1), MC2, MD (four fingers), MB, and a keeper and two inverters for each trim pin; sets V(nb) at the peak, V(S) one diode above it, and ncas |
 | zebias_mirror | vdd nd nin S ncas | MP0 diode and the copies MP1, MP3 and MP4, each eight fingers of W 18.75 um, L 3 um (W 150 um) |
-| zebias_startup | vdd nin nd vss | senses nin and pulls nd low until the loop runs |
-| zebias_filter | S nb ng vss | string of 30 segments with its tap at 1/30, RF and CF (typed out by `cells/make_filter.py`) |
+| zebias_startup | vdd nin nd byp vss | senses nin and pulls nd low until the loop runs, and holds byp high until its release timer runs out |
+| zebias_filter | S nb ng byp vdd vss | string of 30 segments with its tap at 1/30, RF, CF, and the fast path that byp turns on (typed out by `cells/make_filter.py`) |
 | zebias_sinks | out1 out2 ng ncas vss | MS1 and MS2, four units each of W 11.75 um, L 6 um (W 47 um), and their cascodes MSC1 and MSC2 (W 40 um, L 1 um) |
-| zebias | vdd vss iout1 iout2 trim0 trim1 trim2 | the macro: the five leaf cells and the capacitance of its straps |
+| zebias | vdd vss iout1 iout2 trim0 trim1 trim2 | the macro: the five leaf cells, the rest of CF and the capacitance of its straps |
 
 Every cell is simulated in the sign-off from its extracted layout, and the
 top level from `cells/zebias.spice`. The start-up circuit senses nin, not
@@ -262,16 +262,25 @@ in netgen LVS (the signoff run of `signoff/zebias_layout.toml`).
   of equal segments with a shorted dummy at each end, across the top of the
   cell beside MD, with R1 under its right end, the tap tree in a row of
   two-finger switches under the units, and each pin's keeper, gate
-  capacitor and inverters beside the tree.
+  capacitor and inverters beside the tree. The latch release MPL ends the
+  bottom row in its own n-well, tapped to vdd by a met2 line from the
+  drivers' vdd line.
 - zebias_mirror: MP0, MP1, MP3 and MP4 are drain-sharing finger pairs in two
   equal rows, each row ABCD DCBA (A is MP0), so that every device has its
   centroid at the middle, with a shorted dummy finger at each row end, in
   one n-well with an n-tap ring on vdd and a tap strip between the rows.
-- zebias_startup: the sense and the kick in one NMOS row, and the weak
-  pull-up above the tracks in its own n-well under the vdd tap.
+- zebias_startup: the sense, the kick, the timer's reset and the release
+  inverter's nfet in one NMOS row. The weak pull-up, the timer's source and
+  the release pfet lie above the tracks in three rows of one n-well, with a
+  vdd tap over the pull-up and another over the release pfet, and ct, nd
+  and byp rise to them on met2 past the stepped ends of the tracks. The
+  timer's 8.5 um MIM lies over the NMOS row.
 - zebias_filter: the string's 30 equal res_high_po segments with a shorted
   dummy at each side, RF beside them, and CF as a 2 x 2 array of
-  cap_mim_m3_1 units on one bottom plate.
+  cap_mim_m3_1 units on one bottom plate. The fast path lies over the top
+  of the string: the bypass as two fingers of W 5 um, the drain switch, and
+  the follower with its gate pad over the tap three segments under S, on
+  met2 tracks that take byp and vdd to the right edge.
 - zebias_sinks: the eight MS units in drain-sharing pairs A B B A (A is
   MS1) in one diffusion with a shorted dummy at each end, and MSC1 and MSC2
   beside them as two-finger devices, A B B A.
@@ -283,14 +292,23 @@ in netgen LVS (the signoff run of `signoff/zebias_layout.toml`).
   right joins every vss rail, and a met4 strap along the top edge joins the
   mirror's ring and the start-up's vdd rail. The trim pins come in from the
   left edge on met4 straps over MD, and a short met2 strap feeds the core's
-  vdd from the mirror's ring.
+  vdd from the mirror's ring. byp runs on met2 down the right edge from the
+  start-up to the filter, beside a narrow met4 feed that takes vdd from the
+  top strap through the start-up's vdd rail to the filter.
+- CF over the devices: four cap_mim_m3_1 plates in the macro (56.65 x
+  32.92, 26.12 x 38.57, 66.09 x 65.95 and 19.78 x 36.15 um, 7946 um2 in
+  all) over the sinks, the core and the mirror. Their bottom plates are one
+  met3 sheet on vss, which meets the spine's stacks at the rails, and their
+  met4 top plates are on ng, joined to the ng riser. ng is kept on met4
+  because the mirror's gates, well and taps move with vdd. The plates keep
+  1.4 um from the ng landing and the trim pads and 3 um from the vdd strap.
 
 | Cell | Size | Area | Pins (metal) |
 |---|---|---|---|
 | zebias_core | 81.30 um x 43.65 um | 3548 um2 | nin, nb, nd, S, ncas, vdd (met2), trim0, trim1, trim2 (met3), vss (met1) |
 | zebias_mirror | 67.59 um x 44.94 um | 3038 um2 | nd, nin, S, ncas (met2), vdd (met1) |
-| zebias_startup | 22.38 um x 10.55 um | 236 um2 | nin, nd (met2), vdd, vss (met1) |
-| zebias_filter | 87.78 um x 44.27 um | 3886 um2 | S, nb (met1), ng (met4), vss (met1) |
+| zebias_startup | 22.38 um x 17.64 um | 395 um2 | nin, nd, byp (met2), vdd, vss (met1) |
+| zebias_filter | 87.78 um x 44.27 um | 3886 um2 | S, nb (met1), ng (met4), byp, vdd (met2), vss (met1) |
 | zebias_sinks | 85.36 um x 19.05 um | 1626 um2 | out1, out2, ng, ncas (met2), vss (met1) |
 | zebias | 97.97 um x 161.69 um | 15841 um2 | vdd, vss, iout1, iout2, trim0, trim1, trim2 (met4) |
 
@@ -301,8 +319,10 @@ vdd the met4 strap along the whole top edge, labelled at (0, 160.09) to
 (1.6, 161.69), and trim0 (0, 84.09) to (1.6, 85.29), trim1 (0, 85.84) to
 (1.6, 87.04) and trim2 (0, 88.54) to (1.6, 89.74) at the left edge. met5 is
 free for the receiver. The capacitance of the straps and buses, from
-Magic's extraction of the macro less that of the leaves, is 2 fF (ng) to
-30 fF (S) a net, and the top schematic carries it.
+Magic's extraction of the macro less that of the leaves, is 11 fF (byp,
+trim0) to 64 fF (nd) a net and 724 fF on ng under the CF plates, and the
+top schematic carries it. The coupling of vdd to ng in the macro is 3.1 fF,
+and that of nd to ng 0.6 fF.
 
 ![zebias](layout/zebias.png)
 
