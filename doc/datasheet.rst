@@ -207,10 +207,11 @@ The noise density comes from ``.noise`` on the transistors from 1 Hz to
 10 MHz, which the model testbench runs at every sign-off corner. The model's
 density is drawn over it. The core's noise, carried through the filter to
 both sinks, sets the density up to a few hundred kilohertz, and the sinks'
-own noise sets the floor above (2.4 pA/rtHz at tt in the fit). The fitted
-filter pole lies between 41 kHz and 59 kHz at the sign-off corners. Between
-1 kHz and 30 kHz the density at tt falls from 28 pA/rtHz to 16 pA/rtHz, above
-the 15 pA/rtHz that the specification sets at 100 kHz.
+own noise sets the floor above (2.4 pA/rtHz at tt in the fit). CF, grown
+to about 17.4 pF as MIM over the devices, puts the fitted filter pole
+between 8.4 kHz and 13.6 kHz at the sign-off corners. At 100 kHz the
+density is at most 3.97 pA/rtHz and at 10 kHz at most 18.8 pA/rtHz, both at
+ss_reslow_cold (noise_quiet and noise_10k, from the sign-off run).
 
 .. image:: plots/startup_ss_cold.png
 
@@ -285,24 +286,26 @@ asserted, a source follower from vdd pre-charges the gate and a switch of
 W 10 um shorts RF, so the gate follows the filter's tap with a time
 constant under 1 us. A copy of the loop current charges a timer capacitor
 from the last firing of the start-up kick, and byp falls once the timer
-passes its inverter's trip, 4.6 us to 9.1 us after the supply reaches
+passes its inverter's trip, 4.8 us to 9.3 us after the supply reaches
 1.62 V. The gate is then within 0.25 mV of its settled value, and the rest
 settles on RF and CF. The timer and its inverter draw no current
 afterwards. The start-up circuit needs no enable.
 
 - With a 1 us ramp the reference reaches 90 % of its final current within
-  STARTUP_T90 of the supply passing 1.62 V and stays within 1 % from
-  STARTUP_SETTLE at the latest (fast_start and settle_time, every sign-off
-  corner).
+  4.28 us of the supply passing 1.62 V and stays within 1 % from 6.37 us at
+  the latest (fast_start and settle_time, every sign-off corner, from the
+  sign-off run with all five cells extracted). The gate had been within
+  0.25 mV of its settled value for at least 0.63 us when byp began to fall
+  (release_margin).
 - With a 1 ms ramp the loop starts, and the fast path is released, while
   the supply is still under 1.62 V. Under about 1.5 V at ss_cold the loop
-  can kick repeatedly, and the gate can then take up to 32 us (41 us at
+  can kick repeatedly, and the gate can then take up to 28.7 us (36.7 us at
   code +3) after the supply reaches 1.62 V to come within 1 % (see "What is
   not met").
 - A dip of the supply to 1.2 V for 5 us does not fire the kick at the sf
   crossings, so the fast path stays released and the gate returns on its
-  slow pole, within 1 % after up to 50 us (see "What is not met"). At tt,
-  ss_cold, ff_hot and ss_reslow_cold it returns within 8.8 us.
+  slow pole, within 1 % after up to 52.8 us (see "What is not met"). At tt,
+  ss_cold, ff_hot and ss_reslow_cold it returns within 15.3 us.
 - The IP has no power-down pin. Its supply current, without the two
   outputs, is in the table above at the untrimmed code. It moves with the
   loop current, about -24 % at code -4 and +30 % at code +3 at tt.
@@ -645,12 +648,12 @@ What is not met
   fallback in a schematic trial and are not yet drawn, so the case stands
   on the pending list.
 - dip_recovery (20 us) is missed at the four sf crossings, by up to
-  50.4 us at sf_reslow_cold. The dip moves the filter's tap without firing
+  52.8 us at sf_reslow_cold. The dip moves the filter's tap without firing
   the kick, so the bypass stays open and the gate returns on the slow pole
   of RF and the grown CF. A detector of a sagging loop current that re-arms
   the fast path is the planned repair and is not yet built.
-- settle_time (10 us) is missed on the 1 ms ramp at ss_cold (31.6 us) and
-  ss_reslow_cold (18.1 us). It is met on the 1 us ramp at every corner.
+- settle_time (10 us) is missed on the 1 ms ramp at ss_cold (28.7 us) and
+  ss_reslow_cold (10.4 us). It is met on the 1 us ramp at every corner.
 - The trimmed temperature drift is met at every sign-off corner
   (trimmed_temperature, see "Trimming the current"), but the locked stretch
   row is judged at the untrimmed code, where it is missed as above.

@@ -687,3 +687,76 @@ with all five cells extracted; its figures are those of the results table.
        filter pole. The filtered driver supply is left for the supply
        ripple work above 1 MHz.
      - model_ripple in the release run (2.38 dB worst, at sf_reslow_cold, against 3 dB).
+
+Review of the fast start
+------------------------
+
+Findings 26, 28, 30 and 31 of the fifth and sixth readings of the plan's
+review were read against the fast path as built, and the fast path then
+added the last case. "sign-off run" here means ``make signoff`` on both
+configurations with all five cells extracted; no release run was made,
+because rows stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The gate's charge, about 11 pC for 17 pF, cannot come from the loop
+       alone, and a release planned at 5 to 6 us would leave the gate
+       several millivolts off (finding 26).
+     - fast_start, settle_time and release_margin at ss_cold.
+     - A follower from vdd with its gate three segments under S
+       (W 1 um, L 3 um) and a bypass of W 10 um across RF, both on while
+       byp is asserted. byp comes from a timer that a copy of the loop
+       current (W 1.5 um, L 20 um) charges from the last kick into 0.15 pF
+       of MIM, with a slow edge from a long-channel inverter. A follower
+       on S left 1 to 4 mV on the gate at the release, because its
+       leftover current flows into the tap, so its gate sits lower.
+     - fast_start, settle_time (1 us ramp) and release_margin in the
+       sign-off run, and the block rows startup_release_delay and
+       filter_fast_settle.
+   * - 46
+     - Noise at ss_reslow_cold with a pole planned at nominal values sits
+       3 to 4 % over its rows, and the mirror and core alone hold only
+       about 14.5 pF of MIM (finding 28).
+     - noise_quiet and noise_10k at ss_reslow_cold.
+     - CF is 7,946 um2 of MIM in the macro (four plates over the mirror,
+       core and sinks, about 15.9 pF) beside the filter's own 1.5 pF, sized
+       on the schematic at ss_reslow_cold, where an ideal 15.5 pF gave
+       4.09 and 19.15 pA/rtHz at 100 kHz and 10 kHz.
+     - noise_quiet and noise_10k in the sign-off run.
+   * - 47
+     - A dip that slows the loop without firing the kick leaves the bypass
+       released, so the gate returns on the slow pole (finding 30).
+     - dip_recovery at every corner without a kick.
+     - Not repaired. The dip reads 5.9 us to 15.3 us at tt, ss_cold, ff_hot
+       and ss_reslow_cold, and 27.5 us to 52.8 us at the four sf crossings
+       (sign-off run). The re-arming detector of
+       a sagging loop current is not built.
+     - dip_recovery, on the pending list.
+   * - 48
+     - A MIM plate of ng on met3 over the mirror would couple the supply
+       into the gate (finding 31).
+     - About 2.8 %/V of ripple above the filter pole.
+     - Over devices the met3 plates are vss and ng is the met4 plate, 3 um
+       from the met4 vdd strap. The macro's extraction gives 3.07 fF from
+       vdd and 0.62 fF from nd to ng.
+     - macro_ripple_1m on the macro's own extraction in the sign-off run.
+   * - 49
+     - Under about 1.5 V of supply (a 1 ms ramp at ss_cold, or a dip to
+       1.2 V at tt and ff_hot), nin rises near vdd, where the tap tree's
+       nfet switches cannot pass a tap, so M1 loses its gate and the loop
+       holds nd at vss with the outputs at up to 280 % of their current.
+       The trim brought this in; the grown CF made it last.
+     - dip_recovery 78 us at tt, settle_time on the 1 ms ramp.
+     - A pfet from nin to M1's gate, gated by nd (W 4 um, L 0.5 um), which
+       is off while the loop runs. It took the dip at tt to 2 us
+       (schematic). The 1 ms ramp at ss_cold still kicks about 70 times
+       under 1.5 V and settles in 28.7 us (sign-off run).
+     - dip_recovery and settle_time, both on the pending list.

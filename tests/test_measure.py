@@ -397,7 +397,12 @@ def test_startup_without_release(tmp_path, capsys):
     time = np.linspace(0, 20e-6, 201)
     current = np.full(time.size, 10e-6)
     code, figures, err = startup(tmp_path, capsys, time, 1e-6, current, current, byp=np.full(time.size, 1.8))
-    assert_error(code, figures, err)
+
+    # Keep the currents, which a stuck loop must fail as measured figures, and leave out every release figure
+    assert code == 0, err
+    assert figures["iout_end_ua"] == [pytest.approx(10.0), pytest.approx(10.0)]
+    assert "kicks" in figures
+    assert not {"release_us", "gate_error_mv", "release_margin_us"} & set(figures)
     assert "byp" in err
 
 

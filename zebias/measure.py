@@ -378,10 +378,15 @@ def startup_figures(table):
         figures.append(("t90_us", settling_time(table.scale, current, t0) * 1e6))
         figures.append(("settle_us", band_settling_time(table.scale, current, t0) * 1e6))
 
-    # Time the release of the fast path against the gate
-    release = release_time(table.scale, byp, supply)
+    # Time the release of the fast path against the gate. A run with no release still gives its
+    # currents, and leaves out the release figures, so their rows have no value and fail.
+    figures.append(("kicks", float(count_kicks(kick))))
+    try:
+        release = release_time(table.scale, byp, supply)
+    except MeasureError as error:
+        failures.append(f"startup failed: {error}")
+        return figures, failures
     figures += [
-        ("kicks", float(count_kicks(kick))),
         ("release_us", (release - t0) * 1e6),
         ("gate_error_mv", gate_error(table.scale, gate, tap, release) * 1e3),
         ("release_margin_us", release_margin(table.scale, gate, tap[-1], release) * 1e6),
