@@ -17,6 +17,9 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "ss_reslow_cold", "sf_reslow_cold", "sf_re
            "sf_reslow_hot", "sf_reslow_hot_high_supply"]
 COLORS = dict(zip(CORNERS, plt.get_cmap("tab10").colors))
 TRANSISTORS = "Transistors: all five cells extracted, with the strap capacitance of the macro"
+NOISE_CORNERS = ["tt", "ss_reslow_cold"]
+NOISE_BLOCKS = {"xcore": "core", "xfilter": "filter", "xsinks": "sinks", "xmirror": "mirror", "xstartup": "start-up",
+                "top": "CF plates", "bench": "testbench"}
 
 
 class TableError(Exception):
@@ -190,6 +193,52 @@ def plot_noise(runs, out, run):
            legend={"loc": "lower left", "ncol": 2, "title": "at 100 kHz (pA/rtHz)", "title_fontsize": 7})
 
 
+def plot_noise_blocks(tables, out, run):
+    figure, panels = plt.subplots(2, 2, sharex=True, sharey="row", figsize=(7.5, 5.6), dpi=100,
+                                  height_ratios=[1.3, 1])
+    colors = dict(zip(NOISE_BLOCKS, plt.get_cmap("tab10").colors))
+
+    # Read each corner's block densities, which benches/char/noise_blocks.py wrote
+    for column, corner in enumerate(NOISE_CORNERS):
+        path = tables / f"blocks_{corner}.txt"
+        names = path.read_text().split("\n", 1)[0].split() if path.is_file() else []
+        table = load(path)
+        if names[:2] != ["frequency", "total"] or len(names) != table.shape[1]:
+            raise TableError(f"{path} does not start with frequency and total")
+        frequency, total = table[:, 0], table[:, 1]
+        density, share = panels[0, column], panels[1, column]
+
+        # Draw the total and every block that holds at least 0.1 % of the power somewhere
+        density.loglog(frequency, total * 1e12, color="black", linewidth=1.6, label="total")
+        bottom = np.zeros_like(frequency)
+        for index, name in enumerate(names[2:], start=2):
+            power = (table[:, index] / total) ** 2 * 100
+            if power.max() < 0.1:
+                continue
+            label = NOISE_BLOCKS.get(name, name)
+            density.loglog(frequency, table[:, index] * 1e12, color=colors.get(name), label=label)
+            share.fill_between(frequency, bottom, bottom + power, color=colors.get(name), alpha=0.8, linewidth=0)
+            bottom += power
+        density.set_title(f"{corner}, {value_at(frequency, total, 1e5, path) * 1e12:.2f} pA/rtHz at 100 kHz",
+                          fontsize=9)
+        density.grid(alpha=0.3)
+        share.set_xscale("log")
+        share.set_ylim(0, 100)
+        share.set_xlabel("Frequency (Hz)")
+        share.grid(alpha=0.3)
+
+    panels[0, 0].set_ylabel("iout1 noise density\n(pA/rtHz)")
+    panels[1, 0].set_ylabel("Share of the noise\npower (%)")
+    panels[0, 0].set_ylim(bottom=0.3)
+    panels[0, 1].legend(fontsize=7, loc="upper right")
+    figure.suptitle(f"iout1 noise by block, {run}\n{TRANSISTORS}", fontsize=10)
+    figure.tight_layout()
+    path = out / "noise_blocks.png"
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
 def plot_model_temperature(runs, out, run):
     figure, axes, detail = limit_panels()
     for corner in CORNERS:
@@ -215,9 +264,23 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the datasheet curves of a signoff run")
     parser.add_argument("--runs", default="build/signoff/zebias/spec", help="spec folder of a signoff run")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
+    parser.add_argument("--noise-blocks", metavar="FOLDER",
+                        help="draw only the noise by block, from the tables of make noise-record in FOLDER")
     arguments = parser.parse_args()
-    runs = ROOT / arguments.runs
     out = ROOT / arguments.out
+
+    # Draw the noise by block alone, since it comes from its own run and not from the sign-off
+    if arguments.noise_blocks:
+        tables = ROOT / arguments.noise_blocks
+        print(f"reading {tables}")
+        try:
+            plot_noise_blocks(tables, out, f"make noise-record {arguments.noise_blocks}")
+        except TableError as error:
+            print(f"plot_curves: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    runs = ROOT / arguments.runs
     run = f"signoff run {arguments.runs}"
     print(f"reading {runs}")
 
