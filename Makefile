@@ -11,7 +11,7 @@ OSDI := build/model/zebias.osdi
 BENCH ?= dc
 CORNER ?= tt
 
-.PHONY: all test model signoff release layout char tune robust vcp crossings gate plots datasheet sim clean
+.PHONY: all test model signoff release layout char tune robust vcp crossings gate noise-record plots datasheet sim clean
 
 all: test signoff
 
@@ -69,6 +69,13 @@ crossings: $(PACKAGES) layout
 
 gate: layout
 	signoff sim benches/char/gate.toml gate --corner $(CORNER) --samples 0
+
+# Record the iout1 noise of each block at tt and ss_reslow_cold, and draw doc/plots/noise_blocks.png
+noise-record: layout
+	signoff sim benches/char/noise_blocks.toml noise_blocks --corner tt,ss_reslow_cold --samples 0 \
+		--out build/noise_blocks/sim -j 2
+	$(PYTHON) benches/char/noise_blocks.py
+	$(PYTHON) doc/plots/plot_curves.py --noise-blocks build/noise_blocks
 
 release: $(PACKAGES) layout model
 	@set -e; for config in $(SIGNOFF_CONFIGS); do \

@@ -392,6 +392,7 @@ Other targets are for design work and are not run by CI:
 | `make robust` | the corner and mismatch scans that chose the present sizes |
 | `make vcp` | the attempts at the sinks-at-VCP form |
 | `make crossings` | the short benches at all 40 corner crossings |
+| `make noise-record` | the iout1 noise of each block at tt and ss_reslow_cold, and its plot `doc/plots/noise_blocks.png` |
 | `make release` | `signoff run --release` on every configuration |
 | `make datasheet` | the tables of the datasheet and of this README, the model cards and the plots, from the last `make signoff` or `make release` |
 | `make plots` | the plots alone |
