@@ -205,13 +205,94 @@ in its title.
 
 The noise density comes from ``.noise`` on the transistors from 1 Hz to
 10 MHz, which the model testbench runs at every sign-off corner. The model's
-density is drawn over it. The core's noise, carried through the filter to
-both sinks, sets the density up to a few hundred kilohertz, and the sinks'
-own noise sets the floor above (2.4 pA/rtHz at tt in the fit). CF, grown
+density is drawn over it. The noise on the sinks' gate, from the core and
+from the filter's own resistors, sets the density up to about 100 kHz, and
+the sinks' own noise sets the floor above (2.4 pA/rtHz at tt in the fit). CF, grown
 to about 17.4 pF as MIM over the devices, puts the fitted filter pole
 between 8.4 kHz and 13.6 kHz at the sign-off corners. At 100 kHz the
 density is at most 3.97 pA/rtHz and at 10 kHz at most 18.8 pA/rtHz, both at
 ss_reslow_cold (noise_quiet and noise_10k, from the sign-off run).
+
+.. image:: plots/noise_blocks.png
+
+This figure splits the iout1 noise by block at tt and at ss_reslow_cold,
+the noisiest sign-off corner. It comes from its own run, ``make
+noise-record``, which is not part of the sign-off. That run simulates all
+five cells from their extracted layouts, joined by ``cells/zebias.spice``,
+runs ``.noise`` from 100 Hz to 10 MHz with the contribution of every device
+(``benches/char/noise_blocks.sp``), and adds up the noise power of the
+devices under each instance of the macro (``benches/char/noise_blocks.py``).
+At both corners its totals at 10 kHz and 100 kHz agree with those of the
+sign-off's noise testbench (``benches/noise.sp``).
+
+Up to about 1.3 kHz at tt and 2.4 kHz at ss_reslow_cold, the flicker noise
+of the core's transistors sets the density. From there to about 64 kHz at
+tt and 90 kHz at ss_reslow_cold, the thermal noise of RF and of the string's
+tap segment takes the largest share. Above that the sinks' own noise sets
+the floor, about 2.4 pA/rtHz from 1 MHz up. The mirror gives at most 3.3 %
+of the noise power in the band (at 100 Hz), the start-up less than
+0.0001 %, and the CF plates none.
+
+.. list-table:: Share of the iout1 noise power by block (%), ``make noise-record``, extracted cells
+   :header-rows: 2
+   :widths: 16 10 10 10 10 10 10
+
+   * - Block
+     - tt
+     -
+     -
+     - ss_reslow_cold
+     -
+     -
+   * -
+     - 1 kHz
+     - 10 kHz
+     - 100 kHz
+     - 1 kHz
+     - 10 kHz
+     - 100 kHz
+   * - core (xcore)
+     - 49.0
+     - 15.7
+     - 2.4
+     - 58.7
+     - 23.2
+     - 5.0
+   * - filter (xfilter)
+     - 39.6
+     - 76.0
+     - 30.3
+     - 29.4
+     - 69.3
+     - 43.3
+   * - sinks (xsinks)
+     - 9.6
+     - 7.5
+     - 67.0
+     - 10.2
+     - 6.6
+     - 51.3
+   * - mirror (xmirror)
+     - 1.8
+     - 0.8
+     - 0.3
+     - 1.7
+     - 0.9
+     - 0.5
+   * - start-up (xstartup)
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - Total (pA/rtHz)
+     - 28.3
+     - 14.5
+     - 3.22
+     - 35.7
+     - 18.8
+     - 3.97
 
 .. image:: plots/startup_ss_cold.png
 
