@@ -23,7 +23,7 @@ cw_nin nin vss 33f      $ the nin bus and the met3 jog down to the start-up
 cw_S S vss 49f          $ the longest bus, from the filter's head to the mirror
 cw_ncas ncas vss 42f    $ the ncas bus from the sinks to the mirror
 cw_nb nb vss 35f        $ the nb bus from the filter's head to the core, crossing the filter on met2
-cw_ng ng vss 724f       $ the met4 riser from the filter to the sinks, and the CF top plates beyond their MIM devices
+cw_ng ng vss 726f       $ the met4 riser from the filter to the sinks, and the CF top plates beyond their MIM devices
 cw_byp byp vss 11f      $ the byp strap down the right edge from the start-up to the filter
 cw_iout1 iout1 vss 19f  $ the out1 bus and its pin; about 12 fF of it couples to iout2
 cw_iout2 iout2 vss 24f  $ the out2 bus, its jog and its pin

@@ -745,8 +745,10 @@ because rows stand on the pending list.
        into the gate (finding 31).
      - About 2.8 %/V of ripple above the filter pole.
      - Over devices the met3 plates are vss and ng is the met4 plate, 3 um
-       from the met4 vdd strap. The macro's extraction gives 3.07 fF from
-       vdd and 0.62 fF from nd to ng.
+       from the met4 vdd strap with a vss guard on met4 between them. The
+       macro's extraction gives 1.21 fF from vdd and 0.62 fF from nd to ng
+       (3.07 fF from vdd before the guard, when macro_ripple_1m read
+       1.006 %/V at ss_cold).
      - macro_ripple_1m on the macro's own extraction in the sign-off run.
    * - 49
      - Under about 1.5 V of supply (a 1 ms ramp at ss_cold, or a dip to

@@ -1298,6 +1298,13 @@ def draw_macro(layout):
         sheet.insert(plate.enlarged(PLATE_MARGIN, PLATE_MARGIN))
     sheet.insert(db.Box(left - PLATE_MARGIN, low - PLATE_MARGIN, spine_x + SPINE - 200, plates[3].top + PLATE_MARGIN))
     sheet.insert(db.Box(left - PLATE_MARGIN, low - PLATE_MARGIN, plates[3].left, mirror_top + PLATE_MARGIN))
+
+    # Guard the ng plate under the vdd strap with a vss line on met4, tied down to the sheet, because the
+    # strap's 3 fF onto ng is a fifth of the macro's supply ripple at 1 MHz at ss_cold
+    guard = db.Box(left, mirror_top + 1000, plates[2].right, mirror_top + 2000)
+    canvas.rect("met4", guard.left, guard.bottom, guard.right, guard.top)
+    sheet.insert(db.Box(left - PLATE_MARGIN, mirror_top, plates[2].right, guard.top + PLATE_MARGIN))
+    canvas.cuts("via3", guard.enlarged(-150, -150), VIA3, VIA3_SPACE)
     sheet -= db.Region(landing.enlarged(PLATE_MARGIN, PLATE_MARGIN))
     for box in trim_pads:
         sheet -= db.Region(box.enlarged(PLATE_MARGIN, PLATE_MARGIN))

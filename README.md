@@ -320,9 +320,12 @@ vdd the met4 strap along the whole top edge, labelled at (0, 160.09) to
 (1.6, 87.04) and trim2 (0, 88.54) to (1.6, 89.74) at the left edge. met5 is
 free for the receiver. The capacitance of the straps and buses, from
 Magic's extraction of the macro less that of the leaves, is 11 fF (byp,
-trim0) to 64 fF (nd) a net and 724 fF on ng under the CF plates, and the
-top schematic carries it. The coupling of vdd to ng in the macro is 3.1 fF,
-and that of nd to ng 0.6 fF.
+trim0) to 64 fF (nd) a net and 726 fF on ng under the CF plates, and the
+top schematic carries it. The ng figure is about the met4-over-met3 overlap
+of the plates, which Magic appears to count beside the MIM devices, so the
+simulated CF may be up to 0.7 pF larger than drawn. A vss guard on met4
+runs between the ng plate and the vdd strap, and the coupling of vdd to ng
+in the macro is 1.2 fF, and that of nd to ng 0.6 fF.
 
 ![zebias](layout/zebias.png)
 
