@@ -358,3 +358,14 @@ current there from 280 % to 7 % over its value, but on the 1 ms ramp at
 ss_cold the loop still kicks about 70 times under 1.5 V, and after the dip
 the gate still recovers on its slow pole at five corners. Both are on the
 pending list.
+
+Supply coupling onto the ng plate from the vdd strap
+----------------------------------------------------
+
+With the CF plates drawn 3 um under the met4 vdd strap, the macro's
+extraction had 3.07 fF from vdd to ng, and macro_ripple_1m read 1.006 %/V at
+ss_cold against 1 %/V. Taking that capacitor out of the extracted netlist
+gave 0.99 %/V, and 10 pF more on ng gave 0.86 %/V, while 2 pF on ncas did
+nothing at 1 MHz. A vss line on met4 now runs between the plate and the
+strap, tied down to the met3 sheet. The coupling is 1.21 fF and the row
+reads 0.992 %/V at ss_cold.
