@@ -172,7 +172,10 @@ floor sweep 0.855 V, from a few points that ngspice solved only by its
 transient fallback, where the two outputs differ. The tap tree's switches,
 which have little overdrive at fs and -40 C, started that fallback. The
 case is on the pending list, and the characterisation guide gives the
-whole table and a trial with wider switches that removed it.
+whole table and a trial with wider switches that removed it. That run was made
+before the fast path and the grown CF, and it has not been repeated since,
+so its noise, start-up and settling figures are those of the earlier
+circuit.
 
 The stack margins (VDS minus Vdsat) at the settled point, printed by the dc
 bench of the same run, are at least 106 mV at every sign-off corner, and at
