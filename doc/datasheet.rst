@@ -151,9 +151,13 @@ and every row of source C or L at tt, ss_cold and ff_hot.
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one sign-off run, ``make release``,
-which runs ``signoff run --release`` on ``signoff/zebias.toml`` and
-``signoff/zebias_layout.toml``. Both ended SIGNOFF PASS. ``make datasheet``
+Every figure in this table comes from one sign-off run, ``make signoff``,
+which runs ``signoff run`` on ``signoff/zebias.toml`` and
+``signoff/zebias_layout.toml``. signoff/zebias.toml ended SIGNOFF OPEN,
+because dip_recovery and settle_time miss at the corners that "What is not
+met" gives and stand on the pending list, and signoff/zebias_layout.toml
+ended SIGNOFF PASS. No release run was made, since a release allows no open
+row. ``make datasheet``
 (``doc/tables.py``) wrote the table from that run, and it wrote the results
 table of the README from the same run, so the two agree figure for figure. The Source column says where each figure comes
 from:

@@ -103,9 +103,12 @@ on met4 at its edges, and it places the five leaf cells below.
 | macro_iout_typical | 8 to 12 | 9.9 | 9.9 | 9.9 | uA | tt | met | L |
 <!-- end of results -->
 
-Every figure in the table comes from one `make release`, which runs
-`signoff run --release` on `signoff/zebias.toml` and
-`signoff/zebias_layout.toml`. Both configurations ended SIGNOFF PASS.
+Every figure in the table comes from one `make signoff`, which runs
+`signoff run` on `signoff/zebias.toml` and `signoff/zebias_layout.toml`.
+signoff/zebias.toml ended SIGNOFF OPEN, with dip_recovery and settle_time
+missed and on the pending list (see below), and signoff/zebias_layout.toml
+ended SIGNOFF PASS. No release run was made, because a release allows no
+open row.
 `make datasheet` (`doc/tables.py`) wrote the table from that run, and wrote
 the electrical characteristics of the datasheet from the same run, so the
 two agree figure for figure. The Source column says where each figure comes
@@ -145,6 +148,17 @@ Three recorded attempts did not bring it under 1.5 % (see "The sink bias
 point" below and the pending list). The row is judged untrimmed; at the code
 that the trim picks, the drift is within 1.5 % at every sign-off corner
 (trimmed_temperature, "Trim" below).
+
+Two rows of the fast start are missed and stand on the pending list. dip_recovery
+(20 us) reads up to 52.8 us at the four sf crossings, where a dip of the
+supply to 1.2 V moves the filter's tap without firing the kick, so the gate
+returns on the slow pole of RF and the grown CF; a detector of a sagging loop
+current that re-arms the fast path is the planned repair and is not built.
+settle_time (10 us) reads 28.7 us on the 1 ms ramp at ss_cold and 10.4 us at
+ss_reslow_cold, where the loop kicks repeatedly under about 1.5 V and leaves
+a voltage on the gate that the grown CF holds; it is met on the 1 us ramp at
+every corner. The datasheet's "What is not met" gives both, and
+`doc/failures.rst` the attempts.
 
 settle_time is the time from the supply passing 1.62 V until each output
 stays within 1 % of its final current, on the 1 us and the 1 ms ramp, so any
