@@ -7,7 +7,7 @@ from pathlib import Path
 
 HEADER = """* Zebias gate filter
 * Typed out by cells/make_filter.py ({arguments}); edit the script, not this file.
-.subckt zebias_filter S nb ng byp vdd vss
+.subckt zebias_filter {ports}
 """
 
 RF_NOTE = ("* RF, about 0.7 Mohm in {segments} equal segments as drawn, half the planned value, "
@@ -35,12 +35,15 @@ def chain(prefix, nodes, width, length):
             f"w={width:g} l={length:g}" for index in range(len(nodes) - 1)]
 
 
-def netlist(segments, tap, length, width=0.35, rf_segments=20, rf_length=35.0):
+def netlist(segments, tap, length, width=0.35, rf_segments=20, rf_length=35.0, fast_path=True):
+    """Type the filter; without fast_path, the form before the fast start, which the first circuit's
+    characterisation copies still instantiate."""
     if not 0 < tap < segments:
         raise ValueError(f"the tap must lie inside the string (1 to {segments - 1})")
     arguments = (f"--segments {segments} --tap {tap} --length {length:g} --width {width:g} "
                  f"--rf-segments {rf_segments} --rf-length {rf_length:g}")
-    lines = [HEADER.format(arguments=arguments)]
+    ports = "S nb ng byp vdd vss" if fast_path else "S nb ng vss"
+    lines = [HEADER.format(arguments=arguments, ports=ports)]
 
     # Type the string from nb up to S with its tap
     nodes = ["nb"] + [f"n{index}" for index in range(1, segments)] + ["S"]
@@ -55,8 +58,9 @@ def netlist(segments, tap, length, width=0.35, rf_segments=20, rf_length=35.0):
     lines += ["", RF_NOTE.format(segments=rf_segments), *chain("rf", nodes, 0.35, rf_length), "", CF_NOTE]
     lines += [f"xcf{index + 1} ng vss sky130_fd_pr__cap_mim_m3_1 w={CF_SIDE:g} l={CF_SIDE:g}"
               for index in range(CF_UNITS)]
-    follower_gate = nodes_string[segments - FOLLOWER_DROP]
-    lines.append(FAST_PATH.format(follower_gate=follower_gate).rstrip("\n"))
+    if fast_path:
+        follower_gate = nodes_string[segments - FOLLOWER_DROP]
+        lines.append(FAST_PATH.format(follower_gate=follower_gate).rstrip("\n"))
     lines.append(".ends zebias_filter")
     return "\n".join(lines) + "\n"
 

@@ -188,7 +188,7 @@ def make_variant(work, name, edits):
             continue
         if key == "string":
             segments, tap, length, width = sizes
-            (folder / "cells" / "zebias_filter.spice").write_text(make_filter.netlist(segments, tap, length, width))
+            (folder / "cells" / "zebias_filter.spice").write_text(make_filter.netlist(segments, tap, length, width, fast_path=False))
             continue
         cell, pattern, count = DEVICES[key]
         resize(folder / "cells" / f"{cell}.spice", pattern, sizes, count)

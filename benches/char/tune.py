@@ -54,7 +54,8 @@ def make_variant(work, name, m1_width, r1_length, segments, tap, sink_width, md_
     resize(cells / "zebias_sink.spice", r"xms ns ng vss vss sky130_fd_pr__nfet_01v8", mos(sink_width, 6), 1)
 
     # Retype the string with its tap
-    (cells / "zebias_filter.spice").write_text(make_filter.netlist(segments, tap, round(STRING_LENGTH / segments, 2)))
+    (cells / "zebias_filter.spice").write_text(make_filter.netlist(segments, tap, round(STRING_LENGTH / segments, 2),
+                                                                        fast_path=False))
     return folder
 
 
