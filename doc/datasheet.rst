@@ -490,14 +490,18 @@ filter, and the rest passes directly. Each output also carries
 pole, and :math:`csup\,dV_{dd}/dt`. cgate can take either sign. It stands
 for the ripple that reaches the core ahead of the filter through the gates
 of the trim switches that sit on vdd, and csup for the feedthrough of the
-supply to the sinks' gates. With S the slope of the output current against
-the supply at the operating point, each output's ripple is
+supply to the sinks' gates. A third term, :math:`cfast\,dV_h/dt`, where
+:math:`V_h` is the supply high-passed at fast_pole, follows the ripple that
+reaches the outputs through ncas above 1 MHz, which rises faster than one
+capacitance once the grown CF holds ng. With S the slope of the output
+current against the supply at the operating point, each output's ripple is
 
 .. math::
 
    \frac{I}{V_{dd}}(f) = S\left(1 - supply\_share
        + \frac{supply\_share}{1 + jf/supply\_pole}\right)
        + \frac{j2\pi f\,cgate}{1 + jf/supply\_pole} + j2\pi f\,csup
+       + j2\pi f\,cfast\,\frac{jf/fast\_pole}{1 + jf/fast\_pole}
 
 Each output has the capacitance cout to vss. The model draws
 :math:`idd\,(1 + idd\_tc\,\Delta T)\,on(V_{dd})` from the supply. The
