@@ -491,9 +491,9 @@ pole, and :math:`csup\,dV_{dd}/dt`. cgate can take either sign. It stands
 for the ripple that reaches the core ahead of the filter through the gates
 of the trim switches that sit on vdd, and csup for the feedthrough of the
 supply to the sinks' gates. A third term, :math:`cfast\,dV_h/dt`, where
-:math:`V_h` is the supply high-passed at fast_pole, follows the ripple that
-reaches the outputs through ncas above 1 MHz, which rises faster than one
-capacitance once the grown CF holds ng. With S the slope of the output
+:math:`V_h` is the supply high-passed at fast_pole, follows the ripple's
+rise above 1 MHz, which is steeper than one capacitance gives once the grown
+CF holds ng. With S the slope of the output
 current against the supply at the operating point, each output's ripple is
 
 .. math::

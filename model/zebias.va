@@ -108,8 +108,8 @@ module zebias(vdd, vss, iout1, iout2);
         I(iout1, vss) <+ cgate * ddt(V(supply_filtered, vss));
         I(iout2, vss) <+ cgate * ddt(V(supply_filtered, vss));
 
-        // Supply above the fast pole, zero at dc. With ng held by the large CF, the ripple that reaches
-        // the outputs through ncas rises faster than one feedthrough capacitance above 1 MHz.
+        // Supply above the fast pole, zero at dc. With ng held by the large CF, the outputs' ripple
+        // rises faster than one feedthrough capacitance gives above 1 MHz.
         I(supply_fast, vss) <+ V(supply_fast, vss);
         I(supply_fast, vss) <+ ddt(V(supply_fast, vss) - V(vdd, vss)) / (2 * `M_PI * fast_pole);
         I(iout1, vss) <+ cfast * ddt(V(supply_fast, vss));
