@@ -377,20 +377,20 @@ settles on RF and CF. The timer and its inverter draw no current
 afterwards. The start-up circuit needs no enable.
 
 - With a 1 us ramp the reference reaches 90 % of its final current within
-  4.28 us of the supply passing 1.62 V and stays within 1 % from 6.37 us at
+  4.28 us of the supply passing 1.62 V and stays within 1 % from 6.38 us at
   the latest (fast_start and settle_time, every sign-off corner, from the
   sign-off run with all five cells extracted). The gate had been within
   0.25 mV of its settled value for at least 0.63 us when byp began to fall
   (release_margin).
 - With a 1 ms ramp the loop starts, and the fast path is released, while
   the supply is still under 1.62 V. Under about 1.5 V at ss_cold the loop
-  can kick repeatedly, and the gate can then take up to 28.7 us (36.7 us at
+  can kick repeatedly, and the gate can then take up to 28.6 us (36.8 us at
   code +3) after the supply reaches 1.62 V to come within 1 % (see "What is
   not met").
 - A dip of the supply to 1.2 V for 5 us does not fire the kick at the sf
   crossings, so the fast path stays released and the gate returns on its
   slow pole, within 1 % after up to 52.8 us (see "What is not met"). At tt,
-  ss_cold, ff_hot and ss_reslow_cold it returns within 15.3 us.
+  ss_cold, ff_hot and ss_reslow_cold it returns within 15.0 us.
 - The IP has no power-down pin. Its supply current, without the two
   outputs, is in the table above at the untrimmed code. It moves with the
   loop current, about -24 % at code -4 and +30 % at code +3 at tt.
@@ -741,8 +741,8 @@ What is not met
   the kick, so the bypass stays open and the gate returns on the slow pole
   of RF and the grown CF. A detector of a sagging loop current that re-arms
   the fast path is the planned repair and is not yet built.
-- settle_time (10 us) is missed on the 1 ms ramp at ss_cold (28.7 us) and
-  ss_reslow_cold (10.4 us). It is met on the 1 us ramp at every corner.
+- settle_time (10 us) is missed on the 1 ms ramp at ss_cold (28.6 us) and
+  ss_reslow_cold (11.9 us). It is met on the 1 us ramp at every corner.
 - The trimmed temperature drift is met at every sign-off corner
   (trimmed_temperature, see "Trimming the current"), but the locked stretch
   row is judged at the untrimmed code, where it is missed as above.

@@ -475,7 +475,8 @@ start-up and filter, and the findings below were repaired before the mirror
 and the sinks were drawn. The drawing of the mirror, the sinks and the
 macro then added the cases after them. "signoff run" here means
 ``make signoff`` on both configurations once the macro was drawn, with all
-five cells extracted; its figures are those of the results table.
+five cells extracted; its figures are those of that run, before the trim
+and the fast start were built, and the results table has moved on since.
 
 .. list-table::
    :header-rows: 1
@@ -591,7 +592,8 @@ The plan of the 3-bit trim was read by hand against the cells as built
 before the trim was designed (findings 22 to 24 of the fourth reading of the
 plan's review, and 29 of the fifth). The trim as built then added the last
 two cases. "release run" here means ``make release`` on both configurations
-with all five cells extracted; its figures are those of the results table.
+with all five cells extracted, made once the trim was built and before the
+fast start; the results table now comes from a later run.
 
 .. list-table::
    :header-rows: 1
@@ -735,7 +737,7 @@ because rows stand on the pending list.
      - A dip that slows the loop without firing the kick leaves the bypass
        released, so the gate returns on the slow pole (finding 30).
      - dip_recovery at every corner without a kick.
-     - Not repaired. The dip reads 5.9 us to 15.3 us at tt, ss_cold, ff_hot
+     - Not repaired. The dip reads 5.9 us to 15.0 us at tt, ss_cold, ff_hot
        and ss_reslow_cold, and 27.5 us to 52.8 us at the four sf crossings
        (sign-off run). The re-arming detector of
        a sagging loop current is not built.
@@ -760,5 +762,5 @@ because rows stand on the pending list.
      - A pfet from nin to M1's gate, gated by nd (W 4 um, L 0.5 um), which
        is off while the loop runs. It took the dip at tt to 2 us
        (schematic). The 1 ms ramp at ss_cold still kicks about 70 times
-       under 1.5 V and settles in 28.7 us (sign-off run).
+       under 1.5 V and settles in 28.6 us (sign-off run).
      - dip_recovery and settle_time, both on the pending list.
