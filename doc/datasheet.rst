@@ -737,9 +737,10 @@ What is not met
   fallback in a schematic trial and are not yet drawn, so the case stands
   on the pending list.
 - dip_recovery (20 us) is missed at the four sf crossings, by up to
-  52.8 us at sf_reslow_cold. The dip moves the filter's tap without firing
-  the kick, so the bypass stays open and the gate returns on the slow pole
-  of RF and the grown CF. A detector of a sagging loop current that re-arms
+  52.8 us at sf_reslow_cold. At 1.2 V the loop leaves its regime there
+  without firing the kick, and the filter's tap swings by up to 220 mV. The
+  gate integrates that through RF, and with the bypass open it returns on
+  the slow pole of RF and the grown CF. A detector of a sagging loop current that re-arms
   the fast path is the planned repair and is not yet built.
 - settle_time (10 us) is missed on the 1 ms ramp at ss_cold (28.6 us) and
   ss_reslow_cold (11.9 us). It is met on the 1 us ramp at every corner.

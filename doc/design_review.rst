@@ -739,8 +739,10 @@ because rows stand on the pending list.
      - dip_recovery at every corner without a kick.
      - Not repaired. The dip reads 5.9 us to 15.0 us at tt, ss_cold, ff_hot
        and ss_reslow_cold, and 27.5 us to 52.8 us at the four sf crossings
-       (sign-off run). The re-arming detector of
-       a sagging loop current is not built.
+       (sign-off run). At those crossings the loop
+       leaves its regime at 1.2 V without firing the kick, and the gate
+       integrates a tap that swings by up to 220 mV. The re-arming detector
+       of a sagging loop current is not built.
      - dip_recovery, on the pending list.
    * - 48
      - A MIM plate of ng on met3 over the mirror would couple the supply

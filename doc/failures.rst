@@ -356,8 +356,13 @@ W 0.42 um L 1 um on nd, W 1 um L 1 um on vss, W 4 um L 0.5 um on nd, the
 last kept). It takes the dip at tt from 78 us back to 2 us and the peak
 current there from 280 % to 7 % over its value, but on the 1 ms ramp at
 ss_cold the loop still kicks about 70 times under 1.5 V, and after the dip
-the gate still recovers on its slow pole at five corners. Both are on the
-pending list.
+the gate still recovers on its slow pole at the four sf crossings. There the
+loop still leaves its regime at 1.2 V without firing the kick: nd falls by
+about 0.4 V, nb and the tap swing by up to 90 mV (sf_reslow_hot) and 220 mV
+(sf_reslow_cold), and the gate, which integrates the tap through RF, ends
+6.8 mV and 41 mV high when the supply returns (the dip testbench with the
+inner nets saved, all five cells extracted). Both cases are on the pending
+list.
 
 Supply coupling onto the ng plate from the vdd strap
 ----------------------------------------------------
