@@ -738,7 +738,7 @@ What is not met
   on the pending list.
 - dip_recovery (20 us) is missed at the four sf crossings, by up to
   52.8 us at sf_reslow_cold. At 1.2 V the loop leaves its regime there
-  without firing the kick, and the filter's tap swings by up to 220 mV. The
+  without firing the kick, and the filter's tap swings by up to 205 mV. The
   gate integrates that through RF, and with the bypass open it returns on
   the slow pole of RF and the grown CF. A detector of a sagging loop current that re-arms
   the fast path is the planned repair and is not yet built.

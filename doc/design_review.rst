@@ -741,7 +741,7 @@ because rows stand on the pending list.
        and ss_reslow_cold, and 27.5 us to 52.8 us at the four sf crossings
        (sign-off run). At those crossings the loop
        leaves its regime at 1.2 V without firing the kick, and the gate
-       integrates a tap that swings by up to 220 mV. The re-arming detector
+       integrates a tap that swings by up to 205 mV. The re-arming detector
        of a sagging loop current is not built.
      - dip_recovery, on the pending list.
    * - 48

@@ -160,7 +160,7 @@ that the trim picks, the drift is within 1.5 % at every sign-off corner
 Two rows of the fast start are missed and stand on the pending list. dip_recovery
 (20 us) reads up to 52.8 us at the four sf crossings, where a dip of the
 supply to 1.2 V takes the loop out of its regime without firing the kick and
-swings the filter's tap by up to 220 mV, so the gate integrates it and
+swings the filter's tap by up to 205 mV, so the gate integrates it and
 returns on the slow pole of RF and the grown CF; a detector of a sagging loop
 current that re-arms the fast path is the planned repair and is not built.
 settle_time (10 us) reads 28.6 us on the 1 ms ramp at ss_cold and 11.9 us at
