@@ -18,7 +18,7 @@ FAST_PATH = """
 * fast path, on while byp is asserted: the follower pre-charges ng from vdd, and the bypass shorts RF.
 * The follower's gate is three segments under S, so it is nearly off once ng reaches the tap: with the
 * bypass closed its leftover current flows into the tap, whose Thevenin is about 30 kohm, and a gate on S
-* left 1 to 2 mV on ng at the release. L 3 as MD, which sets S - nb, so the two track.
+* left 1 to 4 mV on ng at the release. L 3 as MD, which sets S - nb, so the two track.
 xmsw vdd byp nfd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf nfd {follower_gate} ng vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -48,7 +48,7 @@ def netlist(segments, tap, length, width=0.35, rf_segments=20, rf_length=35.0, f
     # Type the string from nb up to S with its tap
     nodes = ["nb"] + [f"n{index}" for index in range(1, segments)] + ["S"]
     nodes[tap] = "nt"
-    nodes_string = nodes
+    follower_gate = nodes[segments - FOLLOWER_DROP]
     lines.append(f"* string S to nb, {segments} equal segments, tap {tap} up from nb (f = {tap}/{segments}), "
                  "which balances the resistor-corner tilts")
     lines += chain("rs", nodes, width, length)
@@ -59,7 +59,6 @@ def netlist(segments, tap, length, width=0.35, rf_segments=20, rf_length=35.0, f
     lines += [f"xcf{index + 1} ng vss sky130_fd_pr__cap_mim_m3_1 w={CF_SIDE:g} l={CF_SIDE:g}"
               for index in range(CF_UNITS)]
     if fast_path:
-        follower_gate = nodes_string[segments - FOLLOWER_DROP]
         lines.append(FAST_PATH.format(follower_gate=follower_gate).rstrip("\n"))
     lines.append(".ends zebias_filter")
     return "\n".join(lines) + "\n"

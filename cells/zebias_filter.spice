@@ -65,7 +65,7 @@ xcf4 ng vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 * fast path, on while byp is asserted: the follower pre-charges ng from vdd, and the bypass shorts RF.
 * The follower's gate is three segments under S, so it is nearly off once ng reaches the tap: with the
 * bypass closed its leftover current flows into the tap, whose Thevenin is about 30 kohm, and a gate on S
-* left 1 to 2 mV on ng at the release. L 3 as MD, which sets S - nb, so the two track.
+* left 1 to 4 mV on ng at the release. L 3 as MD, which sets S - nb, so the two track.
 xmsw vdd byp nfd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf nfd n27 ng vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

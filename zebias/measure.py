@@ -19,7 +19,6 @@ KICK_ON = 0.5
 KICK_OFF = 0.4
 GATE_BAND = 0.25e-3
 RELEASE_LEVEL = 0.9
-RECOVERY_BAND = 0.01
 OUTPUT_NAME = re.compile(r"iout\d+")
 
 EXIT_OK = 0
@@ -181,17 +180,13 @@ def band_settling_time(time, current, t0):
     """Return the time in seconds from t0 until the current stays within 1% of its final value."""
     time, current, final = settling_run(time, current, t0)
 
-    # Find the last sample outside the band
-    outside = np.flatnonzero(np.abs(current - final) > SETTLED_BAND * final)
+    # Find the last sample outside the band, and interpolate where it enters it from above or below
+    error = current / final - 1
+    outside = np.flatnonzero(np.abs(error) > SETTLED_BAND)
     if outside.size == 0:
         return 0.0
     index = outside[-1]
-
-    # Interpolate where it enters the band, from above or below
-    edge = final * (1 + SETTLED_BAND if current[index] > final else 1 - SETTLED_BAND)
-    fraction = (edge - current[index]) / (current[index + 1] - current[index])
-    crossing = time[index] + fraction * (time[index + 1] - time[index])
-    return max(crossing - t0, 0.0)
+    return max(band_edge_time(time, error, index, index + 1, SETTLED_BAND) - t0, 0.0)
 
 
 def output_floor(voltage, current, reference=REFERENCES["vout"]):
@@ -315,17 +310,17 @@ def release_margin(time, gate, settled, release):
 def recovery_time(time, current, before, back):
     """Return the time in seconds from back until the current stays within 1% of before."""
     times, errors = samples_from(np.asarray(time, dtype=float), np.asarray(current, dtype=float) / before - 1, back)
-    if abs(errors[-1]) > RECOVERY_BAND:
+    if abs(errors[-1]) > SETTLED_BAND:
         raise MeasureError(
             f"the current ends {errors[-1] * 100:+.3g} % from its value before the dip, outside the 1 % band"
         )
 
     # Find the last sample outside the band
-    outside = np.flatnonzero(np.abs(errors) > RECOVERY_BAND)
+    outside = np.flatnonzero(np.abs(errors) > SETTLED_BAND)
     if outside.size == 0:
         return 0.0
     index = outside[-1]
-    return band_edge_time(times, errors, index, index + 1, RECOVERY_BAND) - back
+    return band_edge_time(times, errors, index, index + 1, SETTLED_BAND) - back
 
 
 def lowest_share(time, current, before, start):
