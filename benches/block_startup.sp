@@ -1,4 +1,4 @@
-Zebias block_startup: kick current with the loop off and nearly running
+Zebias block_startup: kick current with the loop off and nearly running, the release delay and its re-arm
 .include $ROOT/cells/zebias_startup.spice
 
 * supply through 1 ohm
@@ -20,11 +20,21 @@ idiode ndr 0 6.6u
 vninr ninr 0 pwl(0 0 2u 0 2.1u 0.7)
 xtimer vdd ninr ndr bypr 0 zebias_startup
 
+* collapse re-arm, a third copy: the same diode and nin at 0.7 V from the start, so it runs released;
+* from 20 us to 25 us a switch pulls nd to vss as a supply dip does, which must assert byp again and
+* restart the count from the end of the collapse
+xmpc ndc ndc vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=3
+idc ndc 0 6.6u
+xmcs ndc ncol 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
+vcol ncol 0 pwl(0 0 20u 0 20.1u {vdd} 25u {vdd} 25.1u 0)
+vninc ninc 0 0.7
+xcollapse vdd ninc ndc bypc 0 zebias_startup
+
 .options method=gear
 
 .control
 set num_threads=1
-save i(vmd) v(bypr) v(vdd)
+save i(vmd) v(bypr) v(bypc) v(vdd)
 
 * take nin at 0 V, then at 0.65 V
 dc vnin 0 0.65 0.65
@@ -39,13 +49,23 @@ else
 end
 
 * time the release from the end of the kick to byp under 90 % of the supply
-tran 10n 30u 0 50n
+tran 10n 40u 0 50n
 meas tran t_release when v(bypr)='0.9*v(vdd)' fall=last
 if t_release > 2u
   let release_delay_us = (t_release - 2u)*1e6
   print release_delay_us
 else
   echo "block_startup: FAILED, byp did not fall after the kick"
+end
+
+* time the second release from the end of the collapse, after byp has risen again during it
+meas tran t_rearm when v(bypc)='0.9*v(vdd)' rise=1
+meas tran t_rerelease when v(bypc)='0.9*v(vdd)' fall=last
+if t_rearm > 20u and t_rearm < 25.1u and t_rerelease > 25.1u
+  let rearm_delay_us = (t_rerelease - 25.1u)*1e6
+  print rearm_delay_us
+else
+  echo "block_startup: FAILED, byp was not asserted again by the collapse of nd"
 end
 .endc
 .end
