@@ -361,8 +361,8 @@ loop still leaves its regime at 1.2 V without firing the kick: nd falls by
 about 0.4 V, nb and the tap swing by up to 90 mV (sf_reslow_hot) and 220 mV
 (sf_reslow_cold), and the gate, which integrates the tap through RF, ends
 6.8 mV and 41 mV high when the supply returns (the dip testbench with the
-inner nets saved, all five cells extracted). Both cases are on the pending
-list.
+inner nets saved, all five cells extracted). The collapse detector below
+repairs both.
 
 Supply coupling onto the ng plate from the vdd strap
 ----------------------------------------------------
@@ -374,3 +374,25 @@ gave 0.99 %/V, and 10 pF more on ng gave 0.86 %/V, while 2 pF on ncas did
 nothing at 1 MHz. A vss line on met4 now runs between the plate and the
 strap, tied down to the met3 sheet. The coupling is 1.21 fF and the row
 reads 0.992 %/V at ss_cold.
+
+Re-arm detector on a sagging loop current
+-----------------------------------------
+
+The first re-arm for the supply dip compared nd with a fixed point. An nfet
+of W 1 um, L 1 um, gated by nd, held a node low against a pfet copy of the
+loop current (W 0.42 um, L 20 um) and reset the release timer when nd fell.
+At sf_reslow_cold the timer never released (dip testbench, start-up
+schematic, other cells extracted), because nd runs at 0.416 V there, under
+the slow nfet's threshold at -40 C. The cause is in the premise. In the dip
+the loop current does not sag, since the mirror diode keeps its Vsg (1.18 V
+against 1.20 V running at sf_reslow_cold), and what collapses is the
+headroom. nd falls to 0.02 V to 0.27 V, but while running it sits anywhere
+from 0.416 V (sf_reslow_cold) to 1.02 V (ff_hot), and an nfet's threshold
+moves against that window with temperature. The detector now compares nd
+with nin instead: an nfet from the node to nd, gated by nin (W 8 um,
+L 0.5 um). While running, nin stands at most 0.31 V above nd
+(ss_reslow_cold), where nd's height adds body effect and the nfet carries
+2.7 pA. In the dip nin stands 0.4 V to 0.95 V above an nd near vss. A first
+size of W 1 um, L 1 um passed the dip testbench at the eight corners, but it
+carries only 20 nA at 0.5 V and -40 C (sf), under the copy's 30 nA, so the
+wider nfet, with 129 nA there, was taken.
