@@ -681,9 +681,9 @@ and catches both by LVS).
      - 3038 um2
      - nd, nin, S, ncas (met2), vdd (met1)
    * - zebias_startup
-     - 22.38 um x 10.55 um
-     - 236 um2
-     - nin, nd (met2), vdd, vss (met1)
+     - 22.38 um x 19.00 um
+     - 425 um2
+     - nin, nd, byp (met2), vdd, vss (met1)
    * - zebias_filter
      - 87.78 um x 44.27 um
      - 3886 um2

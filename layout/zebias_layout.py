@@ -27,6 +27,10 @@ SIZES = {
     "mtr": {"w": 0.42, "l": 1.0},
     "ctm": {"w": 8.5, "l": 8.5},
     "release": {"w": 0.42, "l": 1.0},  # both devices of the release inverter
+    "mdp": {"w": 0.42, "l": 20.0},
+    "mdn": {"w": 8.0, "l": 0.5, "fingers": 2},
+    "detector": {"w": 0.42, "l": 1.0},  # both devices of the detector's inverter
+    "mdr": {"w": 0.42, "l": 1.0},
     "string": {"w": 0.35, "l": 26.1, "segments": 30, "tap": 1},  # l of one segment
     "msw": {"w": 2.0, "l": 0.15},
     "mf": {"w": 1.0, "l": 3.0},
@@ -701,6 +705,9 @@ def draw_core(layout):
 def draw_startup(layout):
     canvas = Canvas(layout, "zebias_startup")
     pull_up, sense, kick, timer, reset, release = (SIZES[name] for name in ("mpu", "msn", "mk", "mtc", "mtr", "release"))
+    copy, pull, detector = SIZES["mdp"], SIZES["mdn"], SIZES["detector"]
+    if detector != SIZES["mdr"]:
+        raise ValueError("MDIN and MDR share one diffusion, so they must be of one size")
 
     # Place the NMOS row: sense, kick, timer reset and the release inverter's nfet
     x, nmos = MARGIN, []
@@ -714,8 +721,15 @@ def draw_startup(layout):
     track_y = row_top + 800
     tracks_top = track_y + (len(order) - 1) * TRACK_PITCH + WIRE
 
-    # Place the pull-up, the timer source and the release pfet in three rows of one n-well, with a vdd tap
-    # above the pull-up and another above the release pfet
+    # Place the detector's nfets beyond the row, under the tracks: MDN as two fingers with sx in the middle,
+    # then MDIN and MDR on one shared vss column
+    puller = transistor(canvas, x, ROW_Y, share(pull["w"], pull["fingers"], "MDN finger width"), nm(pull["l"]),
+                        pull["fingers"])
+    pair = transistor(canvas, puller["box"].right + DEVICE_GAP, ROW_Y, nm(detector["w"]), nm(detector["l"]), 2)
+    implant(canvas, "nsdm", [puller["box"], pair["box"]])
+
+    # Place the pull-up, the timer source and the release pfet in the lower three rows of one n-well, with a
+    # vdd tap above the pull-up and another above the release pfet
     pmos_y = tracks_top + 800 + PAD_REACH
     width = nm(pull_up["w"])
     pmos = transistor(canvas, MARGIN, pmos_y, width, nm(pull_up["l"]), 1, "bottom")
@@ -728,15 +742,20 @@ def draw_startup(layout):
     release_y = charger["box"].top + 1200
     release_p = transistor(canvas, verticals["ct"] - SD_END - nm(release["l"]) // 2, release_y, nm(release["w"]),
                            nm(release["l"]), 1, "bottom")
-    for device in (pmos, charger, release_p):
-        implant(canvas, "psdm", [device["box"]])
+
+    # Place the detector's pfet in the release row straight over its nfet, and the copy MDP in a fourth row
+    # above the upper tap
+    inverter_p = transistor(canvas, pair["box"].left, release_y, nm(detector["w"]), nm(detector["l"]), 1, "bottom")
     crown_y = release_p["box"].top + ENDCAP + 800
     crown = tap_rail(canvas, MARGIN, cell_right, crown_y, "nsdm")
-    canvas.rect("nwell", MARGIN - 400, pmos_y - PAD_REACH - 400, cell_right + 400, crown.top + 400)
+    copier = transistor(canvas, MARGIN, crown.top + 400 + PAD_REACH, nm(copy["w"]), nm(copy["l"]), 1, "bottom")
+    for device in (pmos, charger, release_p, inverter_p, copier):
+        implant(canvas, "psdm", [device["box"]])
+    canvas.rect("nwell", MARGIN - 400, pmos_y - PAD_REACH - 400, cell_right + 400, copier["box"].top + 400)
 
     # Stop the tracks in steps, so that ct, nd and byp can rise to the upper rows on met2 past the ends of
     # the tracks above them
-    ends = {"nin": snap(sensor["gates"][0].center().x) + 300, "nk": snap(pmos["columns"][1].center().x) + 300, "byp": cell_right,
+    ends = {"nin": snap(puller["gates"][-1].center().x) + 300, "nk": snap(pmos["columns"][1].center().x) + 300, "byp": cell_right,
             "nd": verticals["nd"] + WIRE // 2, "ct": verticals["ct"] + WIRE // 2}
     track = tracks(canvas, order, MARGIN, ends, track_y)
     rail = tap_rail(canvas, MARGIN, cell_right, 0, "psdm")
@@ -759,7 +778,7 @@ def draw_startup(layout):
     riser(canvas, drain, track["nk"])
     gate = pmos["gates"][0]
     strap_x = snap(gate.right - 600)
-    if strap_x - WIRE // 2 < release_n["box"].right + 1000:
+    if strap_x - WIRE // 2 < pair["box"].right + 1000:
         raise ValueError("the MPU gate strap would cross the NMOS row; lengthen the cell")
     canvas.rect("met1", strap_x - WIRE // 2, rail.bottom, strap_x + WIRE // 2, gate.top)
 
@@ -786,6 +805,57 @@ def draw_startup(layout):
     via1(canvas, snap(drain.center().x), drain_y)
     climb(canvas, source, crown)
 
+    # Wire MDN: nin on its gates, and nd on both outer columns, joined on met1 under the byp riser
+    near, middle, far = puller["columns"]
+    for pad in puller["gates"]:
+        riser(canvas, pad, track["nin"])
+    riser(canvas, near, track["nd"])
+    nd_x, nd_y = snap(far.center().x), snap(track["nd"].center().y)
+    canvas.rect("met1", near.left, track["nd"].bottom, far.right, track["nd"].top)
+    canvas.rect("met1", far.left, far.bottom, far.right, track["nd"].top)
+    via1(canvas, nd_x, nd_y)
+
+    # Join sx and sxb over the pair on met2, under the nin track
+    sxb_column, vss_column, ct_column = pair["columns"]
+    sx_pad, sxb_pad = pair["gates"]
+    sx_x, sxb_x = snap(sx_pad.center().x), snap(sxb_column.center().x)
+    sx_y = snap(sx_pad.top) + 550
+    sxb_y = sx_y + TRACK_PITCH
+    join(canvas, snap(middle.center().x), sx_x, sx_y)
+    sxb_gate_x = snap(sxb_pad.center().x)
+    join(canvas, sxb_x, sxb_gate_x, sxb_y)
+    canvas.rect("met1", sxb_gate_x - WIRE // 2, sxb_pad.bottom, sxb_gate_x + WIRE // 2, sxb_y + WIRE // 2)
+    drop(canvas, vss_column, rail)
+
+    # Take MDR's drain over to ct on met1 under the byp riser
+    ct_x = snap(ct_column.center().x)
+    canvas.rect("met1", verticals["ct"] - WIRE // 2, track["ct"].bottom, ct_x + WIRE // 2, track["ct"].top)
+    canvas.rect("met1", ct_x - WIRE // 2, ct_column.bottom, ct_x + WIRE // 2, track["ct"].top)
+    via1(canvas, verticals["ct"], snap(track["ct"].center().y))
+
+    # Raise sx and sxb on met1 past the tracks, then on met2 to the detector's pfets
+    lift_y = track["byp"].top + 330
+    canvas.rect("met1", sx_x - WIRE // 2, sx_pad.bottom, sx_x + WIRE // 2, lift_y + WIRE // 2)
+    canvas.rect("met1", sxb_x - WIRE // 2, sxb_column.bottom, sxb_x + WIRE // 2, lift_y + WIRE // 2)
+    via1(canvas, sx_x, lift_y)
+    via1(canvas, sxb_x, lift_y)
+    output_y = snap(inverter_p["columns"][0].center().y)
+    sxb_lift = canvas.rect("met2", sxb_x - WIRE // 2, lift_y - WIRE // 2, sxb_x + WIRE // 2, output_y + WIRE // 2)
+    via1(canvas, sxb_x, output_y)
+    via1(canvas, sx_x, snap(inverter_p["gates"][0].center().y))
+    climb(canvas, inverter_p["columns"][1], crown)
+
+    # Wire MDP: source down to the upper tap, gate to nd, drain across to sx
+    source, drain = copier["columns"]
+    drop(canvas, source, crown)
+    gate_y = snap(copier["gates"][0].center().y)
+    canvas.rect("met2", nd_x - WIRE // 2, nd_y - WIRE // 2, nd_x + WIRE // 2, gate_y + WIRE // 2)
+    via1(canvas, nd_x, gate_y)
+    drain_x, drain_y = snap(drain.center().x), snap(drain.center().y)
+    sx_lift = canvas.rect("met2", sx_x - WIRE // 2, lift_y - WIRE // 2, sx_x + WIRE // 2, drain_y + WIRE // 2)
+    canvas.rect("met2", sx_x - WIRE // 2, drain_y - WIRE // 2, drain_x + WIRE // 2, drain_y + WIRE // 2)
+    via1(canvas, drain_x, drain_y)
+
     # Draw the timer capacitor over the NMOS row, its bottom plate tied to the vss rail beside it
     side = nm(SIZES["ctm"]["w"])
     tie = stack(canvas, MARGIN, 0, "met3")
@@ -809,6 +879,8 @@ def draw_startup(layout):
     canvas.label_rail("vss", rail)
     canvas.name("nk", "met2", track["nk"])
     canvas.name("ct", "met2", track["ct"])
+    canvas.name("sx", "met2", sx_lift)
+    canvas.name("sxb", "met2", sxb_lift)
     return canvas.cell
 
 

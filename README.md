@@ -296,11 +296,16 @@ in netgen LVS (the signoff run of `signoff/zebias_layout.toml`).
   centroid at the middle, with a shorted dummy finger at each row end, in
   one n-well with an n-tap ring on vdd and a tap strip between the rows.
 - zebias_startup: the sense, the kick, the timer's reset and the release
-  inverter's nfet in one NMOS row. The weak pull-up, the timer's source and
-  the release pfet lie above the tracks in three rows of one n-well, with a
-  vdd tap over the pull-up and another over the release pfet, and ct, nd
-  and byp rise to them on met2 past the stepped ends of the tracks. The
-  timer's 8.5 um MIM lies over the NMOS row.
+  inverter's nfet in one NMOS row, followed by the collapse detector's
+  nfets: MDN as two fingers of W 4 um under the tracks, and MDIN and MDR on
+  one shared vss column. The weak pull-up, the timer's source and the
+  release pfet lie above the tracks in three rows of one n-well, with a vdd
+  tap over the pull-up and another over the release pfet, and ct, nd and
+  byp rise to them on met2 past the stepped ends of the tracks. MDIP shares
+  the release row, straight over MDIN, and the copy MDP has a fourth row
+  above the upper tap. sx and sxb cross the tracks on met1 and rise to the
+  detector's pfets on met2, and nd and ct pass under the byp riser on met1.
+  The timer's 8.5 um MIM lies over the NMOS row.
 - zebias_filter: the string's 30 equal res_high_po segments with a shorted
   dummy at each side, RF beside them, and CF as a 2 x 2 array of
   cap_mim_m3_1 units on one bottom plate. The fast path lies over the top
@@ -333,7 +338,7 @@ in netgen LVS (the signoff run of `signoff/zebias_layout.toml`).
 |---|---|---|---|
 | zebias_core | 81.30 um x 43.65 um | 3548 um2 | nin, nb, nd, S, ncas, vdd (met2), trim0, trim1, trim2 (met3), vss (met1) |
 | zebias_mirror | 67.59 um x 44.94 um | 3038 um2 | nd, nin, S, ncas (met2), vdd (met1) |
-| zebias_startup | 22.38 um x 17.64 um | 395 um2 | nin, nd, byp (met2), vdd, vss (met1) |
+| zebias_startup | 22.38 um x 19.00 um | 425 um2 | nin, nd, byp (met2), vdd, vss (met1) |
 | zebias_filter | 87.78 um x 44.27 um | 3886 um2 | S, nb (met1), ng (met4), byp, vdd (met2), vss (met1) |
 | zebias_sinks | 85.36 um x 19.05 um | 1626 um2 | out1, out2, ng, ncas (met2), vss (met1) |
 | zebias | 97.97 um x 161.69 um | 15841 um2 | vdd, vss, iout1, iout2, trim0, trim1, trim2 (met4) |
