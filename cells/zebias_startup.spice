@@ -30,8 +30,9 @@ xmip byp ct vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 
 * beside the kick, so byp is asserted again and the count restarts from the end of the dip. The loop
 * current itself does not sag in a dip (the mirror diode keeps its Vsg), so nd's level against nin is
 * what shows it. Running, sx sits at vdd, and neither the copy nor the inverter carries current.
-* W 0.42 L 20: 30 nA at -40 C (sf) with its drain pulled low, a quarter of xmdn's pull at 0.5 V
-xmdp sx nd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* W 0.5 L 20, MPU's bin, valid at ss: 21 nA at -40 C (sf) with its drain pulled low, a sixth of
+* xmdn's pull at 0.5 V
+xmdp sx nd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * W 8 L 0.5: 129 nA at 0.5 V and -40 C (sf), 28 nA at ss; 2.7 pA at the running 0.31 V with nd's body
 * effect (ss_reslow_cold), four decades under the copy
 xmdn sx nin nd vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

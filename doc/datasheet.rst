@@ -681,8 +681,8 @@ and catches both by LVS).
      - 3038 um2
      - nd, nin, S, ncas (met2), vdd (met1)
    * - zebias_startup
-     - 22.38 um x 19.00 um
-     - 425 um2
+     - 22.38 um x 19.09 um
+     - 427 um2
      - nin, nd, byp (met2), vdd, vss (met1)
    * - zebias_filter
      - 87.78 um x 44.27 um

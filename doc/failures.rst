@@ -395,4 +395,5 @@ L 0.5 um). While running, nin stands at most 0.31 V above nd
 2.7 pA. In the dip nin stands 0.4 V to 0.95 V above an nd near vss. A first
 size of W 1 um, L 1 um passed the dip testbench at the eight corners, but it
 carries only 20 nA at 0.5 V and -40 C (sf), under the copy's 30 nA, so the
-wider nfet, with 129 nA there, was taken.
+wider nfet, with 129 nA there, was taken. The copy became W 0.5 um, as
+MPU, because the ss card of the W 0.42 um bin has a negative pclm.

@@ -27,7 +27,7 @@ SIZES = {
     "mtr": {"w": 0.42, "l": 1.0},
     "ctm": {"w": 8.5, "l": 8.5},
     "release": {"w": 0.42, "l": 1.0},  # both devices of the release inverter
-    "mdp": {"w": 0.42, "l": 20.0},
+    "mdp": {"w": 0.5, "l": 20.0},
     "mdn": {"w": 8.0, "l": 0.5, "fingers": 2},
     "detector": {"w": 0.42, "l": 1.0},  # both devices of the detector's inverter
     "mdr": {"w": 0.42, "l": 1.0},

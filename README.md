@@ -338,7 +338,7 @@ in netgen LVS (the signoff run of `signoff/zebias_layout.toml`).
 |---|---|---|---|
 | zebias_core | 81.30 um x 43.65 um | 3548 um2 | nin, nb, nd, S, ncas, vdd (met2), trim0, trim1, trim2 (met3), vss (met1) |
 | zebias_mirror | 67.59 um x 44.94 um | 3038 um2 | nd, nin, S, ncas (met2), vdd (met1) |
-| zebias_startup | 22.38 um x 19.00 um | 425 um2 | nin, nd, byp (met2), vdd, vss (met1) |
+| zebias_startup | 22.38 um x 19.09 um | 427 um2 | nin, nd, byp (met2), vdd, vss (met1) |
 | zebias_filter | 87.78 um x 44.27 um | 3886 um2 | S, nb (met1), ng (met4), byp, vdd (met2), vss (met1) |
 | zebias_sinks | 85.36 um x 19.05 um | 1626 um2 | out1, out2, ng, ncas (met2), vss (met1) |
 | zebias | 97.97 um x 161.69 um | 15841 um2 | vdd, vss, iout1, iout2, trim0, trim1, trim2 (met4) |
