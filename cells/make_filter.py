@@ -24,6 +24,9 @@ xmf nfd {follower_gate} ng vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0
 
 * bypass across RF, W 10 because ng near 0.67 V leaves a 1.62 V gate about 0.15 V of overdrive at ss, -40 C
 xmb nt byp ng vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* power-down clamp, so both outputs are off. L 1 holds its leakage at 85 C to a few uV across RF.
+xmgc ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 """
 FOLLOWER_DROP = 3
 CF_UNITS = 4
@@ -42,7 +45,7 @@ def netlist(segments, tap, length, width=0.35, rf_segments=20, rf_length=35.0, f
         raise ValueError(f"the tap must lie inside the string (1 to {segments - 1})")
     arguments = (f"--segments {segments} --tap {tap} --length {length:g} --width {width:g} "
                  f"--rf-segments {rf_segments} --rf-length {rf_length:g}")
-    ports = "S nb ng byp vdd vss" if fast_path else "S nb ng vss"
+    ports = "S nb ng byp pd vdd vss" if fast_path else "S nb ng vss"
     lines = [HEADER.format(arguments=arguments, ports=ports)]
 
     # Type the string from nb up to S with its tap

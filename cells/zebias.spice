@@ -5,11 +5,11 @@
 * as coupling to the neighbouring net). They are ideal elements, which the macro's LVS takes out again. The
 * straps that feed the core's inverters and the filter's fast path belong to vdd and need none. Most of each
 * bus value comes from the leaves' met2 tracks under the vss sheet of CF, which only the macro holds.
-.subckt zebias vdd vss iout1 iout2 trim0 trim1 trim2
+.subckt zebias vdd vss iout1 iout2 trim0 trim1 trim2 pd
 xmirror vdd nd nin S ncas zebias_mirror
 xcore nin nb nd S ncas trim0 trim1 trim2 vdd vss zebias_core
-xstartup vdd nin nd byp vss zebias_startup
-xfilter S nb ng byp vdd vss zebias_filter
+xstartup vdd nin nd byp pd vss zebias_startup
+xfilter S nb ng byp pd vdd vss zebias_filter
 xsinks iout1 iout2 ng ncas vss zebias_sinks
 
 * CF over the devices: MIM with the vss plate on met3 and ng on the met4 plate, because the mirror's

@@ -1,6 +1,6 @@
 * Zebias gate filter
 * Typed out by cells/make_filter.py (--segments 30 --tap 1 --length 26.1 --width 0.35 --rf-segments 20 --rf-length 35); edit the script, not this file.
-.subckt zebias_filter S nb ng byp vdd vss
+.subckt zebias_filter S nb ng byp pd vdd vss
 
 * string S to nb, 30 equal segments, tap 1 up from nb (f = 1/30), which balances the resistor-corner tilts
 xrs1 nb nt vss sky130_fd_pr__res_high_po w=0.35 l=26.1
@@ -71,4 +71,7 @@ xmf nfd n27 ng vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 
 
 * bypass across RF, W 10 because ng near 0.67 V leaves a 1.62 V gate about 0.15 V of overdrive at ss, -40 C
 xmb nt byp ng vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* power-down clamp, so both outputs are off. L 1 holds its leakage at 85 C to a few uV across RF.
+xmgc ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends zebias_filter

@@ -1,8 +1,8 @@
 * Zebias start-up
-.subckt zebias_startup vdd nin nd byp vss
+.subckt zebias_startup vdd nin nd byp pd vss
 
-* weak pull-up, a few hundred nA; w=0.42 l=20 fails the BSIM4 check at ss (pclm < 0)
-xmpu nk vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* weak pull-up, a few hundred nA, off in power-down; w=0.42 l=20 fails the BSIM4 check at ss (pclm < 0)
+xmpu nk pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sense on nin, which rises monotonically with the loop current
 xmsn nk nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,4 +40,17 @@ xmdn sx nin nd vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.
 xmdin sxb sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdip sxb sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdr ct sxb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pd pin, with the trim pins' keeper and ramp capacitor
+xkeep pd pd_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap vss pd vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpin pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpip pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* power-down: nd to vdd parks the mirror, and the kick, the timer and the detector are held reset.
+* L 0.5 keeps the pull-up's leakage into nd under a nanoamp while running at 85 C.
+xmpp nd pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkc nk pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtp ct pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdc sx pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends zebias_startup
