@@ -52,6 +52,9 @@ def main():
             print(f"{path}: the card has no complete ripple terms ({', '.join(RIPPLE)}); run the model bench again",
                   file=sys.stderr)
             return 1
+        if not any(value.startswith("wake_lag=") for value in values):
+            print(f"{path}: the card has no wake_lag; run the model bench again", file=sys.stderr)
+            return 1
         values = [value for value in values if value not in trim + ripple]
         lines += ["", f".model zebias_{corner.name} zebias"]
         lines += ["+ " + " ".join(values[start:start + 4]) for start in range(0, len(values), 4)]

@@ -3,12 +3,13 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module zebias(vdd, vss, iout1, iout2);
+module zebias(vdd, vss, iout1, iout2, pd);
     inout vdd, vss, iout1, iout2;
-    electrical vdd, vss, iout1, iout2;
+    input pd;
+    electrical vdd, vss, iout1, iout2, pd;
 
-    // Supply seen through the filter, its fast part, and the noise of the shared gate
-    electrical supply_filtered, supply_fast, gate_noise;
+    // Supply seen through the filter, its fast part, the noise of the shared gate, and the running state
+    electrical supply_filtered, supply_fast, gate_noise, awake;
 
     // Output current at tnom, vnom and vref, untrimmed
     parameter real inom = 10e-6 from (0:inf);
@@ -60,12 +61,17 @@ module zebias(vdd, vss, iout1, iout2);
     parameter real idd = 0 from [0:inf);
     parameter real idd_tc = 0;
 
+    // Power-down: the running state follows pd's level through a first-order lag in s, fitted to the
+    // transistors' 90 % wake time
+    parameter real wake_lag = 1e-6 from (0:inf);
+    parameter real pd_edge = 0.02 from (0:inf);
+
     // Turn-off below the supply range and knee below the output range
     parameter real vdd_half = 1.2 from (0:inf);
     parameter real vdd_edge = 0.03 from (0:inf);
     parameter real vknee = 0.05 from (0:inf);
 
-    real dtemp, dsupply, trim, temperature_term, supply_term, on_term;
+    real dtemp, dsupply, trim, temperature_term, supply_term, on_term, running;
     real iout, knee1, knee2;
 
     analog begin
@@ -91,12 +97,18 @@ module zebias(vdd, vss, iout1, iout2);
         // Output current
         temperature_term = 1 + tc1 * dtemp + tc2 * dtemp * dtemp;
         supply_term = 1 + ksup * dsupply + ksup2 * pow(dsupply, 2) + ksup3 * pow(dsupply, 3);
-        on_term = 1 / (1 + limexp((vdd_half - V(vdd, vss)) / vdd_edge));
+        on_term = 1 / (1 + limexp((vdd_half - V(vdd, vss)) / vdd_edge)) * V(awake, vss);
         iout = inom * trim * temperature_term * supply_term * on_term;
         knee1 = tanh(V(iout1, vss) / vknee);
         knee2 = tanh(V(iout2, vss) / vknee);
         I(iout1, vss) <+ iout * (1 + kout * (V(iout1, vss) - vref)) * knee1;
         I(iout2, vss) <+ iout * (1 + kout * (V(iout2, vss) - vref)) * knee2;
+
+        // Running state, 1 with pd low and 0 with pd high. The outputs turn off with the same lag, which
+        // the transistors, with ng clamped, do much faster.
+        running = 1 / (1 + limexp((V(pd, vss) - 0.5 * V(vdd, vss)) / pd_edge));
+        I(awake, vss) <+ V(awake, vss) - running;
+        I(awake, vss) <+ ddt(V(awake, vss)) * wake_lag;
 
         // Supply through the filter pole, equal to V(vdd) at dc
         I(supply_filtered, vss) <+ V(supply_filtered, vss) - V(vdd, vss);

@@ -353,6 +353,44 @@ def test_unsettled_runs_fail(currents, window, message):
         fit.settled_currents(TRIM_TIMES, currents, window)
 
 
+# Wake time
+
+WAKE_TIMES = np.linspace(0.0, 70e-6, 7001)
+
+
+def wake(final, lag, fall=30e-6, rise=10e-6):
+    on = np.where(WAKE_TIMES < rise, 1.0, 0.0)
+    after = WAKE_TIMES >= fall
+    on[after] = 1 - np.exp(-(WAKE_TIMES[after] - fall) / lag)
+    return final * on
+
+
+def test_wake_time_of_a_first_order_lag():
+    assert fit.wake_time(WAKE_TIMES, [wake(10e-6, 1e-6)], 30e-6) == pytest.approx(np.log(10) * 1e-6, abs=1e-8)
+
+
+@pytest.mark.parametrize("lags", [(1e-6, 2e-6), (2e-6, 1e-6)])
+def test_wake_time_takes_the_slower_output(lags):
+    currents = [wake(10e-6, lags[0]), wake(11e-6, lags[1])]
+    assert fit.wake_time(WAKE_TIMES, currents, 30e-6) == pytest.approx(np.log(10) * 2e-6, abs=1e-8)
+
+
+@pytest.mark.parametrize(
+    "currents, fall, message",
+    [
+        ([np.full(WAKE_TIMES.size, 10e-6)], 30e-6, "never under"),
+        ([wake(10e-6, 1e-3)], 30e-6, "did not wake within"),
+        ([wake(10e-6, 1e-6)], 80e-6, "outside the run"),
+        ([wake(10e-6, 1e-6)[:-1]], 30e-6, "length"),
+        ([np.where(WAKE_TIMES > 50e-6, np.nan, wake(10e-6, 1e-6))], 30e-6, "NaN"),
+        ([-wake(10e-6, 1e-6)], 30e-6, "not positive"),
+    ],
+)
+def test_wake_time_fails_on_a_bad_run(currents, fall, message):
+    with pytest.raises(MeasureError, match=message):
+        fit.wake_time(WAKE_TIMES, currents, fall)
+
+
 @pytest.mark.parametrize(
     "code, pins",
     [(-4, ["vss", "vss", "vdd"]), (-1, ["vdd", "vdd", "vdd"]), (0, ["vss", "vss", "vss"]),
@@ -367,14 +405,14 @@ def test_trim_decks():
     assert "rt2_m4 vdd_m4 t2_m4 1k" in transistors
     assert "rt0_m4 0 t0_m4 1k" in transistors
     assert "rt0_p3 vdd_p3 t0_p3 1k" in transistors
-    assert "xdut_0 vdd_0 0 o1_0 o2_0 t0_0 t1_0 t2_0 zebias" in transistors
+    assert "xdut_0 vdd_0 0 o1_0 o2_0 t0_0 t1_0 t2_0 0 zebias" in transistors
     assert "vsup vsrc 0 pwl(0 0 1u 1.62)" in transistors
     assert ".options method=gear" in transistors
 
     parameters = {"inom": 9.9e-6, "trim_m4": 0.78}
     model = model_bench.model_trim_deck("header.spice", 1.62, parameters).splitlines()
-    assert "nzebias_m4 vdd_m4 0 o1_m4 o2_m4 zebias_model code=-4" in model
-    assert "nzebias_p3 vdd_p3 0 o1_p3 o2_p3 zebias_model code=3" in model
+    assert "nzebias_m4 vdd_m4 0 o1_m4 o2_m4 0 zebias_model code=-4" in model
+    assert "nzebias_p3 vdd_p3 0 o1_p3 o2_p3 0 zebias_model code=3" in model
     assert ".model zebias_model zebias inom=9.9e-06 trim_m4=0.78" in model
     assert ".options method=gear" in model
     assert any(line.startswith("wrdata model_trim.txt iout1_m4 iout2_m4") for line in model)
@@ -414,6 +452,8 @@ def transistor_tables(folder, tc1=120e-6, tc2=0.5e-6, scale=1.0):
         write_table(folder / f"transistors_{name}.txt", ["frequency", "density"], FREQUENCIES,
                     np.sqrt(density(FREQUENCIES)))
     write_trim_table(folder / "transistors_trim.txt", scale * TRIM_CURRENTS)
+    write_table(folder / "transistors_wake.txt", ["time", "iout1", "iout2"], WAKE_TIMES,
+                wake(scale * 10e-6, 1.5e-6), wake(scale * 10e-6, 1.5e-6))
 
 
 def test_bench_fits_known_tables(tmp_path):
@@ -440,6 +480,7 @@ def test_bench_fits_known_tables(tmp_path):
     assert parameters["idd_tc"] == pytest.approx(2e-3, rel=1e-6)
     trim = [parameters[f"trim_{fit.trim_name(code)}"] for code in fit.TRIM_CODES]
     assert trim == pytest.approx(TRIM_CURRENTS / 9.92e-6, rel=1e-9)
+    assert parameters["wake_lag"] == pytest.approx(1.5e-6, rel=1e-2)
 
 
 def test_bench_fails_on_a_dead_trim_code(tmp_path):
@@ -487,6 +528,13 @@ def test_bench_agreement(tmp_path):
     write_trim_table(tmp_path / "model_trim.txt", currents)
     assert dict(model_bench.agreement(tmp_path))["trim_error_pct"] == pytest.approx(0.4, rel=1e-6)
 
+    # Give the model a 20 % longer wake lag than the transistors
+    write_table(tmp_path / "model_wake.txt", ["time", "iout1", "iout2"], WAKE_TIMES, wake(10e-6, 1.8e-6),
+                wake(10e-6, 1.8e-6))
+    figures = dict(model_bench.agreement(tmp_path))
+    assert figures["wake_error_pct"] == pytest.approx(20, abs=0.5)
+    assert figures["wake_us"] == pytest.approx(np.log(10) * 1.5, abs=0.01)
+
 
 @pytest.mark.parametrize(
     "name, text",
@@ -505,6 +553,9 @@ def test_bench_agreement(tmp_path):
         ("transistors_trim.txt", "time iout1_m4 iout2_m4\n 0.0e+00 0.0e+00 0.0e+00\n 1.0e-04 7.7e-06 7.7e-06\n"),
         ("transistors_trim.txt", "Error: no such vector iout1_m4\n"),
         ("transistors_trim.txt", "time iout1_m4\n 0.0e+00 nan\n 1.0e-04 7.7e-06\n"),
+        ("transistors_wake.txt", None),
+        ("transistors_wake.txt", "time iout1\n 0.0e+00 1.0e-05\n 7.0e-05 1.0e-05\n"),
+        ("transistors_wake.txt", "Error: no such vector iout2\n"),
     ],
 )
 def test_bench_fails_on_missing_or_garbled_tables(tmp_path, name, text):
@@ -561,11 +612,11 @@ RIPPLE = {"supply_share": 1, "supply_pole": 44700, "cgate": -4.4e-14, "csup": 1.
 
 def test_cards_carry_the_ripple_terms_and_the_trim_table(tmp_path, monkeypatch):
     trim = {f"trim_{fit.trim_name(code)}": ratio for code, ratio in zip(fit.TRIM_CODES, TRIM_CURRENTS / 9.92e-6)}
-    write_card(tmp_path, "tt", {"inom": 9.92e-6, "tnom": 27, **RIPPLE, **trim, "vknee": 0.067})
+    write_card(tmp_path, "tt", {"inom": 9.92e-6, "tnom": 27, **RIPPLE, **trim, "vknee": 0.067, "wake_lag": 1.5e-6})
     assert cards_main(monkeypatch, tmp_path, tmp_path / "corners.lib") == 0
     lines = (tmp_path / "corners.lib").read_text().splitlines()
     assert lines[-4:] == [
-        "+ inom=9.92e-06 tnom=27 vknee=0.067",
+        "+ inom=9.92e-06 tnom=27 vknee=0.067 wake_lag=1.5e-06",
         "+ supply_share=1 supply_pole=44700 cgate=-4.4e-14 csup=1.5e-14 cfast=-2e-15 fast_pole=4200000",
         "+ trim_m4=0.7822580645 trim_m3=0.8276209677 trim_m2=0.8780241935 trim_m1=0.935483871",
         "+ trim_0=1 trim_p1=1.074596774 trim_p2=1.161290323 trim_p3=1.262096774",
@@ -576,6 +627,14 @@ def test_cards_refuse_a_card_without_the_trim_table(tmp_path, monkeypatch, capsy
     write_card(tmp_path, "tt", {"inom": 9.92e-6, **RIPPLE, "trim_m4": 0.78})
     assert cards_main(monkeypatch, tmp_path, tmp_path / "corners.lib") == 1
     assert "trim table" in capsys.readouterr().err
+    assert not (tmp_path / "corners.lib").exists()
+
+
+def test_cards_refuse_a_card_without_the_wake_lag(tmp_path, monkeypatch, capsys):
+    trim = {f"trim_{fit.trim_name(code)}": 1.0 for code in fit.TRIM_CODES}
+    write_card(tmp_path, "tt", {"inom": 9.92e-6, **RIPPLE, **trim})
+    assert cards_main(monkeypatch, tmp_path, tmp_path / "corners.lib") == 1
+    assert "wake_lag" in capsys.readouterr().err
     assert not (tmp_path / "corners.lib").exists()
 
 
@@ -609,7 +668,7 @@ def test_compiled_ripple_follows_the_fit(tmp_path, cgate):
         "vm1 vout o1 0",
         "vm2 vout o2 0",
         "vo vout 0 dc 1.2",
-        "nzebias vdd 0 o1 o2 zebias_model",
+        "nzebias vdd 0 o1 o2 0 zebias_model",
         model_bench.model_card(parameters),
         ".control",
         f"pre_osdi {osdi}",

@@ -12,6 +12,8 @@ EDGE_SHARE = 1e-5
 POLE_STARTS = (1e2, 1e3, 1e4, 1e5, 1e6)
 TRIM_CODES = tuple(range(-4, 4))
 SETTLED_SHARE = 1e-4
+WAKE_SHARE = 0.9
+WAKE_TAIL = 5e-6
 
 
 class FitError(MeasureError):
@@ -44,6 +46,7 @@ class NoiseParameters:
     def difference(self, frequency):
         """Noise power density of the difference of the two outputs in A^2/Hz."""
         return 2 * self.own(frequency)
+
 
 
 def _sweep_and_currents(sweep, currents):
@@ -403,3 +406,34 @@ def trim_error(codes, model, transistors):
     if not np.all(transistors > 0):
         raise FitError("a current of the transistors' trim table is not positive")
     return float((np.abs(model - transistors) / transistors).max() * 100)
+
+
+def wake_time(time, currents, fall, share=WAKE_SHARE):
+    """Return the latest time, after pd falls at fall (s), at which any current last rises through
+    share of its final value, in s from the fall. Each row of currents is one output."""
+    time = np.asarray(time, dtype=float)
+    currents = np.atleast_2d(np.asarray(currents, dtype=float))
+    if currents.shape[1] != time.size:
+        raise FitError("the currents and the time differ in length")
+    if not np.all(np.isfinite(currents)) or not np.all(np.isfinite(time)):
+        raise FitError("the time or the currents hold NaN or infinite values")
+    check_monotonic(time, "time", increasing_only=True)
+    if not time[0] < fall < time[-1]:
+        raise FitError(f"pd falls at {fall:g} s, outside the run of {time[0]:g} s to {time[-1]:g} s")
+
+    # Take the last sample under the share after the fall, for each output
+    after = time > fall
+    final = currents[:, -1]
+    if not np.all(final > 0):
+        raise FitError(f"a final current is not positive ({final.min():g} A)")
+    tail = currents[:, time >= time[-1] - WAKE_TAIL]
+    if (np.abs(tail - final[:, None]).max(axis=1) / final).max() > 1 - share:
+        raise FitError(f"an output still moved by more than {(1 - share) * 100:g} % over the last {WAKE_TAIL:g} s, "
+                       "so it did not wake within the run")
+    latest = 0.0
+    for current, end in zip(currents[:, after], final):
+        under = np.nonzero(current < share * end)[0]
+        if under.size == 0:
+            raise FitError("an output was never under its wake share after pd fell, so it never turned off")
+        latest = max(latest, time[after][under[-1] + 1] - fall)
+    return float(latest)

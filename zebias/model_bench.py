@@ -27,6 +27,9 @@ TRIM_PIN = "1k"
 TRIM_RAMP = "1u"
 TRIM_RUN = "tran 10n 200u 0 50n"
 SETTLED_WINDOW = 10e-6
+WAKE_RISE = 10e-6
+WAKE_FALL = 30e-6
+WAKE_RUN = "tran 10n 70u 0 50n"
 NGSPICE_MINUTES = 10
 EXIT_ERROR = 2
 
@@ -121,6 +124,36 @@ wrdata {prefix}_trim.txt {names}
 """
 
 
+# pd rises from the supply's level through 1 kohm with 1 ns edges while the circuit runs, and falls
+# again 20 us later
+WAKE = """\
+{title}
+{includes}
+vsup vsrc 0 dc {vdd}
+rsup vsrc vdd 1
+vo vout 0 dc {vref}
+vm1 vout o1 0
+vm2 vout o2 0
+vpdlevel npdlevel 0 pwl(0 0 {rise:.6g} 0 {rise_end:.6g} 1 {fall:.6g} 1 {fall_end:.6g} 0)
+bpd npdsrc 0 v = v(vdd)*v(npdlevel)
+rpd npdsrc npd 1k
+{instance}
+.options method=gear
+.control
+{pre}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vm1) i(vm2)
+{run}
+let iout1 = i(vm1)
+let iout2 = i(vm2)
+wrdata {prefix}_wake.txt iout1 iout2
+.endc
+.end
+"""
+
+
 class BenchError(Exception):
     pass
 
@@ -151,7 +184,7 @@ def deck(title, includes, body, vdd, prefix, pre=""):
 
 
 def transistor_deck(header, netlist, vdd):
-    body = "xdut vdd 0 o1 o2 0 0 0 zebias"
+    body = "xdut vdd 0 o1 o2 0 0 0 0 zebias"
     return deck("Zebias model bench: transistor sweeps", [header, netlist, TOP], body, vdd, "transistors")
 
 
@@ -161,7 +194,7 @@ def model_card(parameters):
 
 
 def model_deck(header, vdd, parameters):
-    body = "\n".join(["nzebias vdd 0 o1 o2 zebias_model", model_card(parameters)])
+    body = "\n".join(["nzebias vdd 0 o1 o2 0 zebias_model", model_card(parameters)])
     return deck("Zebias model bench: compiled model sweeps", [header], body, vdd, "model",
                 pre=f"pre_osdi {OSDI}")
 
@@ -195,7 +228,7 @@ def trim_pins(code):
 def transistor_trim_deck(header, netlist, vdd):
     def copy(code, name):
         pins = [f"t{bit}_{name}" for bit in range(3)]
-        lines = [f"xdut_{name} vdd_{name} 0 o1_{name} o2_{name} {' '.join(pins)} zebias"]
+        lines = [f"xdut_{name} vdd_{name} 0 o1_{name} o2_{name} {' '.join(pins)} 0 zebias"]
         for bit, (pin, level) in enumerate(zip(pins, trim_pins(code))):
             lines.append(f"rt{bit}_{name} {f'vdd_{name}' if level == 'vdd' else '0'} {pin} {TRIM_PIN}")
         return lines
@@ -206,10 +239,32 @@ def transistor_trim_deck(header, netlist, vdd):
 
 def model_trim_deck(header, vdd, parameters):
     def copy(code, name):
-        return [f"nzebias_{name} vdd_{name} 0 o1_{name} o2_{name} zebias_model code={code}"]
+        return [f"nzebias_{name} vdd_{name} 0 o1_{name} o2_{name} 0 zebias_model code={code}"]
 
     return trim_deck("Zebias model bench: compiled model start-up at every trim code", [header], copy, vdd,
                      "model", extra=[model_card(parameters)], pre=f"pre_osdi {OSDI}")
+
+
+def wake_deck(title, includes, instance, vdd, prefix, pre=""):
+    return WAKE.format(title=title, includes="\n".join(f".include {path}" for path in includes), vdd=vdd, vref=VREF,
+                       rise=WAKE_RISE, rise_end=WAKE_RISE + 1e-9, fall=WAKE_FALL, fall_end=WAKE_FALL + 1e-9,
+                       instance=instance, pre=pre, run=WAKE_RUN, prefix=prefix)
+
+
+def transistor_wake_deck(header, netlist, vdd):
+    return wake_deck("Zebias model bench: transistor wake", [header, netlist, TOP], "xdut vdd 0 o1 o2 0 0 0 npd zebias",
+                     vdd, "transistors")
+
+
+def model_wake_deck(header, vdd, parameters):
+    instance = "\n".join(["nzebias vdd 0 o1 o2 npd zebias_model", model_card(parameters)])
+    return wake_deck("Zebias model bench: compiled model wake", [header], instance, vdd, "model",
+                     pre=f"pre_osdi {OSDI}")
+
+
+def wake_time(folder, prefix):
+    table = read_table(folder / f"{prefix}_wake.txt")
+    return fit.wake_time(table.scale, [table.column("iout1"), table.column("iout2")], WAKE_FALL)
 
 
 def ngspice(folder, name, text):
@@ -325,6 +380,9 @@ def fitted_parameters(folder, vdd):
                                  f"{INOM_RANGE[0]:g} to {INOM_RANGE[1]:g} A, so the transistors did not run")
     ratios = fit.trim_fit(codes, trim_currents)
     parameters.update({f"trim_{fit.trim_name(code)}": float(ratio) for code, ratio in zip(fit.TRIM_CODES, ratios)})
+
+    # Fit the first-order wake lag to the 90 % wake time
+    parameters["wake_lag"] = wake_time(folder, "transistors") / np.log(1 / (1 - fit.WAKE_SHARE))
     return parameters
 
 
@@ -372,6 +430,11 @@ def agreement(folder):
     codes, transistors = trim_table(folder, "transistors")
     _, model = trim_table(folder, "model")
     figures.append(("trim_error_pct", fit.trim_error(codes, model, transistors)))
+
+    # Compare the 90 % wake time after pd falls
+    transistors, model = wake_time(folder, "transistors"), wake_time(folder, "model")
+    figures += [("wake_us", transistors * 1e6), ("model_wake_us", model * 1e6),
+                ("wake_error_pct", (model - transistors) / transistors * 100)]
     return figures
 
 
@@ -405,6 +468,7 @@ def parameter_figures(parameters):
         ("vdd_half_v", parameters["vdd_half"]),
         ("vdd_edge_mv", parameters["vdd_edge"] * 1e3),
         ("vknee_mv", parameters["vknee"] * 1e3),
+        ("wake_lag_us", parameters["wake_lag"] * 1e6),
     ]
 
 
@@ -417,12 +481,14 @@ def main():
         # Sweep the transistors, start them up at every trim code and fit the model to them
         ngspice(folder, "transistors", transistor_deck(header, netlist, vdd))
         ngspice(folder, "transistors_trim", transistor_trim_deck(header, netlist, vdd))
+        ngspice(folder, "transistors_wake", transistor_wake_deck(header, netlist, vdd))
         parameters = fitted_parameters(folder, vdd)
         (folder / "zebias_model.txt").write_text(model_card(parameters) + "\n")
 
         # Run the compiled model the same way and compare
         ngspice(folder, "model", model_deck(header, vdd, parameters))
         ngspice(folder, "model_trim", model_trim_deck(header, vdd, parameters))
+        ngspice(folder, "model_wake", model_wake_deck(header, vdd, parameters))
         figures = agreement(folder) + parameter_figures(parameters)
     except (BenchError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
