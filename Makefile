@@ -11,7 +11,7 @@ OSDI := build/model/zebias.osdi
 BENCH ?= dc
 CORNER ?= tt
 
-.PHONY: all test model signoff release layout char tune robust vcp crossings gate noise-record plots datasheet sim clean
+.PHONY: all test model signoff release layout views char tune robust vcp crossings gate noise-record plots datasheet sim clean
 
 all: test signoff
 
@@ -27,6 +27,10 @@ test: $(PACKAGES)
 layout: $(GDS) $(LVS)
 
 model: $(OSDI)
+
+# Write the macro's LEF abstract with Magic and its xschem symbol, and check both against the GDS
+views: layout
+	$(LAYOUT_PYTHON) layout/zebias_views.py
 
 # Compile the behavioural model for ngspice
 $(OSDI): model/zebias.va
