@@ -4,8 +4,8 @@ Zebias diode: each output into a plain PMOS diode, against the same IP at 1.2 V
 * one supply ramp through 1 ohm for two copies of the IP
 vsup vsrc 0 pwl(0 0 1u {vdd})
 rsup vsrc vdd 1
-xdut vdd 0 o1 o2 0 0 0 zebias
-xref vdd 0 r1 r2 0 0 0 zebias
+xdut vdd 0 o1 o2 0 0 0 0 zebias
+xref vdd 0 r1 r2 0 0 0 0 zebias
 
 * the first copy sinks from two pfet_01v8 diodes of W 20 um, L 1 um on vdd, through ammeters
 vm1 d1 o1 0

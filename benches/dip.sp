@@ -8,7 +8,7 @@ Zebias dip: output current through a supply dip to 1.2 V
 .param tstop = {tdip + 7u + 100u}
 vsup vsrc 0 pwl(0 0 1u 0 2u {vdd} {tdip} {vdd} {tdip + 1u} {vdip} {tdip + 6u} {vdip} {tdip + 7u} {vdd})
 rsup vsrc vdd 1
-xdut vdd 0 o1 o2 0 0 0 zebias
+xdut vdd 0 o1 o2 0 0 0 0 zebias
 
 * start of the dip and end of the rise back, carried as voltages
 vtdip ntdip 0 {tdip}

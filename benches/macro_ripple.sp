@@ -4,7 +4,7 @@ Zebias macro_ripple: output current ripple of the drawn macro at 1 MHz per volt 
 * supply through 1 ohm, with the ripple input
 vsup vsrc 0 dc {vdd} ac 1
 rsup vsrc vdd 1
-xdut vdd 0 o1 o2 0 0 0 zebias
+xdut vdd 0 o1 o2 0 0 0 0 zebias
 
 * outputs at 1.2 V through ammeters
 vo vout 0 1.2

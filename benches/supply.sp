@@ -4,7 +4,7 @@ Zebias supply: output current against supply voltage
 * supply through 1 ohm
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
-xdut vdd 0 o1 o2 0 0 0 zebias
+xdut vdd 0 o1 o2 0 0 0 0 zebias
 
 * outputs at 1.2 V through ammeters
 vo vout 0 1.2

@@ -367,7 +367,7 @@ def test_trim_decks():
     assert "rt2_m4 vdd_m4 t2_m4 1k" in transistors
     assert "rt0_m4 0 t0_m4 1k" in transistors
     assert "rt0_p3 vdd_p3 t0_p3 1k" in transistors
-    assert "xdut_0 vdd_0 0 o1_0 o2_0 t0_0 t1_0 t2_0 zebias" in transistors
+    assert "xdut_0 vdd_0 0 o1_0 o2_0 t0_0 t1_0 t2_0 0 zebias" in transistors
     assert "vsup vsrc 0 pwl(0 0 1u 1.62)" in transistors
     assert ".options method=gear" in transistors
 

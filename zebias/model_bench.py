@@ -151,7 +151,7 @@ def deck(title, includes, body, vdd, prefix, pre=""):
 
 
 def transistor_deck(header, netlist, vdd):
-    body = "xdut vdd 0 o1 o2 0 0 0 zebias"
+    body = "xdut vdd 0 o1 o2 0 0 0 0 zebias"
     return deck("Zebias model bench: transistor sweeps", [header, netlist, TOP], body, vdd, "transistors")
 
 
@@ -195,7 +195,7 @@ def trim_pins(code):
 def transistor_trim_deck(header, netlist, vdd):
     def copy(code, name):
         pins = [f"t{bit}_{name}" for bit in range(3)]
-        lines = [f"xdut_{name} vdd_{name} 0 o1_{name} o2_{name} {' '.join(pins)} zebias"]
+        lines = [f"xdut_{name} vdd_{name} 0 o1_{name} o2_{name} {' '.join(pins)} 0 zebias"]
         for bit, (pin, level) in enumerate(zip(pins, trim_pins(code))):
             lines.append(f"rt{bit}_{name} {f'vdd_{name}' if level == 'vdd' else '0'} {pin} {TRIM_PIN}")
         return lines

@@ -51,7 +51,7 @@ def fixture(code):
 * supply ramp through 1 ohm
 vsup vsrc 0 pwl(0 0 1u {{vdd}})
 rsup vsrc vdd 1
-xdut vdd 0 o1 o2 t0 t1 t2 zebias
+xdut vdd 0 o1 o2 t0 t1 t2 0 zebias
 
 * trim pins from the signed code, each following the supply through 1 kohm
 .param code = {code}

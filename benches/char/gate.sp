@@ -4,7 +4,7 @@ Zebias gate: the sinks' gate and nb against temperature
 * supply through 1 ohm, outputs at 1.2 V
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
-xdut vdd 0 o1 o2 0 0 0 zebias
+xdut vdd 0 o1 o2 0 0 0 0 zebias
 vo vout 0 1.2
 vm1 vout o1 0
 vm2 vout o2 0

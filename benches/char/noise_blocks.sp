@@ -4,7 +4,7 @@ Zebias noise blocks: iout1 noise with every device's contribution
 * supply through 1 ohm, also the noise input reference
 vsup vsrc 0 dc {vdd} ac 1
 rsup vsrc vdd 1
-xdut vdd 0 o1 o2 0 0 0 zebias
+xdut vdd 0 o1 o2 0 0 0 0 zebias
 
 * outputs at 1.2 V through ammeters
 vo vout 0 1.2
