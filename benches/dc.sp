@@ -4,11 +4,12 @@ Zebias dc: start-up transient, settled point, stack margins and loop gain
 * supply ramp through 1 ohm
 vsup vsrc 0 pwl(0 0 1u {vdd})
 rsup vsrc vdd 1
-xdut vdd 0 o1 o2 t0 t1 t2 zebias
+xdut vdd 0 o1 o2 t0 t1 t2 npd zebias
 
-* trim pins from the signed code (-4 to 3, every pin on vss at 0), each following the supply
-* through 1 kohm and an ammeter
+* trim pins from the signed code (-4 to 3, every pin on vss at 0) and pd from its level (0 or 1, 1 for
+* power-down), each following the supply through 1 kohm and an ammeter
 .param code = 0
+.param pd = 0
 .param pin_r = 1k
 .param bits = {code < 0 ? code + 8 : code}
 etrim0 nd0 0 vdd 0 {bits - 2*floor(bits/2)}
@@ -20,6 +21,9 @@ vmt2 nd2 nr2 0
 rt0 nr0 t0 {pin_r}
 rt1 nr1 t1 {pin_r}
 rt2 nr2 t2 {pin_r}
+epd ndpd 0 vdd 0 {pd}
+vmpd ndpd nrpd 0
+rpd nrpd npd {pin_r}
 
 * outputs at 1.2 V through ammeters
 vo vout 0 1.2
@@ -69,8 +73,8 @@ rsupl vsrcl vddl 1
 xlmirror vddl lnd lnin lS lncas zebias_mirror
 vml2 lnd lndc 0
 xlcore lnin lnb lndc lS lncas lt0 lt1 lt2 vddl 0 zebias_core
-xlstartup vddl lnin lnd lbyp 0 zebias_startup
-xlfilter lS lnb lng lbyp vddl 0 zebias_filter
+xlstartup vddl lnin lnd lbyp 0 0 zebias_startup
+xlfilter lS lnb lng lbyp 0 vddl 0 zebias_filter
 xlsinks lo1 lo2 lng lncas 0 zebias_sinks
 vlo lo1 0 1.2
 vlo2 lo2 0 1.2
@@ -83,7 +87,7 @@ elt2 lt2 0 vddl 0 {floor(bits/4)}
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) i(vsup) i(vml2) i(vmt0) i(vmt1) i(vmt2) v(t0) v(t1) v(t2) v(xdut.ncas) v(xdut.xcore.nc) v(xdut.nd) v(xdut.nin) v(xdut.s) v(o1) v(xdut.xsinks.ns1) v(vdd)
+save i(vm1) i(vm2) i(vsup) i(vml2) i(vmt0) i(vmt1) i(vmt2) i(vmpd) v(t0) v(t1) v(t2) v(npd) v(xdut.ncas) v(xdut.xcore.nc) v(xdut.nd) v(xdut.nin) v(xdut.s) v(o1) v(xdut.xsinks.ns1) v(vdd)
 save @m.xrm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xrmc2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xrmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xrmp3.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xrmp4.msky130_fd_pr__pfet_01v8[vdsat]
@@ -103,18 +107,20 @@ print iout_ua
 let idd_ua = -idd*1e6
 print idd_ua
 
-* largest current drawn from a trim pin's source
+* largest current drawn from a control pin's source
 meas tran ipin0 find i(vmt0) at=99u
 meas tran ipin1 find i(vmt1) at=99u
 meas tran ipin2 find i(vmt2) at=99u
-let pin_current_na = max(max(abs(ipin0), abs(ipin1)), abs(ipin2))*1e9
+meas tran ipinpd find i(vmpd) at=99u
+let pin_current_na = max(max(abs(ipin0), abs(ipin1)), max(abs(ipin2), abs(ipinpd)))*1e9
 print pin_current_na
 
-* highest trim pin, which a pin left open must hold near vss
+* highest control pin, which a pin left open must hold near vss
 meas tran vpin0 find v(t0) at=99u
 meas tran vpin1 find v(t1) at=99u
 meas tran vpin2 find v(t2) at=99u
-let pin_level_mv = max(max(vpin0, vpin1), vpin2)*1e3
+meas tran vpinpd find v(npd) at=99u
+let pin_level_mv = max(max(vpin0, vpin1), max(vpin2, vpinpd))*1e3
 print pin_level_mv
 
 * stack margins, VDS minus Vdsat

@@ -6,11 +6,12 @@ Zebias startup: output current after a supply ramp
 .param tstop = {tdelay + tramp + 100u}
 vsup vsrc 0 pwl(0 0 {tdelay} 0 {tdelay + tramp} {vdd})
 rsup vsrc vdd 1
-xdut vdd 0 o1 o2 t0 t1 t2 zebias
+xdut vdd 0 o1 o2 t0 t1 t2 npd zebias
 
-* trim pins from the signed code (-4 to 3, every pin on vss at 0), each following the supply
-* through 1 kohm
+* trim pins from the signed code (-4 to 3, every pin on vss at 0) and pd from its level (0 or 1, 1 for
+* power-down), each following the supply through 1 kohm
 .param code = 0
+.param pd = 0
 .param pin_r = 1k
 .param bits = {code < 0 ? code + 8 : code}
 etrim0 nd0 0 vdd 0 {bits - 2*floor(bits/2)}
@@ -19,6 +20,8 @@ etrim2 nd2 0 vdd 0 {floor(bits/4)}
 rt0 nd0 t0 {pin_r}
 rt1 nd1 t1 {pin_r}
 rt2 nd2 t2 {pin_r}
+epd ndpd 0 vdd 0 {pd}
+rpd ndpd npd {pin_r}
 
 * time at which the source reaches 1.62 V, carried as a voltage
 vt0 nt0 0 {tdelay + tramp*1.62/vdd}

@@ -7,9 +7,10 @@ Zebias wake: output current after power-down, with pd driven through 1 kohm
 vsup vsrc 0 pwl(0 0 1u 0 {1u + tramp} {vdd})
 rsup vsrc vdd 1
 
-* pd, a level of the supply: with held = 0, high from 40 us to 60 us; with held = 1, high through the ramp until 22 us. A second
-* power-down follows 40 us after the first wake.
-.param tfall1 = {held > 0.5 ? 22u : 60u}
+* pd at the supply's level through 1 kohm with 1 ns edges. With held = 0 it is low through the ramp and
+* high from 40 us to 60 us. With held = 1 it is high through the ramp until 20 us after it. A second
+* power-down of 20 us follows 40 us after the first wake, and the run ends 40 us after the second.
+.param tfall1 = {held > 0.5 ? 1u + tramp + 20u : 60u}
 .param trise1 = {held > 0.5 ? 0 : 40u}
 .param trise2 = {tfall1 + 40u}
 .param tfall2 = {tfall1 + 60u}
@@ -20,8 +21,9 @@ bpd npdsrc 0 v = v(vdd)*v(npdlevel)
 rpd npdsrc npd 1k
 xdut vdd 0 o1 o2 0 0 0 npd zebias
 
-* both falls of pd, carried as voltages
+* edges of pd that bound the two wakes, carried as voltages
 vtf1 ntf1 0 {tfall1}
+vtr2 ntr2 0 {trise2}
 vtf2 ntf2 0 {tfall2}
 
 * outputs end at 1.2 V through 10 kohm and 1 pF
@@ -33,31 +35,27 @@ vm2 vload nl2 0
 rl2 nl2 o2 10k
 cl2 o2 0 1p
 
+* cap the step near 50 ns
 .tran 10n {tstop} 0 50n
 
 .options method=gear
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) i(vsup) v(npd) v(ntf1) v(ntf2) v(xdut.byp) v(xdut.ng) v(xdut.xfilter.nt) v(xdut.nd) v(xdut.nin) v(xdut.xstartup.nk) v(xdut.xstartup.ct)
+save i(vm1) i(vm2) v(vdd) v(ntf1) v(ntr2) v(ntf2) v(xdut.byp) v(xdut.xstartup.nk)
 run
 
-* write the table for the post script
+* write the table for the post script, with the fast path and the kick gate
 let iout1 = i(vm1)
 let iout2 = i(vm2)
-let isupply = -i(vsup)
-let pd = v(npd)
 let t_fall1 = v(ntf1)
+let t_rise2 = v(ntr2)
 let t_fall2 = v(ntf2)
 let byp = v(xdut.byp)
-let ng = v(xdut.ng)
-let tap = v(xdut.xfilter.nt)
-let nd = v(xdut.nd)
-let nin = v(xdut.nin)
 let nk = v(xdut.xstartup.nk)
-let ct = v(xdut.xstartup.ct)
+let vdd = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt iout1 iout2 isupply pd t_fall1 t_fall2 byp ng tap nd nin nk ct
+wrdata wake.txt iout1 iout2 t_fall1 t_rise2 t_fall2 byp nk vdd
 .endc
 .end

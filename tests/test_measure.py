@@ -624,6 +624,254 @@ def test_dip_garbled_table(tmp_path, capsys):
     assert_error(*run("dip", path, capsys))
 
 
+# Wake from power-down
+
+WAKE_TIME = np.round(np.arange(0, 1600.5) * 0.1e-6, 12)
+WAKE_FALLS = (60e-6, 120e-6)
+WAKE_RISE = 100e-6
+
+
+def wake_current(ramps, finals=(10, 10), overshoot=None):
+    """Return a current that is off from 40 to 60 us and from 100 to 120 us, and ramps to its final value after each fall.
+
+    ramps and finals are in us and uA, one for each wake. overshoot adds a peak of that many uA halfway through
+    the first ramp's length after its end.
+    """
+    first, second = ramps
+    knots = [(0, 10), (40, 10), (40.1, 0), (60, 0), (60 + first, finals[0])]
+    if overshoot is not None:
+        knots += [(60 + 1.5 * first, finals[0] + overshoot), (60 + 2 * first, finals[0])]
+    knots += [(100, finals[0]), (100.1, 0), (120, 0), (120 + second, finals[1]), (160, finals[1])]
+    times, currents = zip(*knots)
+    return np.interp(WAKE_TIME, np.array(times) * 1e-6, np.array(currents) * 1e-6)
+
+
+def wake_signal(high_us, low=0.0, high=1.8):
+    """Return a signal that is high over each (start, end) interval in us, with 0.1 us edges.
+
+    An interval whose end is None stays high to the end of the run.
+    """
+    times, values = [0.0], [low]
+    for start, end in high_us:
+        times += [start, start + 0.1]
+        values += [low, high]
+        if end is not None:
+            times += [end, end + 0.1]
+            values += [high, low]
+    return np.interp(WAKE_TIME, np.array(times) * 1e-6, values, right=values[-1])
+
+
+def wake(tmp_path, capsys, *currents, drop=(), edges=(WAKE_FALLS[0], WAKE_RISE, WAKE_FALLS[1]), **signals):
+    columns = {"time": WAKE_TIME}
+    columns.update({f"iout{number}": current for number, current in enumerate(currents, 1)})
+    for name, value in zip(("t_fall1", "t_rise2", "t_fall2"), edges):
+        columns[name] = np.full(WAKE_TIME.size, value)
+
+    # Release the bypass 5 us after each fall by default, and fire no kick
+    columns["byp"] = wake_signal([(40, 65), (100, 125)])
+    columns["nk"] = np.zeros(WAKE_TIME.size)
+    columns["vdd"] = np.full(WAKE_TIME.size, 1.8)
+    columns.update(signals)
+    columns = {name: values for name, values in columns.items() if name not in drop}
+    path = write_table(tmp_path / "wake.txt", list(columns), *columns.values())
+    return run("wake", path, capsys)
+
+
+def test_wake_known_answer(tmp_path, capsys):
+    current = wake_current((4, 4))
+    code, figures, err = wake(tmp_path, capsys, current, current)
+
+    # Reach 90 % at 3.6 us and stay within 1 % from 3.96 us on a 4 us ramp
+    assert code == 0, err
+    assert figures["wake_us"] == [pytest.approx(3.6, abs=1e-6)]
+    assert figures["wake_settle_us"] == [pytest.approx(3.96, abs=1e-6)]
+    assert figures["wake_kicks"] == [0.0, 0.0]
+    assert figures["wake_release_us"] == [pytest.approx(5.01, abs=1e-6), pytest.approx(5.01, abs=1e-6)]
+
+
+@pytest.mark.parametrize("ramps", [(5, 3), (3, 5)])
+def test_wake_worst_wake(tmp_path, capsys, ramps):
+    current = wake_current(ramps)
+    code, figures, err = wake(tmp_path, capsys, current, current)
+    assert code == 0, err
+    assert figures["wake_us"] == [pytest.approx(4.5, abs=1e-6)]
+    assert figures["wake_settle_us"] == [pytest.approx(4.95, abs=1e-6)]
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_wake_worst_output(tmp_path, capsys, slow_first):
+    slow, fast = wake_current((2, 4)), wake_current((2, 2))
+    columns = (slow, fast) if slow_first else (fast, slow)
+    code, figures, err = wake(tmp_path, capsys, *columns)
+    assert code == 0, err
+    assert figures["wake_us"] == [pytest.approx(3.6, abs=1e-6)]
+    assert figures["wake_settle_us"] == [pytest.approx(3.96, abs=1e-6)]
+
+
+def test_wake_own_final_current(tmp_path, capsys):
+    current = wake_current((4, 4), finals=(8, 12))
+
+    # Judge the first wake against 8 uA at the next rise of pd, not the 12 uA that ends the run
+    code, figures, err = wake(tmp_path, capsys, current)
+    assert code == 0, err
+    assert figures["wake_us"] == [pytest.approx(3.6, abs=1e-6)]
+    assert figures["wake_settle_us"] == [pytest.approx(3.96, abs=1e-6)]
+
+
+def test_wake_overshoot(tmp_path, capsys):
+    current = wake_current((2, 2), overshoot=1)
+
+    # Peak at 11 uA 3 us after the fall and enter the band from above at 3.9 us
+    code, figures, err = wake(tmp_path, capsys, current)
+    assert code == 0, err
+    assert figures["wake_us"] == [pytest.approx(1.8, abs=1e-6)]
+    assert figures["wake_settle_us"] == [pytest.approx(3.9, abs=1e-6)]
+
+
+def test_wake_kicks_and_release(tmp_path, capsys):
+    current = wake_current((4, 4))
+    kick = wake_signal([(5, 6), (61, 62), (63, 64), (121, 122)])
+    byp = wake_signal([(0, 10), (40, 65), (100, 127)])
+
+    # Leave out the power-up kick at 5 us, and time each release from its own fall
+    code, figures, err = wake(tmp_path, capsys, current, nk=kick, byp=byp)
+    assert code == 0, err
+    assert figures["wake_kicks"] == [2.0, 1.0]
+    assert figures["wake_release_us"] == [pytest.approx(5.01, abs=1e-6), pytest.approx(7.01, abs=1e-6)]
+
+
+def test_wake_never_wakes(tmp_path, capsys):
+    current = wake_current((4, 4), finals=(10, 0))
+    code, figures, err = wake(tmp_path, capsys, current)
+    assert_error(code, figures, err)
+    assert "iout1" in err and "under 5 uA" in err
+
+
+def test_wake_output_not_off(tmp_path, capsys):
+    current = np.full(WAKE_TIME.size, 10e-6)
+    code, figures, err = wake(tmp_path, capsys, wake_current((4, 4)), current)
+    assert_error(code, figures, err)
+    assert "iout2" in err and "not turned it off" in err
+
+
+def test_wake_without_release(tmp_path, capsys):
+    current = wake_current((4, 4))
+    code, figures, err = wake(tmp_path, capsys, current, byp=wake_signal([(40, 65), (100, None)]))
+    assert_error(code, figures, err)
+    assert "byp" in err
+
+
+@pytest.mark.parametrize("edges", [(100e-6, 60e-6, 120e-6), (60e-6, 130e-6, 120e-6), (60e-6, 100e-6, 170e-6)])
+def test_wake_edges_out_of_order(tmp_path, capsys, edges):
+    current = wake_current((4, 4))
+    assert_error(*wake(tmp_path, capsys, current, edges=edges))
+
+
+@pytest.mark.parametrize("name", ["t_fall1", "t_rise2", "t_fall2", "byp", "nk", "vdd", "iout1"])
+def test_wake_missing_column(tmp_path, capsys, name):
+    current = wake_current((4, 4))
+    code, figures, err = wake(tmp_path, capsys, current, drop=(name,))
+    assert_error(code, figures, err)
+    assert name.rstrip("1") in err
+
+
+@pytest.mark.parametrize("garble", ["nan", "cut"])
+def test_wake_garbled_table(tmp_path, capsys, garble):
+    current = wake_current((4, 4))
+    wake(tmp_path, capsys, current)
+    path = tmp_path / "wake.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[700].split()
+    lines[700] = " ".join(fields[:1] + ["nan"] + fields[2:]) if garble == "nan" else " ".join(fields[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    assert_error(*run("wake", path, capsys))
+
+
+# Power-down currents
+
+PD_TIME = np.round(np.arange(0, 801) * 10e-6, 12)
+PD_START = 4e-3
+PD_END = 8e-3
+
+
+def pd(tmp_path, capsys, supply, *currents, start=PD_START, end=PD_END, drop=()):
+    columns = {"time": PD_TIME, "isupply": supply}
+    columns.update({f"iout{number}": current for number, current in enumerate(currents, 1)})
+    columns["t_start"] = np.full(PD_TIME.size, start)
+    columns["t_end"] = np.full(PD_TIME.size, end)
+    columns = {name: values for name, values in columns.items() if name not in drop}
+    path = write_table(tmp_path / "pd.txt", list(columns), *columns.values())
+    return run("pd", path, capsys)
+
+
+def running_then(level, running=27e-6):
+    # The running current until pd rises at 40 us, then a decay onto level
+    decay = level + 1e-9 * np.exp(-(PD_TIME - 40e-6) / 100e-6)
+    return np.where(PD_TIME < 40e-6, running, decay)
+
+
+def test_pd_known_answer(tmp_path, capsys):
+    supply = running_then(0.5e-9)
+    code, figures, err = pd(tmp_path, capsys, supply, running_then(0.02e-9, 10e-6), running_then(0.02e-9, 10e-6))
+    assert code == 0, err
+    assert figures["pd_current_na"] == [pytest.approx(0.5, abs=1e-9)]
+    assert figures["pd_output_na"] == [pytest.approx(0.02, abs=1e-9)]
+
+
+@pytest.mark.parametrize("start, end", [(4e-3, 8e-3), (4.005e-3, 6.013e-3)])
+def test_pd_window_average(tmp_path, capsys, start, end):
+    supply = np.interp(PD_TIME, [0, 40e-6, 41e-6, 8e-3], [27e-6, 27e-6, 0.2e-9, 1.0e-9])
+
+    # Average a straight line to its value at the middle of the window, ends interpolated
+    middle = np.interp((start + end) / 2, PD_TIME, supply)
+    code, figures, err = pd(tmp_path, capsys, supply, np.zeros(PD_TIME.size), start=start, end=end)
+    assert code == 0, err
+    assert figures["pd_current_na"] == [pytest.approx(middle * 1e9, abs=1e-9)]
+
+
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_pd_larger_output(tmp_path, capsys, larger_first):
+    small, large = running_then(0.03e-9, 10e-6), -running_then(0.08e-9, 10e-6)
+    columns = (large, small) if larger_first else (small, large)
+
+    # Take the output of larger magnitude, whichever way its current flows
+    code, figures, err = pd(tmp_path, capsys, running_then(0.5e-9), *columns)
+    assert code == 0, err
+    assert figures["pd_output_na"] == [pytest.approx(0.08, abs=1e-9)]
+
+
+def test_pd_supply_keeps_sign(tmp_path, capsys):
+    code, figures, err = pd(tmp_path, capsys, running_then(-0.1e-9), running_then(0.02e-9, 10e-6))
+    assert code == 0, err
+    assert figures["pd_current_na"] == [pytest.approx(-0.1, abs=1e-9)]
+
+
+@pytest.mark.parametrize("start, end", [(4e-3, 9e-3), (-1e-3, 8e-3), (6e-3, 6e-3), (6e-3, 5e-3)])
+def test_pd_window_outside_run(tmp_path, capsys, start, end):
+    supply = running_then(0.5e-9)
+    assert_error(*pd(tmp_path, capsys, supply, supply, start=start, end=end))
+
+
+@pytest.mark.parametrize("name", ["isupply", "iout1", "t_start", "t_end"])
+def test_pd_missing_column(tmp_path, capsys, name):
+    supply = running_then(0.5e-9)
+    code, figures, err = pd(tmp_path, capsys, supply, running_then(0.02e-9, 10e-6), drop=(name,))
+    assert_error(code, figures, err)
+    assert name.rstrip("1") in err
+
+
+@pytest.mark.parametrize("garble", ["nan", "cut"])
+def test_pd_garbled_table(tmp_path, capsys, garble):
+    supply = running_then(0.5e-9)
+    pd(tmp_path, capsys, supply, running_then(0.02e-9, 10e-6))
+    path = tmp_path / "pd.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[600].split()
+    lines[600] = " ".join(fields[:1] + ["nan"] + fields[2:]) if garble == "nan" else " ".join(fields[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    assert_error(*run("pd", path, capsys))
+
+
 # Output floor
 
 def knee(voltage, corner):

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 REFERENCES = {"temp": 27.0, "supply": 1.8, "vout": 1.2}
-KINDS = ("temp", "supply", "vout", "floor", "startup", "dip")
+KINDS = ("temp", "supply", "vout", "floor", "startup", "dip", "wake", "pd")
 REFERENCE_TOLERANCE = 1e-6
 SETTLED_FRACTION = 0.9
 SETTLED_BAND = 0.01
@@ -417,6 +417,92 @@ def dip_figures(table):
     return figures
 
 
+def window(time, values, start, end):
+    """Return the samples from start to end, with the values at both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (time > start) & (time < end)
+    return (np.concatenate(([start], time[inside], [end])),
+            np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)])))
+
+
+def average(time, values, start, end):
+    """Return the time average of values from start to end, by the trapezoid rule."""
+    times, values = window(time, values, start, end)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2 / (end - start))
+
+
+def wake_run(time, current, start, end):
+    """Return the 90 % and 1 % settling times in seconds of one output woken at start.
+
+    The final current is the one at end, the next rise of pd or the end of the run.
+    """
+    times, values = window(time, current, start, end)
+    final = values[-1]
+    if final < MIN_FINAL_CURRENT:
+        raise MeasureError(f"ends at {final * 1e6:.3g} uA, under {MIN_FINAL_CURRENT * 1e6:g} uA")
+
+    # Refuse an output that was not off when pd fell, which has no wake to time
+    if values[0] >= SETTLED_FRACTION * final:
+        raise MeasureError(f"carries {values[0] * 1e6:.3g} uA when pd falls, so power-down had not turned it off")
+
+    return settling_time(times, values, start), band_settling_time(times, values, start)
+
+
+def wake_figures(table):
+    names, currents = table.outputs()
+    time = table.scale
+    first, rise, second = (constant(table, name) for name in ("t_fall1", "t_rise2", "t_fall2"))
+    check_monotonic(time, "time", increasing_only=True)
+    if not time[0] <= first < rise < second < time[-1]:
+        raise MeasureError(
+            f"{table.path}: pd falls at {first:g} s, rises at {rise:g} s and falls at {second:g} s, "
+            "which is not two wakes in order inside the run"
+        )
+    byp, kick, supply = (table.column(name) for name in ("byp", "nk", "vdd"))
+
+    # Judge each wake up to the next rise of pd, or to the end of the run
+    wakes, settles, kicks, releases = [], [], [], []
+    for start, end in ((first, rise), (second, time[-1])):
+        for name, current in zip(names, currents):
+            try:
+                wake, settle = wake_run(time, current, start, end)
+            except MeasureError as error:
+                raise MeasureError(f"{table.path}: wake at {start * 1e6:g} us: {name} {error}") from error
+            wakes.append(wake)
+            settles.append(settle)
+
+        # Count the kicks and time the release of the fast path after this fall alone
+        times, gate = window(time, kick, start, end)
+        kicks.append(count_kicks(gate))
+        _, levels = window(time, byp, start, end)
+        _, supplies = window(time, supply, start, end)
+        try:
+            releases.append(release_time(times, levels, supplies) - start)
+        except MeasureError as error:
+            raise MeasureError(f"{table.path}: wake at {start * 1e6:g} us: {error}") from error
+
+    figures = [("wake_us", max(wakes) * 1e6), ("wake_settle_us", max(settles) * 1e6)]
+    figures += [("wake_kicks", float(count)) for count in kicks]
+    figures += [("wake_release_us", release * 1e6) for release in releases]
+    return figures
+
+
+def pd_figures(table):
+    names, currents = table.outputs()
+    time = table.scale
+    start, end = constant(table, "t_start"), constant(table, "t_end")
+    check_run(time, start)
+    check_run(time, end)
+    if not start < end:
+        raise MeasureError(f"{table.path}: the window from {start:g} s to {end:g} s is empty")
+    supply = table.column("isupply")
+
+    # Average the supply with its sign, and the larger output by magnitude
+    outputs = [abs(average(time, current, start, end)) for current in currents]
+    return [("pd_current_na", average(time, supply, start, end) * 1e9), ("pd_output_na", max(outputs) * 1e9)]
+
+
 def floor_figures(table):
     _, currents = table.outputs()
     return [("floor_v", float(output_floor(table.scale, current))) for current in currents]
@@ -430,6 +516,10 @@ def measure(kind, path):
         return startup_figures(table)
     if kind == "dip":
         return dip_figures(table), []
+    if kind == "wake":
+        return wake_figures(table), []
+    if kind == "pd":
+        return pd_figures(table), []
     if kind == "floor":
         return floor_figures(table), []
     return drift_figures(table, REFERENCES[kind]), []
