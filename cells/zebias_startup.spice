@@ -26,16 +26,19 @@ xmip byp ct vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 
 * collapse detector: in a supply dip the mirror loses its headroom and nd falls to within about 0.2 V
 * of vss while nin stays near its running level, so nin stands above nd by an nfet threshold (0.4 V to
 * 0.95 V in the dip; at most 0.31 V while running, at ss_reslow_cold, where nd's height also adds body
-* effect). xmdn then pulls sx down against a pfet copy of the loop current, and the inverter resets ct
-* beside the kick, so byp is asserted again and the count restarts from the end of the dip. The loop
-* current itself does not sag in a dip (the mirror diode keeps its Vsg), so nd's level against nin is
-* what shows it. Running, sx sits at vdd, and neither the copy nor the inverter carries current.
-* W 0.5 L 20, MPU's bin, valid at ss: 21 nA at -40 C (sf) with its drain pulled low, a sixth of
-* xmdn's pull at 0.5 V
-xmdp sx nd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* W 8 L 0.5: 129 nA at 0.5 V and -40 C (sf), 28 nA at ss; 2.7 pA at the running 0.31 V with nd's body
-* effect (ss_reslow_cold), four decades under the copy
-xmdn sx nin nd vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* effect). xmdn then pulls sx down against a weak pull-up, and the inverter resets ct beside the kick,
+* so byp is asserted again and the count restarts from the end of the dip. The loop current itself does
+* not sag in a dip (the mirror diode keeps its Vsg), so nd's level against nin is what shows it.
+* Running, sx sits at vdd, and neither the pull-up nor the inverter carries current.
+* Pull-up gated by nin, so it weakens in the dip as vdd falls and nin rises: 0.33 nA at ss_cold while
+* running, ample against xmdn's picoamps. Nothing of the detector may load nd towards vss, because the
+* mirror turns that into supply ripple on the outputs (a gate of W 0.5 L 20 on nd and an xmdn of W 8 raised
+* the ripple at 1 MHz at ss_cold by 2.5 %); the gate on nin, whose channel sits at vdd, lowers it instead
+* (0.959 against 0.981 %/V without the detector, schematic start-up).
+xmdp sx nin vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W 2 L 0.5: 26 nA at 0.5 V and -40 C (sf); 1.8 pA at the running 0.31 V with nd's body effect
+* (ss_reslow_cold)
+xmdn sx nin nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * inverter and reset of the same small size as the timer's reset
 xmdin sxb sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdip sxb sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -27,8 +27,8 @@ SIZES = {
     "mtr": {"w": 0.42, "l": 1.0},
     "ctm": {"w": 8.5, "l": 8.5},
     "release": {"w": 0.42, "l": 1.0},  # both devices of the release inverter
-    "mdp": {"w": 0.5, "l": 20.0},
-    "mdn": {"w": 8.0, "l": 0.5, "fingers": 2},
+    "mdp": {"w": 0.5, "l": 10.0},
+    "mdn": {"w": 2.0, "l": 0.5, "fingers": 2},
     "detector": {"w": 0.42, "l": 1.0},  # both devices of the detector's inverter
     "mdr": {"w": 0.42, "l": 1.0},
     "string": {"w": 0.35, "l": 26.1, "segments": 30, "tap": 1},  # l of one segment
@@ -71,6 +71,7 @@ ENDCAP = 200
 PAD_REACH = GATE_CUT_GAP + LICON + 80
 DEVICE_GAP = 800
 MARGIN = 500
+COPY_REACH = 20000  # MDP drain kept where a gate of L 20 um put it
 ROW_Y = 1500          # bottom device row, above the substrate tap rail
 TAP_HEIGHT = 410
 RES_HEAD = 2080       # poly head beyond the body; it holds the 2.0 um contact
@@ -744,11 +745,12 @@ def draw_startup(layout):
                            nm(release["l"]), 1, "bottom")
 
     # Place the detector's pfet in the release row straight over its nfet, and the copy MDP in a fourth row
-    # above the upper tap
+    # above the upper tap, its drain at the right where sx rises
     inverter_p = transistor(canvas, pair["box"].left, release_y, nm(detector["w"]), nm(detector["l"]), 1, "bottom")
     crown_y = release_p["box"].top + ENDCAP + 800
     crown = tap_rail(canvas, MARGIN, cell_right, crown_y, "nsdm")
-    copier = transistor(canvas, MARGIN, crown.top + 400 + PAD_REACH, nm(copy["w"]), nm(copy["l"]), 1, "bottom")
+    copier = transistor(canvas, MARGIN + COPY_REACH - nm(copy["l"]), crown.top + 400 + PAD_REACH, nm(copy["w"]),
+                        nm(copy["l"]), 1, "bottom")
     for device in (pmos, charger, release_p, inverter_p, copier):
         implant(canvas, "psdm", [device["box"]])
     canvas.rect("nwell", MARGIN - 400, pmos_y - PAD_REACH - 400, cell_right + 400, copier["box"].top + 400)
@@ -821,7 +823,9 @@ def draw_startup(layout):
     sx_x, sxb_x = snap(sx_pad.center().x), snap(sxb_column.center().x)
     sx_y = snap(sx_pad.top) + 550
     sxb_y = sx_y + TRACK_PITCH
-    join(canvas, snap(middle.center().x), sx_x, sx_y)
+    middle_x = snap(middle.center().x)
+    canvas.rect("met1", middle_x - WIRE // 2, middle.bottom, middle_x + WIRE // 2, sx_y + WIRE // 2)
+    join(canvas, middle_x, sx_x, sx_y)
     sxb_gate_x = snap(sxb_pad.center().x)
     join(canvas, sxb_x, sxb_gate_x, sxb_y)
     canvas.rect("met1", sxb_gate_x - WIRE // 2, sxb_pad.bottom, sxb_gate_x + WIRE // 2, sxb_y + WIRE // 2)
