@@ -50,10 +50,10 @@ xcap vss pd vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58
 xpin pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpip pd_n pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* power-down: nd to vdd parks the mirror, and the kick, the timer and the detector are held reset.
-* L 0.5 keeps the pull-up's leakage into nd under a nanoamp while running at 85 C.
+* power-down: nd to vdd parks the mirror, and the kick and the timer are held reset. The detector
+* needs no clamp, because nin falls to vss and its pull-up then holds sx at vdd. L 0.5 keeps the
+* nd pull-up's leakage under a nanoamp while running at 85 C.
 xmpp nd pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkc nk pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtp ct pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdc sx pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends zebias_startup
