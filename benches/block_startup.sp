@@ -20,21 +20,23 @@ idiode ndr 0 6.6u
 vninr ninr 0 pwl(0 0 2u 0 2.1u 0.7)
 xtimer vdd ninr ndr bypr 0 zebias_startup
 
-* collapse re-arm, a third copy: the same diode and nin at 0.7 V from the start, so it runs released;
-* from 20 us to 25 us a switch pulls nd to vss as a supply dip does, which must assert byp again and
-* restart the count from the end of the collapse
-xmpc ndc ndc vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=3
+* collapse re-arm, a third copy: the same diode and nin at 0.7 V from the start, so it runs released.
+* From 20 us to 25 us its own supply dips to 1.2 V and a switch pulls nd to vss, as the core does in a
+* supply dip, which must assert byp again and restart the count from the end of the dip
+vsupc vsrcc 0 pwl(0 {vdd} 20u {vdd} 20.1u 1.2 25u 1.2 25.1u {vdd})
+rsupc vsrcc vddc 1
+xmpc ndc ndc vddc vddc sky130_fd_pr__pfet_01v8 w=150 l=3
 idc ndc 0 6.6u
 xmcs ndc ncol 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
 vcol ncol 0 pwl(0 0 20u 0 20.1u {vdd} 25u {vdd} 25.1u 0)
 vninc ninc 0 0.7
-xcollapse vdd ninc ndc bypc 0 zebias_startup
+xcollapse vddc ninc ndc bypc 0 zebias_startup
 
 .options method=gear
 
 .control
 set num_threads=1
-save i(vmd) v(bypr) v(bypc) v(vdd)
+save i(vmd) v(bypr) v(bypc) v(vdd) v(vddc)
 
 * take nin at 0 V, then at 0.65 V
 dc vnin 0 0.65 0.65
@@ -59,8 +61,8 @@ else
 end
 
 * time the second release from the end of the collapse, after byp has risen again during it
-meas tran t_rearm when v(bypc)='0.9*v(vdd)' rise=1
-meas tran t_rerelease when v(bypc)='0.9*v(vdd)' fall=last
+meas tran t_rearm when v(bypc)='0.9*v(vddc)' rise=1
+meas tran t_rerelease when v(bypc)='0.9*v(vddc)' fall=last
 if t_rearm > 20u and t_rearm < 25.1u and t_rerelease > 25.1u
   let rearm_delay_us = (t_rerelease - 25.1u)*1e6
   print rearm_delay_us
