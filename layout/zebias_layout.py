@@ -28,7 +28,7 @@ SIZES = {
     "ctm": {"w": 8.5, "l": 8.5},
     "release": {"w": 0.42, "l": 1.0},  # both devices of the release inverter
     "mdp": {"w": 0.5, "l": 10.0},
-    "mdn": {"w": 2.0, "l": 0.5, "fingers": 2},
+    "mdn": {"w": 2.0, "l": 0.5},
     "detector": {"w": 0.42, "l": 1.0},  # both devices of the detector's inverter
     "mdr": {"w": 0.42, "l": 1.0},
     "string": {"w": 0.35, "l": 26.1, "segments": 30, "tap": 1},  # l of one segment
@@ -71,7 +71,6 @@ ENDCAP = 200
 PAD_REACH = GATE_CUT_GAP + LICON + 80
 DEVICE_GAP = 800
 MARGIN = 500
-COPY_REACH = 20000  # MDP drain kept where a gate of L 20 um put it
 ROW_Y = 1500          # bottom device row, above the substrate tap rail
 TAP_HEIGHT = 410
 RES_HEAD = 2080       # poly head beyond the body; it holds the 2.0 um contact
@@ -706,7 +705,7 @@ def draw_core(layout):
 def draw_startup(layout):
     canvas = Canvas(layout, "zebias_startup")
     pull_up, sense, kick, timer, reset, release = (SIZES[name] for name in ("mpu", "msn", "mk", "mtc", "mtr", "release"))
-    copy, pull, detector = SIZES["mdp"], SIZES["mdn"], SIZES["detector"]
+    mdp, pull, detector = SIZES["mdp"], SIZES["mdn"], SIZES["detector"]
     if detector != SIZES["mdr"]:
         raise ValueError("MDIN and MDR share one diffusion, so they must be of one size")
 
@@ -722,11 +721,14 @@ def draw_startup(layout):
     track_y = row_top + 800
     tracks_top = track_y + (len(order) - 1) * TRACK_PITCH + WIRE
 
-    # Place the detector's nfets beyond the row, under the tracks: MDN as two fingers with sx in the middle,
-    # then MDIN and MDR on one shared vss column
-    puller = transistor(canvas, x, ROW_Y, share(pull["w"], pull["fingers"], "MDN finger width"), nm(pull["l"]),
-                        pull["fingers"])
-    pair = transistor(canvas, puller["box"].right + DEVICE_GAP, ROW_Y, nm(detector["w"]), nm(detector["l"]), 2)
+    # Place the detector's nfets beyond the row, under the tracks: MDN as one finger with nd at the left, then
+    # room for the nin riser to MDP's gate, then MDIN and MDR on one shared vss column
+    puller = transistor(canvas, x, ROW_Y, nm(pull["w"]), nm(pull["l"]))
+    verticals = {"ct": 12200, "nd": 13000, "byp": 13800}
+    nin_x = puller["box"].right + DEVICE_GAP
+    if nin_x - verticals["byp"] < WIRE + 140:
+        raise ValueError("the nin riser to MDP would touch the byp riser; move MDN to the right")
+    pair = transistor(canvas, nin_x + DEVICE_GAP, ROW_Y, nm(detector["w"]), nm(detector["l"]), 2)
     implant(canvas, "nsdm", [puller["box"], pair["box"]])
 
     # Place the pull-up, the timer source and the release pfet in the lower three rows of one n-well, with a
@@ -739,25 +741,24 @@ def draw_startup(layout):
     supply = tap_rail(canvas, MARGIN, cell_right, tap_y, "nsdm")
     source_y = supply.top + 400 + PAD_REACH
     charger = transistor(canvas, MARGIN, source_y, nm(timer["w"]), nm(timer["l"]), 1, "bottom")
-    verticals = {"ct": 12200, "nd": 13000, "byp": 13800}
     release_y = charger["box"].top + 1200
     release_p = transistor(canvas, verticals["ct"] - SD_END - nm(release["l"]) // 2, release_y, nm(release["w"]),
                            nm(release["l"]), 1, "bottom")
 
-    # Place the detector's pfet in the release row straight over its nfet, and the copy MDP in a fourth row
-    # above the upper tap, its drain at the right where sx rises
+    # Place the detector's pfet in the release row straight over its nfet, and its pull-up MDP in a fourth row
+    # above the upper tap, with the drain straight over the sx riser
     inverter_p = transistor(canvas, pair["box"].left, release_y, nm(detector["w"]), nm(detector["l"]), 1, "bottom")
     crown_y = release_p["box"].top + ENDCAP + 800
     crown = tap_rail(canvas, MARGIN, cell_right, crown_y, "nsdm")
-    copier = transistor(canvas, MARGIN + COPY_REACH - nm(copy["l"]), crown.top + 400 + PAD_REACH, nm(copy["w"]),
-                        nm(copy["l"]), 1, "bottom")
-    for device in (pmos, charger, release_p, inverter_p, copier):
+    mdp_x = snap(pair["gates"][0].center().x) - SD_END - nm(mdp["l"]) - CUT_TO_GATE - LICON // 2
+    sx_pull_up = transistor(canvas, mdp_x, crown.top + 400 + PAD_REACH, nm(mdp["w"]), nm(mdp["l"]), 1, "bottom")
+    for device in (pmos, charger, release_p, inverter_p, sx_pull_up):
         implant(canvas, "psdm", [device["box"]])
-    canvas.rect("nwell", MARGIN - 400, pmos_y - PAD_REACH - 400, cell_right + 400, copier["box"].top + 400)
+    canvas.rect("nwell", MARGIN - 400, pmos_y - PAD_REACH - 400, cell_right + 400, sx_pull_up["box"].top + 400)
 
     # Stop the tracks in steps, so that ct, nd and byp can rise to the upper rows on met2 past the ends of
     # the tracks above them
-    ends = {"nin": snap(puller["gates"][-1].center().x) + 300, "nk": snap(pmos["columns"][1].center().x) + 300, "byp": cell_right,
+    ends = {"nin": nin_x + WIRE // 2, "nk": snap(pmos["columns"][1].center().x) + 300, "byp": cell_right,
             "nd": verticals["nd"] + WIRE // 2, "ct": verticals["ct"] + WIRE // 2}
     track = tracks(canvas, order, MARGIN, ends, track_y)
     rail = tap_rail(canvas, MARGIN, cell_right, 0, "psdm")
@@ -807,58 +808,63 @@ def draw_startup(layout):
     via1(canvas, snap(drain.center().x), drain_y)
     climb(canvas, source, crown)
 
-    # Wire MDN: nin on its gates, and nd on both outer columns, joined on met1 under the byp riser
-    near, middle, far = puller["columns"]
-    for pad in puller["gates"]:
-        riser(canvas, pad, track["nin"])
-    riser(canvas, near, track["nd"])
-    nd_x, nd_y = snap(far.center().x), snap(track["nd"].center().y)
-    canvas.rect("met1", near.left, track["nd"].bottom, far.right, track["nd"].top)
-    canvas.rect("met1", far.left, far.bottom, far.right, track["nd"].top)
-    via1(canvas, nd_x, nd_y)
+    # Wire MDN: nin on its gate, and nd on its left column alone
+    nd_column, sx_column = puller["columns"]
+    riser(canvas, puller["gates"][0], track["nin"])
+    riser(canvas, nd_column, track["nd"])
 
-    # Join sx and sxb over the pair on met2, under the nin track
+    # Join sx and sxb over the pair on met2, under the nin track, with sxb run on past MDR to its own riser
     sxb_column, vss_column, ct_column = pair["columns"]
     sx_pad, sxb_pad = pair["gates"]
     sx_x, sxb_x = snap(sx_pad.center().x), snap(sxb_column.center().x)
     sx_y = snap(sx_pad.top) + 550
     sxb_y = sx_y + TRACK_PITCH
-    middle_x = snap(middle.center().x)
-    canvas.rect("met1", middle_x - WIRE // 2, middle.bottom, middle_x + WIRE // 2, sx_y + WIRE // 2)
-    join(canvas, middle_x, sx_x, sx_y)
+    sx_column_x = snap(sx_column.center().x)
+    canvas.rect("met1", sx_column_x - WIRE // 2, sx_column.bottom, sx_column_x + WIRE // 2, sx_y + WIRE // 2)
+    join(canvas, sx_column_x, sx_x, sx_y)
     sxb_gate_x = snap(sxb_pad.center().x)
-    join(canvas, sxb_x, sxb_gate_x, sxb_y)
+    ct_x = snap(ct_column.center().x)
+    sxb_riser_x = ct_x + TRACK_PITCH
+    canvas.rect("met1", sxb_x - WIRE // 2, sxb_column.bottom, sxb_x + WIRE // 2, sxb_y + WIRE // 2)
     canvas.rect("met1", sxb_gate_x - WIRE // 2, sxb_pad.bottom, sxb_gate_x + WIRE // 2, sxb_y + WIRE // 2)
+    line(canvas, sxb_x, sxb_riser_x, sxb_y)
+    for x in (sxb_x, sxb_gate_x, sxb_riser_x):
+        via1(canvas, x, sxb_y)
     drop(canvas, vss_column, rail)
 
     # Take MDR's drain over to ct on met1 under the byp riser
-    ct_x = snap(ct_column.center().x)
     canvas.rect("met1", verticals["ct"] - WIRE // 2, track["ct"].bottom, ct_x + WIRE // 2, track["ct"].top)
     canvas.rect("met1", ct_x - WIRE // 2, ct_column.bottom, ct_x + WIRE // 2, track["ct"].top)
     via1(canvas, verticals["ct"], snap(track["ct"].center().y))
 
-    # Raise sx and sxb on met1 past the tracks, then on met2 to the detector's pfets
+    # Raise sx and sxb on met1 past the tracks, then on met2 to the detector's pfets. The sxb riser stands
+    # beyond MDR, and MDIP takes vdd on its left column, to keep sxb away from sx. Their coupling holds sx at
+    # the inverter's trip and slows the re-arm at ss_cold.
     lift_y = track["byp"].top + 330
-    canvas.rect("met1", sx_x - WIRE // 2, sx_pad.bottom, sx_x + WIRE // 2, lift_y + WIRE // 2)
-    canvas.rect("met1", sxb_x - WIRE // 2, sxb_column.bottom, sxb_x + WIRE // 2, lift_y + WIRE // 2)
-    via1(canvas, sx_x, lift_y)
-    via1(canvas, sxb_x, lift_y)
-    output_y = snap(inverter_p["columns"][0].center().y)
-    sxb_lift = canvas.rect("met2", sxb_x - WIRE // 2, lift_y - WIRE // 2, sxb_x + WIRE // 2, output_y + WIRE // 2)
-    via1(canvas, sxb_x, output_y)
+    for x, bottom in ((sx_x, sx_pad.bottom), (sxb_riser_x, sxb_y - WIRE // 2)):
+        canvas.rect("met1", x - WIRE // 2, bottom, x + WIRE // 2, lift_y + WIRE // 2)
+        via1(canvas, x, lift_y)
+    supply_column, output_column = inverter_p["columns"]
+    output_x, output_y = snap(output_column.center().x), snap(output_column.center().y)
+    sxb_lift = canvas.rect("met2", sxb_riser_x - WIRE // 2, lift_y - WIRE // 2, sxb_riser_x + WIRE // 2,
+                           output_y + WIRE // 2)
+    canvas.rect("met2", output_x - WIRE // 2, output_y - WIRE // 2, sxb_riser_x + WIRE // 2, output_y + WIRE // 2)
+    via1(canvas, output_x, output_y)
     via1(canvas, sx_x, snap(inverter_p["gates"][0].center().y))
-    climb(canvas, inverter_p["columns"][1], crown)
+    climb(canvas, supply_column, crown)
 
-    # Wire MDP: source down to the upper tap, gate to nd, drain across to sx
-    source, drain = copier["columns"]
+    # Wire MDP: gate to nin, source down to the upper tap, drain to the top of the sx riser
+    source, drain = sx_pull_up["columns"]
+    gate_y = snap(sx_pull_up["gates"][0].center().y)
+    canvas.rect("met1", nin_x - WIRE // 2, track["nin"].bottom, nin_x + WIRE // 2, lift_y + WIRE // 2)
+    via1(canvas, nin_x, snap(track["nin"].center().y))
+    via1(canvas, nin_x, lift_y)
+    canvas.rect("met2", nin_x - WIRE // 2, lift_y - WIRE // 2, nin_x + WIRE // 2, gate_y + WIRE // 2)
+    via1(canvas, nin_x, gate_y)
     drop(canvas, source, crown)
-    gate_y = snap(copier["gates"][0].center().y)
-    canvas.rect("met2", nd_x - WIRE // 2, nd_y - WIRE // 2, nd_x + WIRE // 2, gate_y + WIRE // 2)
-    via1(canvas, nd_x, gate_y)
-    drain_x, drain_y = snap(drain.center().x), snap(drain.center().y)
+    drain_y = snap(drain.center().y)
     sx_lift = canvas.rect("met2", sx_x - WIRE // 2, lift_y - WIRE // 2, sx_x + WIRE // 2, drain_y + WIRE // 2)
-    canvas.rect("met2", sx_x - WIRE // 2, drain_y - WIRE // 2, drain_x + WIRE // 2, drain_y + WIRE // 2)
-    via1(canvas, drain_x, drain_y)
+    via1(canvas, sx_x, drain_y)
 
     # Draw the timer capacitor over the NMOS row, its bottom plate tied to the vss rail beside it
     side = nm(SIZES["ctm"]["w"])

@@ -297,15 +297,17 @@ in netgen LVS (the signoff run of `signoff/zebias_layout.toml`).
   one n-well with an n-tap ring on vdd and a tap strip between the rows.
 - zebias_startup: the sense, the kick, the timer's reset and the release
   inverter's nfet in one NMOS row, followed by the collapse detector's
-  nfets: MDN as two fingers of W 4 um under the tracks, and MDIN and MDR on
-  one shared vss column. The weak pull-up, the timer's source and the
-  release pfet lie above the tracks in three rows of one n-well, with a vdd
-  tap over the pull-up and another over the release pfet, and ct, nd and
-  byp rise to them on met2 past the stepped ends of the tracks. MDIP shares
-  the release row, straight over MDIN, and the copy MDP has a fourth row
-  above the upper tap. sx and sxb cross the tracks on met1 and rise to the
-  detector's pfets on met2, and nd and ct pass under the byp riser on met1.
-  The timer's 8.5 um MIM lies over the NMOS row.
+  nfets: MDN as one finger under the tracks, with nd on its left column
+  alone, and MDIN and MDR on one shared vss column. The weak pull-up, the
+  timer's source and the release pfet lie above the tracks in three rows of
+  one n-well, with a vdd tap over the pull-up and another over the release
+  pfet, and ct, nd and byp rise to them on met2 past the stepped ends of
+  the tracks. MDIP shares the release row over MDIN, and the detector's
+  pull-up MDP has a fourth row above the upper tap, its drain over the sx
+  riser. nin, sx and sxb cross the tracks on met1 and rise on met2 to the
+  pfets, and sxb rises beyond MDR, well clear of sx, because their coupling
+  holds sx at the inverter's trip and delays the re-arm. ct passes under
+  the byp riser on met1. The timer's 8.5 um MIM lies over the NMOS row.
 - zebias_filter: the string's 30 equal res_high_po segments with a shorted
   dummy at each side, RF beside them, and CF as a 2 x 2 array of
   cap_mim_m3_1 units on one bottom plate. The fast path lies over the top
