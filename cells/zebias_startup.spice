@@ -30,12 +30,14 @@ xmip byp ct vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 
 * so byp is asserted again and the count restarts from the end of the dip. The loop current itself does
 * not sag in a dip (the mirror diode keeps its Vsg), so nd's level against nin is what shows it.
 * Running, sx sits at vdd, and neither the pull-up nor the inverter carries current.
-* Pull-up gated by nin, so it weakens in the dip as vdd falls and nin rises: 0.33 nA at ss_cold while
-* running, ample against xmdn's picoamps. Nothing of the detector may load nd towards vss, because the
-* mirror turns that into supply ripple on the outputs (a gate of W 0.5 L 20 on nd and an xmdn of W 8 raised
-* the ripple at 1 MHz at ss_cold by 2.5 %); the gate on nin, whose channel sits at vdd, lowers it instead
-* (0.959 against 0.981 %/V without the detector, schematic start-up).
-xmdp sx nin vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Pull-up gated by nin, so it weakens in the dip as vdd falls and nin rises, and low-threshold, so it
+* still holds sx at vdd at -40 C: 79 nA at ss_cold while running, under 1 nA at 1.2 V with nin at 0.6 V
+* (a standard pfet carries 0.33 nA running at ss_cold, where it released byp 9.3 us after a collapse).
+* Nothing of the detector may load nd towards vss, because the mirror turns that into supply ripple on
+* the outputs (a gate of W 0.5 L 20 on nd and an xmdn of W 8 raised the ripple at 1 MHz at ss_cold by
+* 2.5 %); the gate on nin, whose channel sits at vdd, lowers it instead (0.911 against 0.981 %/V without
+* the detector, schematic start-up).
+xmdp sx nin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * W 2 L 0.5: 26 nA at 0.5 V and -40 C (sf); 1.8 pA at the running 0.31 V with nd's body effect
 * (ss_reslow_cold)
 xmdn sx nin nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -50,7 +50,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "capm": (89, 44), "lvtn": (125, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
 }
 TEXT, PIN = 5, 16
 
@@ -68,6 +68,7 @@ SD_INNER = 570        # diffusion between two gates
 CUT_TO_GATE = 200
 GATE_CUT_GAP = 300    # gate contact row to the diffusion
 ENDCAP = 200
+LVTN_MARGIN = 180
 PAD_REACH = GATE_CUT_GAP + LICON + 80
 DEVICE_GAP = 800
 MARGIN = 500
@@ -754,6 +755,10 @@ def draw_startup(layout):
     sx_pull_up = transistor(canvas, mdp_x, crown.top + 400 + PAD_REACH, nm(mdp["w"]), nm(mdp["l"]), 1, "bottom")
     for device in (pmos, charger, release_p, inverter_p, sx_pull_up):
         implant(canvas, "psdm", [device["box"]])
+
+    # Mark MDP low-threshold, since a standard pfet gated by nin barely conducts at -40 C
+    marker = sx_pull_up["box"].enlarged(LVTN_MARGIN, LVTN_MARGIN)
+    canvas.rect("lvtn", marker.left, marker.bottom, marker.right, marker.top)
     canvas.rect("nwell", MARGIN - 400, pmos_y - PAD_REACH - 400, cell_right + 400, sx_pull_up["box"].top + 400)
 
     # Stop the tracks in steps, so that ct, nd and byp can rise to the upper rows on met2 past the ends of
