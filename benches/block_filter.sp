@@ -8,7 +8,7 @@ vnb nb 0 0.65
 vs nsrc 0 pwl(0 0.65 {tstep} 0.65 {tstep + 100n} 1.35)
 rs nsrc S 1k
 vdd vdd 0 {vdd}
-xdut S nb ng 0 vdd 0 zebias_filter
+xdut S nb ng 0 0 vdd 0 zebias_filter
 
 * step time, carried as a voltage
 vt0 nt0 0 {tstep}
@@ -19,7 +19,7 @@ vcas ncas 0 1.0
 xsinks out out ng ncas 0 zebias_sinks
 
 * fast path, a second copy with byp held at the supply from the start and its own sinks
-xfast Sf nb ngf vdd vdd 0 zebias_filter
+xfast Sf nb ngf vdd 0 vdd 0 zebias_filter
 rsf nsrc Sf 1k
 xsinksf out out ngf ncas 0 zebias_sinks
 

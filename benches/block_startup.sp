@@ -11,14 +11,14 @@ vmd nhold nd 0
 
 * sense input, set by the sweep
 vnin nin 0 0
-xdut vdd nin nd byp 0 zebias_startup
+xdut vdd nin nd byp 0 0 zebias_startup
 
 * release timer, a second copy: the mirror diode on nd carries a fixed 6.6 uA, and nin steps from 0 V to
 * 0.7 V at 2 us, which ends the kick
 xmpd ndr ndr vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=3
 idiode ndr 0 6.6u
 vninr ninr 0 pwl(0 0 2u 0 2.1u 0.7)
-xtimer vdd ninr ndr bypr 0 zebias_startup
+xtimer vdd ninr ndr bypr 0 0 zebias_startup
 
 * collapse re-arm, a third copy: the same diode and nin at 0.7 V from the start, so it runs released;
 * from 20 us to 25 us a switch pulls nd to vss as a supply dip does, which must assert byp again and
@@ -28,7 +28,7 @@ idc ndc 0 6.6u
 xmcs ndc ncol 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
 vcol ncol 0 pwl(0 0 20u 0 20.1u {vdd} 25u {vdd} 25.1u 0)
 vninc ninc 0 0.7
-xcollapse vdd ninc ndc bypc 0 zebias_startup
+xcollapse vdd ninc ndc bypc 0 0 zebias_startup
 
 .options method=gear
 

@@ -23,11 +23,12 @@ cw_nin nin vss 33f      $ the nin bus and the met3 jog down to the start-up
 cw_S S vss 49f          $ the longest bus, from the filter's head to the mirror
 cw_ncas ncas vss 42f    $ the ncas bus from the sinks to the mirror
 cw_nb nb vss 35f        $ the nb bus from the filter's head to the core, crossing the filter on met2
-cw_ng ng vss 726f       $ the met4 riser from the filter to the sinks, and the CF top plates beyond their MIM devices
+cw_ng ng vss 728f       $ the met4 riser from the filter to the sinks, and the CF top plates beyond their MIM devices
 cw_byp byp vss 11f      $ the byp strap down the right edge from the start-up to the filter
 cw_iout1 iout1 vss 19f  $ the out1 bus and its pin; about 12 fF of it couples to iout2
 cw_iout2 iout2 vss 24f  $ the out2 bus, its jog and its pin
 cw_trim0 trim0 vss 11f  $ the trim0 pin and its met4 strap over MD to the core's pad
 cw_trim1 trim1 vss 16f  $ the trim1 pin and its met4 strap
 cw_trim2 trim2 vss 19f  $ the trim2 pin and its met4 strap
+cw_pd pd vss 40f        $ the pd pin and its met4 strap beside CF to the filter and the start-up; about 9 fF of it couples to ng
 .ends zebias

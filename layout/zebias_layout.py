@@ -17,9 +17,9 @@ SIZES = {
     "r1": {"w": 1.695, "l": 50.0, "segments": 4},  # the fixed part, from the lowest tap to nb
     "trim": {"w": 6.38, "l": 12.5, "units": 7},
     "switch": {"w": 4.0, "l": 0.15},
-    "keeper": {"w": 0.42, "l": 8.0},
+    "keeper": {"w": 0.42, "l": 8.0},  # the keeper, ramp capacitor and inverter of each trim pin and of pd
     "trim_cap": {"w": 3.0, "l": 3.0},
-    "inverter": {"wn": 0.42, "wp": 0.84, "l": 0.15},
+    "inverter": {"wn": 0.42, "wp": 0.84, "l": 0.5},
     "mpu": {"w": 0.5, "l": 20.0},
     "msn": {"w": 2.0, "l": 1.0},
     "mk": {"w": 1.0, "l": 1.0},
@@ -31,10 +31,13 @@ SIZES = {
     "mdn": {"w": 8.0, "l": 0.5, "fingers": 2},
     "detector": {"w": 0.42, "l": 1.0},  # both devices of the detector's inverter
     "mdr": {"w": 0.42, "l": 1.0},
+    "clamp": {"w": 0.42, "l": 1.0},  # the kick, timer and detector clamps of power-down
+    "mpp": {"w": 1.0, "l": 0.5},
     "string": {"w": 0.35, "l": 26.1, "segments": 30, "tap": 1},  # l of one segment
     "msw": {"w": 2.0, "l": 0.15},
     "mf": {"w": 1.0, "l": 3.0},
     "mb_filter": {"w": 10.0, "l": 0.15},  # drawn as two fingers
+    "mgc": {"w": 1.0, "l": 1.0},
     "rf": {"w": 0.35, "l": 700.0, "segments": 20},
     "cf": {"w": 27.0, "l": 27.0, "array": 2},  # array x array equal units
     "ms": {"w": 47.0, "l": 6.0, "units": 4},  # each of MS1 and MS2; the row dummies are one unit
@@ -273,6 +276,10 @@ def via1(canvas, x, y):
     canvas.rect("via1", x - VIA1 // 2, y - VIA1 // 2, x - VIA1 // 2 + VIA1, y - VIA1 // 2 + VIA1)
 
 
+def via2_at(canvas, x, y):
+    canvas.rect("via2", x - VIA2 // 2, y - VIA2 // 2, x - VIA2 // 2 + VIA2, y - VIA2 // 2 + VIA2)
+
+
 def tracks(canvas, nets, x0, x1, y):
     """Horizontal met2 tracks, the first at y, each to x1 or to its own end where x1 maps nets to ends."""
     return {net: canvas.rect("met2", x0, y + index * TRACK_PITCH, x1[net] if isinstance(x1, dict) else x1,
@@ -327,6 +334,19 @@ def climb(canvas, box, rail):
     """A met1 strip from a column or pad up to a met1 rail."""
     x = snap(box.center().x)
     canvas.rect("met1", x - WIRE // 2, box.bottom, x + WIRE // 2, rail.top)
+
+
+def bridge(canvas, x, y0, y1, over):
+    """A met2 line at x from a via1 at y0 up to one at y1, which passes the met2 line at height over on met3."""
+    low, high = over - 500, over + 500
+    canvas.rect("met2", x - WIRE // 2, y0 - WIRE // 2, x + WIRE // 2, low + VIA2 // 2 + 85)
+    canvas.rect("met2", x - WIRE // 2, high - VIA2 // 2 - 85, x + WIRE // 2, y1 + WIRE // 2)
+    canvas.rect("met3", x - 200, low - VIA2 // 2 - 65, x + 200, high + VIA2 // 2 + 65)
+    for y in (low, high):
+        via2_at(canvas, x, y)
+    for y in (y0, y1):
+        via1(canvas, x, y)
+    return db.Box(x - WIRE // 2, y0 - WIRE // 2, x + WIRE // 2, low)
 
 
 def stack(canvas, x, y, top_metal):
@@ -535,9 +555,6 @@ def draw_core(layout):
     for level, start, first, finish, second in joins:
         join(canvas, snap(start["columns"][first].center().x), snap(finish["columns"][second].center().x), levels[level])
 
-    # Drop nsel to its track
-    riser(canvas, last["columns"][1], track["nsel"])
-
     # Take nin down to its track
     nin_y = levels["mux"] + 150
     nin_strap = canvas.rect("met1", nin_x - WIRE // 2, nin_y - WIRE // 2, pairs[3]["columns"][0].right, nin_y + WIRE // 2)
@@ -568,12 +585,13 @@ def draw_core(layout):
     edge_column = SD_END - CUT_TO_GATE - LICON // 2
     inverters, keepers, caps = {}, {}, {}
     inverters[0] = pair(pairs[3]["box"].right + 270)
-    keepers[0] = keeper_at(inverters[0][0]["box"].left + middle_column + edge_column - 2 * SD_END - keeper_l)
-    caps[0] = cap_at(keepers[0]["box"].right + 500)
+    source_column = inverters[0][0]["columns"][1].center().x - inverters[0][0]["box"].left
+    keepers[0] = keeper_at(inverters[0][0]["box"].left + source_column + edge_column - 2 * SD_END - keeper_l)
+    caps[0] = cap_at(keepers[0]["box"].right + 700)
     inverters[1] = pair(upper["box"].right + 490)
-    keepers[1] = keeper_at(inverters[1][0]["box"].left + middle_column - edge_column)
+    keepers[1] = keeper_at(inverters[1][0]["box"].left + source_column - edge_column)
     caps[1] = cap_at(keepers[1]["box"].right + 300)
-    inverters[2] = pair(caps[1]["box"].right - edge_column - middle_column)
+    inverters[2] = pair(caps[1]["box"].right - edge_column - source_column)
     keepers[2] = keeper_at(caps[1]["box"].right + 300)
     caps[2] = cap_at(nsel_x + 670)
     implant(canvas, "nsdm", [device["box"] for device in list(keepers.values()) + list(caps.values())])
@@ -594,7 +612,7 @@ def draw_core(layout):
     strip_y = track["vss"].bottom - 50
     strips = [
         tap_strip(canvas, db.Box(nin_x + 600, strip_y, nsel_x - 530, strip_y + TAP_HEIGHT), "psdm"),
-        tap_strip(canvas, db.Box(nsel_x + 570, strip_y, pairs[0]["box"].right - 300, strip_y + TAP_HEIGHT), "psdm"),
+        tap_strip(canvas, db.Box(nsel_x + 700, strip_y, pairs[0]["box"].right - 300, strip_y + TAP_HEIGHT), "psdm"),
     ]
     for strip in strips:
         canvas.cuts("via1", db.Box(strip.left + 200, track["vss"].bottom + 85, strip.right - 200, track["vss"].top - 85),
@@ -607,8 +625,9 @@ def draw_core(layout):
     for column in vss_columns:
         drop(canvas, column, strips[0] if column.center().x < nsel_x else strips[1])
 
-    # Set the heights of the driver lines, vdd's along the well taps
-    driver_y = {"trim0": 1400, "trim0_n": 1900, "trim1": 2400, "trim1_n": 2900, "trim2_n": 3850, "trim2": 5100}
+    # Set the heights of the driver lines, vdd's along the well taps. The trim1_n line sits high enough that its
+    # contact from trim1's inverter stops above the column of the first capacitor under it.
+    driver_y = {"trim0": 1400, "trim0_n": 1900, "trim1": 2400, "trim1_n": 3300, "trim2_n": 3850, "trim2": 5100}
     driver_y = {net: bottom_y + height for net, height in driver_y.items()}
     vdd_x = side + TAP_HEIGHT + 290
     driver_y["vdd"] = snap(well_taps[0].center().y)
@@ -643,9 +662,18 @@ def draw_core(layout):
         pad = caps[pin]["gates"][0]
         contact(canvas, snap(pad.center().x), pad.center().y, driver_y[name], spans[name])
 
+    # Drop nsel to its track, with a step to the right past the trim2 keeper's drain, which lies under the
+    # straight path
+    column, step = last["columns"][1], SHORT_GAP
+    nsel_top, step_y = snap(column.center().x), driver_y["trim2"] + 700
+    canvas.rect("met1", nsel_top - WIRE // 2, step_y - WIRE // 2, nsel_top + WIRE // 2, column.top)
+    canvas.rect("met1", nsel_top - WIRE // 2, step_y - WIRE // 2, nsel_top + step + WIRE // 2, step_y + WIRE // 2)
+    riser(canvas, db.Box(nsel_top + step - WIRE // 2, step_y - WIRE // 2, nsel_top + step + WIRE // 2, step_y + WIRE // 2),
+          track["nsel"])
+
     # Land each pin on a met3 pad for the macro's strap
-    ports = {"trim0": (keepers[0]["box"].left + 4300, -950), "trim1": (keepers[1]["box"].left + 5200, -200),
-             "trim2": (keepers[2]["box"].left + 5400, -200)}
+    ports = {"trim0": (keepers[0]["box"].left + 3950, -950), "trim1": (keepers[1]["box"].left + 4850, -200),
+             "trim2": (keepers[2]["box"].left + 5050, -200)}
     pads = {}
     for net, (x, below) in ports.items():
         y = driver_y[net]
@@ -728,9 +756,30 @@ def draw_startup(layout):
     pair = transistor(canvas, puller["box"].right + DEVICE_GAP, ROW_Y, nm(detector["w"]), nm(detector["l"]), 2)
     implant(canvas, "nsdm", [puller["box"], pair["box"]])
 
+    # Place the power-down nfets over the tracks: the keeper in a lower row with its gate pad down, a substrate
+    # tap rail over it, and the pd inverter's nfet and the clamps in an upper row with their gate pads up. The
+    # ramp capacitor stands beside both rows at the left. The timer clamp's drain lies under the ct riser and
+    # the detector clamp's under the sx riser.
+    keeper, gate_cap, inverter, clamp = SIZES["keeper"], SIZES["trim_cap"], SIZES["inverter"], SIZES["clamp"]
+    verticals = {"ct": 12200, "nd": 13000, "byp": 13800}
+    edge_column = SD_END - CUT_TO_GATE - LICON // 2
+    ramp = transistor(canvas, MARGIN, tracks_top + 250, nm(gate_cap["w"]), nm(gate_cap["l"]))
+    holder = transistor(canvas, ramp["box"].right + DEVICE_GAP, tracks_top + 800, nm(keeper["w"]), nm(keeper["l"]), 1,
+                        "bottom")
+    ground_y = holder["box"].top + 400
+    upper_y = ground_y + TAP_HEIGHT + 400
+    pin_n = transistor(canvas, holder["box"].left + 1200, upper_y, nm(inverter["wn"]), nm(inverter["l"]))
+    clamp_w, clamp_l = nm(clamp["w"]), nm(clamp["l"])
+    timer_clamp = transistor(canvas, verticals["ct"] + edge_column - 2 * SD_END - clamp_l, upper_y, clamp_w, clamp_l)
+    sx_x = snap(pair["gates"][0].center().x)
+    clamps = transistor(canvas, sx_x - edge_column, upper_y, clamp_w, clamp_l, 2)
+    power_down = [ramp, holder, pin_n, timer_clamp, clamps]
+    for device in power_down:
+        implant(canvas, "nsdm", [device["box"]])
+
     # Place the pull-up, the timer source and the release pfet in the lower three rows of one n-well, with a
     # vdd tap above the pull-up and another above the release pfet
-    pmos_y = tracks_top + 800 + PAD_REACH
+    pmos_y = max(device["box"].top for device in power_down) + 900 + PAD_REACH
     width = nm(pull_up["w"])
     pmos = transistor(canvas, MARGIN, pmos_y, width, nm(pull_up["l"]), 1, "bottom")
     cell_right = max(pmos["box"].right, x - DEVICE_GAP + 2000) + MARGIN
@@ -738,7 +787,6 @@ def draw_startup(layout):
     supply = tap_rail(canvas, MARGIN, cell_right, tap_y, "nsdm")
     source_y = supply.top + 400 + PAD_REACH
     charger = transistor(canvas, MARGIN, source_y, nm(timer["w"]), nm(timer["l"]), 1, "bottom")
-    verticals = {"ct": 12200, "nd": 13000, "byp": 13800}
     release_y = charger["box"].top + 1200
     release_p = transistor(canvas, verticals["ct"] - SD_END - nm(release["l"]) // 2, release_y, nm(release["w"]),
                            nm(release["l"]), 1, "bottom")
@@ -746,10 +794,19 @@ def draw_startup(layout):
     # Place the detector's pfet in the release row straight over its nfet, and the copy MDP in a fourth row
     # above the upper tap
     inverter_p = transistor(canvas, pair["box"].left, release_y, nm(detector["w"]), nm(detector["l"]), 1, "bottom")
+
+    # Place the pd inverter's pfet and the nd pull-up at the left of the release row, each with its gate over
+    # the met2 line that brings it pd or pd_n from below
+    parking = SIZES["mpp"]
+    pd_x, pd_n_x = snap(holder["columns"][0].center().x), snap(pin_n["columns"][1].center().x)
+    pin_p = transistor(canvas, pd_x - SD_END - nm(inverter["l"]) // 2, release_y, nm(inverter["wp"]), nm(inverter["l"]), 1,
+                       "bottom")
+    parker = transistor(canvas, pd_n_x - SD_END - nm(parking["l"]) // 2, release_y, nm(parking["w"]), nm(parking["l"]), 1,
+                        "bottom")
     crown_y = release_p["box"].top + ENDCAP + 800
     crown = tap_rail(canvas, MARGIN, cell_right, crown_y, "nsdm")
     copier = transistor(canvas, MARGIN, crown.top + 400 + PAD_REACH, nm(copy["w"]), nm(copy["l"]), 1, "bottom")
-    for device in (pmos, charger, release_p, inverter_p, copier):
+    for device in (pmos, charger, release_p, inverter_p, copier, pin_p, parker):
         implant(canvas, "psdm", [device["box"]])
     canvas.rect("nwell", MARGIN - 400, pmos_y - PAD_REACH - 400, cell_right + 400, copier["box"].top + 400)
 
@@ -772,15 +829,10 @@ def draw_startup(layout):
     riser(canvas, release_n["gates"][0], track["ct"])
     riser(canvas, release_n["columns"][1], track["byp"])
 
-    # Wire the pull-up, with its gate strap run down to vss clear of the NMOS row
+    # Wire the pull-up's source and drain
     source, drain = pmos["columns"]
     canvas.rect("met1", source.left, source.bottom, source.right, supply.top)
     riser(canvas, drain, track["nk"])
-    gate = pmos["gates"][0]
-    strap_x = snap(gate.right - 600)
-    if strap_x - WIRE // 2 < pair["box"].right + 1000:
-        raise ValueError("the MPU gate strap would cross the NMOS row; lengthen the cell")
-    canvas.rect("met1", strap_x - WIRE // 2, rail.bottom, strap_x + WIRE // 2, gate.top)
 
     # Raise ct, nd and byp on met2 over the pull-up
     lift = {}
@@ -872,7 +924,58 @@ def draw_startup(layout):
     canvas.cuts("via3", db.Box(landing.left, ct_y + 250, landing.right, landing.top).enlarged(-100, -100), VIA3, VIA3_SPACE)
     canvas.rect("met4", plate.right - 1200, ct_y + 150, landing.right, landing.top)
 
-    # Label the ports, and name nk and ct for probes
+    # Tie the tap rail between the power-down rows to the bottom rail with a strip beside the detector
+    ground = tap_rail(canvas, ramp["box"].right + 300, pmos["columns"][1].left - 400, ground_y, "psdm")
+    ground_x = snap((pair["box"].right + pmos["columns"][1].left) // 2)
+    canvas.rect("met1", ground_x - WIRE // 2, rail.bottom, ground_x + WIRE // 2, ground.top)
+
+    # Tie both columns of the ramp capacitor across its body to the tap rail
+    canvas.rect("met1", ramp["columns"][0].left, ground.bottom, ground.left + TAP_HEIGHT, ground.top)
+
+    # Run pd on a met1 line over the gates of the upper row and the ramp capacitor
+    upper_pads = [pad for device in (pin_n, timer_clamp, clamps) for pad in device["gates"]]
+    line_y = max(pad.top for pad in upper_pads) + 140
+    pd_line = canvas.rect("met1", ramp["gates"][0].left, line_y, clamps["gates"][-1].right, line_y + WIRE)
+    pd_y = snap(pd_line.center().y)
+    for pad in upper_pads + ramp["gates"]:
+        climb(canvas, pad, pd_line)
+
+    # Take the pull-up's gate to pd
+    gate = pmos["gates"][0]
+    climb(canvas, pd_line, gate)
+
+    # Wire the upper row: sources down to the tap rail, and drains to ct, sx and nk
+    climb(canvas, holder["columns"][1], ground)
+    for column in (pin_n["columns"][0], timer_clamp["columns"][0], clamps["columns"][1]):
+        drop(canvas, column, ground)
+    via1(canvas, verticals["ct"], snap(timer_clamp["columns"][1].center().y))
+    sx_column, _, nk_column = clamps["columns"]
+    via1(canvas, sx_x, snap(sx_column.center().y))
+    canvas.rect("met1", nk_column.left, nk_column.bottom, pmos["columns"][1].right, nk_column.top)
+
+    # Run pd from the keeper's drain and pd_n from its gate up to the release row on met2
+    bridge(canvas, pd_x, snap(holder["columns"][0].center().y), snap(pin_p["gates"][0].center().y), body_y)
+    via1(canvas, pd_x, pd_y)
+    pd_n_line = bridge(canvas, pd_n_x, snap(holder["gates"][0].center().y), snap(parker["gates"][0].center().y), body_y)
+    via1(canvas, pd_n_x, snap(pin_n["columns"][1].center().y))
+
+    # Wire the release row's pfets: sources up to the upper tap, the inverter's drain across to the nd
+    # pull-up's gate, and the pull-up's drain down over the timer source to its gate, which is nd
+    for device in (pin_p, parker):
+        climb(canvas, device["columns"][0], crown)
+    output, parker_gate = pin_p["columns"][1], parker["gates"][0]
+    canvas.rect("met1", output.left, parker_gate.bottom, output.right, output.top)
+    canvas.rect("met1", output.left, parker_gate.bottom, parker_gate.right, parker_gate.top)
+    drop(canvas, parker["columns"][1], charger["gates"][0])
+
+    # Land pd on a met3 pad over the clamps, for the macro's strap
+    port_x = snap(clamps["columns"][1].center().x)
+    canvas.rect("met2", port_x - 500, pd_y - WIRE // 2, port_x + 500, pd_y + WIRE // 2)
+    canvas.cuts("via1", db.Box(port_x - 400, pd_y - VIA1 // 2, port_x + 400, pd_y + VIA1 // 2), VIA1, VIA1_SPACE)
+    canvas.cuts("via2", db.Box(port_x - 400, pd_y - VIA2 // 2, port_x + 400, pd_y + VIA2 // 2), VIA2, VIA2_SPACE)
+    pd_pad = canvas.rect("met3", port_x - 600, pd_y - 600, port_x + 600, pd_y + 600)
+
+    # Label the ports, and name nk, ct, sx, sxb and pd_n for probes
     canvas.label_tracks(track, ("nin", "nd"))
     canvas.label("byp", "met2", db.Box(track["byp"].right - WIRE, track["byp"].bottom, track["byp"].right, track["byp"].top))
     canvas.label_rail("vdd", supply)
@@ -881,6 +984,8 @@ def draw_startup(layout):
     canvas.name("ct", "met2", track["ct"])
     canvas.name("sx", "met2", sx_lift)
     canvas.name("sxb", "met2", sxb_lift)
+    canvas.label("pd", "met3", pd_pad)
+    canvas.name("pd_n", "met2", pd_n_line)
     return canvas.cell
 
 
@@ -1005,7 +1110,34 @@ def draw_filter(layout):
     gate_x = snap(gate_link.center().x)
     canvas.rect("met1", gate_x - WIRE // 2, gate_link.bottom, gate_x + WIRE // 2, drive["gates"][0].top)
 
+    # Place the power-down clamp above CF, beside the ng strap, with ng on a via stack into the strap
+    clamp_size = SIZES["mgc"]
+    tie = stack(canvas, top_plate.left, fast["vdd"].top + 600, "met4")
+    clamp = transistor(canvas, tie.right + 600, tie.bottom + 100, nm(clamp_size["w"]), nm(clamp_size["l"]))
+    implant(canvas, "nsdm", [clamp["box"]])
+    drain, source = clamp["columns"]
+    canvas.rect("met1", tie.left, drain.bottom, drain.right, drain.top)
+
+    # Tap the substrate beside it, and tie the tap and its source down to the bottom plate of CF on a met3 tab
+    box = clamp["box"]
+    clamp_tap = tap_strip(canvas, db.Box(box.right + 300, box.bottom, box.right + 300 + TAP_HEIGHT, box.top), "psdm")
+    canvas.rect("met1", source.left, source.bottom, clamp_tap.right, source.top)
+    tab_x, tab_y = snap(clamp_tap.center().x), snap(clamp_tap.center().y)
+    canvas.rect("met3", tab_x - 300, cap_y + span_y + PLATE_MARGIN - 300, tab_x + 300, tab_y + 300)
+    canvas.rect("met2", tab_x - 200, tab_y - 300, tab_x + 200, tab_y + 300)
+    via1(canvas, tab_x, tab_y)
+    via2_at(canvas, tab_x, tab_y)
+
+    # Land pd on a met3 pad over the clamp's gate, for the macro's strap
+    gate = clamp["gates"][0]
+    gate_x, gate_y = snap(gate.center().x), snap(gate.center().y)
+    canvas.rect("met2", gate.left, gate_y - WIRE // 2, gate.right, gate_y + WIRE // 2)
+    via1(canvas, gate_x, gate_y)
+    via2_at(canvas, gate_x, gate_y)
+    pd_pad = canvas.rect("met3", gate_x - 600, gate_y - 600, gate_x + 600, gate_y + 600)
+
     # Label the ports
+    canvas.label("pd", "met3", pd_pad)
     canvas.label("nb", "met1", active[0][0])
     canvas.label("S", "met1", far_end)
     canvas.label("ng", "met4", db.Box(top_plate.left, top_plate.bottom, top_plate.left + 1200, top_plate.bottom + 1200))
@@ -1158,6 +1290,7 @@ CAPM_REACH = 1400     # capm to unrelated met3
 CAPM_SPACE = 900      # between capm plates
 CF_VDD_GAP = 3000     # ng top plates to the vdd strap
 FEED_BYP = 280        # byp's met2 riser at the right edge, beside the filter's vdd feed
+PD_STRAP = 900        # the pd strap on met4, 0.3 um from the vss spine and 0.4 um from the wide CF top plates
 
 
 def shape_at(cell, metal, x, y):
@@ -1195,10 +1328,6 @@ class Placed:
         """The largest box of metal in the leaf at the macro's point (x, y)."""
         point = self.shift.inverted() * db.Point(x, y)
         return shape_at(self.leaf, metal, point.x, point.y).transformed(self.shift)
-
-
-def via2_at(canvas, x, y):
-    canvas.rect("via2", x - VIA2 // 2, y - VIA2 // 2, x - VIA2 // 2 + VIA2, y - VIA2 // 2 + VIA2)
 
 
 def spur(canvas, bus, track, right):
@@ -1334,6 +1463,15 @@ def draw_macro(layout):
         canvas.cuts("via3", landing.enlarged(-150, -150), VIA3, VIA3_SPACE)
         canvas.label(net, "met4", db.Box(0, strap.bottom, SPINE, strap.top))
 
+    # Bring pd in on met4 from the bottom edge, up between CF and the spine, and land it on the filter's and the
+    # start-up's met3 pads
+    pd_x = spine_x - 300 - PD_STRAP
+    startup_pd, filter_pd = startup.port("pd"), filter_.port("pd")
+    pd = canvas.rect("met4", pd_x, 0, pd_x + PD_STRAP, startup_pd.top)
+    for landing in (filter_pd, startup_pd):
+        canvas.rect("met4", min(landing.left, pd.left), landing.bottom, max(landing.right, pd.right), landing.top)
+        canvas.cuts("via3", landing.enlarged(-150, -150), VIA3, VIA3_SPACE)
+
     # Feed the core's inverters with a met2 strap from its vdd line up to the mirror's n-tap ring
     core_vdd, ring = core.port("vdd"), mirror.port("vdd")
     canvas.rect("met2", core_vdd.left, core_vdd.top - WIRE, core_vdd.right, ring.top)
@@ -1397,6 +1535,7 @@ def draw_macro(layout):
     canvas.label("iout2", "met4", iout2)
     canvas.label("vss", "met4", db.Box(vss.left, 0, vss.right, SPINE))
     canvas.label("vdd", "met4", db.Box(0, vdd.bottom, SPINE, vdd.top))
+    canvas.label("pd", "met4", db.Box(pd.left, 0, pd.right, SPINE))
     return top
 
 
