@@ -42,10 +42,10 @@ cl2 o2 0 1p
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) v(vdd) v(ntf1) v(ntr2) v(ntf2) v(xdut.byp) v(xdut.xstartup.nk)
+save i(vm1) i(vm2) v(vdd) v(npd) v(ntf1) v(ntr2) v(ntf2) v(xdut.byp) v(xdut.xstartup.nk)
 run
 
-* write the table for the post script, with the fast path and the kick gate
+* write the table for the post script, with the fast path, the kick gate and pd for the plot
 let iout1 = i(vm1)
 let iout2 = i(vm2)
 let t_fall1 = v(ntf1)
@@ -54,8 +54,9 @@ let t_fall2 = v(ntf2)
 let byp = v(xdut.byp)
 let nk = v(xdut.xstartup.nk)
 let vdd = v(vdd)
+let pd = v(npd)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt iout1 iout2 t_fall1 t_rise2 t_fall2 byp nk vdd
+wrdata wake.txt iout1 iout2 t_fall1 t_rise2 t_fall2 byp nk vdd pd
 .endc
 .end

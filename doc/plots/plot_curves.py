@@ -98,6 +98,24 @@ def plot_startup(runs, out, run):
     finish(figure, axes, f"Start-up at ss_cold, 1 us ramp, {run}\n{TRANSISTORS}", out / "startup_ss_cold.png")
 
 
+def plot_wake(runs, out, run):
+    figure, (axes, pin) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 4.4), dpi=100, height_ratios=[2, 1])
+    for corner in ["tt", "ss_cold"]:
+        path = runs / "wake" / f"{corner}_held_0" / "wake.txt"
+        names = path.read_text().split("\n", 1)[0].split() if path.is_file() else []
+        table = load(path)
+        if "pd" not in names:
+            raise TableError(f"{path} has no pd column")
+        time = table[:, 0] * 1e6
+        axes.plot(time, table[:, names.index("iout1")] * 1e6, label=corner, color=COLORS[corner])
+        pin.plot(time, table[:, names.index("pd")], color=COLORS[corner])
+    axes.set_ylabel("iout1 (uA)")
+    pin.set_ylabel("pd (V)")
+    pin.set_xlabel("Time (us)")
+    pin.grid(alpha=0.3)
+    finish(figure, axes, f"Power-down and wake, pd through 1 kohm, {run}\n{TRANSISTORS}", out / "wake.png")
+
+
 def plot_supply(runs, out, run):
     figure, axes = plt.subplots(figsize=(6.5, 4.2), dpi=100)
     styles = {-40: "-", 85: "--"}
@@ -287,6 +305,7 @@ def main():
     try:
         plot_temperature(runs, out, run)
         plot_startup(runs, out, run)
+        plot_wake(runs, out, run)
         plot_supply(runs, out, run)
         plot_vout(runs, out, run)
         plot_noise(runs, out, run)
