@@ -91,6 +91,10 @@ Pins
      - input
      - trim code, sign bit, static CMOS level; an open pin reads low
      - (0, 88.54) to (1.6, 89.74) at the left edge
+   * - pd
+     - input
+     - power-down, asserted high, static CMOS level; an open pin reads low, which is running
+     - (93.575, 0) to (94.475, 1.6) at the bottom edge, beside vss
 
 Each output sinks its current from the pin. Connect it to the diode of your
 PMOS mirror. "Connecting the outputs" below gives the voltage that each
@@ -133,7 +137,7 @@ Operating conditions
      -
      - 1 ms
      -
-   * - Trim pins, each held at vss or vdd
+   * - Trim pins and pd, each held at vss or vdd
      - 0
      -
      - vdd
@@ -310,13 +314,29 @@ Using the IP
 Place the macro from ``build/gds/zebias.gds`` (``make layout``), whose top
 cell ``zebias`` holds the five leaf cells. Its pins are on met4, so route to
 them on met4 or met5. It has its own vss spine and vdd strap; join the
-receiver's supply to them at the pins. Nothing of the macro is on met5.
-No LEF or other abstract view is written; a flow that needs one takes the
-pin boxes from the table of pins above and the outline from the layout
-table below.
+receiver's supply to them at the pins. Nothing of the macro is on met5, but
+keep met5 off the MIM plates, whose top plates carry the sinks' gate and the
+timer's capacitor.
+
+``make views`` writes two views from the drawn macro into ``build/views``:
+
+- ``zebias.lef``, an abstract written by Magic from the GDS. The pins are
+  the met4 boxes of the table above, with their directions and uses, met1
+  to met4 are obstructed over the whole macro, and met5 is obstructed over
+  every MIM plate.
+- ``zebias.sym``, an xschem symbol with the macro's pins in the order of
+  the subcircuit (controls on the left, outputs on the right, vdd on top and
+  vss below). It includes ``cells/zebias.spice`` by its absolute path
+  through ``spice_sym_def``, so include the five cells beside it as below.
+
+The same target reads both back and checks the LEF's pins, their metal and
+the macro's size against the GDS and the netlist, and the symbol's pins
+against the netlist, and it fails on any difference. CI runs it. xschem is
+not installed on the machine that built the IP, so the symbol has not been
+opened in xschem.
 
 For simulation, the netlist is ``cells/zebias.spice`` (subcircuit ``zebias
-vdd vss iout1 iout2 trim0 trim1 trim2``) with its five cells, ``cells/zebias_core.spice``,
+vdd vss iout1 iout2 trim0 trim1 trim2 pd``) with its five cells, ``cells/zebias_core.spice``,
 ``zebias_mirror.spice``, ``zebias_startup.spice``, ``zebias_filter.spice``
 and ``zebias_sinks.spice``. Include all six with the kit's models, for
 example as below, with PDK_ROOT replaced by the folder of your kit::
@@ -328,10 +348,11 @@ example as below, with PDK_ROOT replaced by the folder of your kit::
    .include cells/zebias_filter.spice
    .include cells/zebias_sinks.spice
    .include cells/zebias.spice
-   xbias vdd 0 lna_bias vco_bias 0 0 0 zebias
+   xbias vdd 0 lna_bias vco_bias 0 0 0 rx_off zebias
 
 The top netlist carries the capacitance of the macro's straps and buses to
-vss, 2 fF to 30 fF a net. The sign-off simulates the five cells from their
+vss, 11 fF to 64 fF a net and 728 fF on the sinks' gate, most of it where
+the CF plates overlap their vss sheet. The sign-off simulates the five cells from their
 extracted layouts, which these schematics match in LVS; ``signoff extract
 signoff/zebias_layout.toml zebias`` writes the extracted macro as one
 netlist, ``build/extracted/zebias.spice``, with the same ports.
@@ -581,7 +602,7 @@ written by ``model/cards.py`` from the same run. To use the model in
 ngspice::
 
    .include model/zebias_corners.lib
-   nbias vdd 0 lna_bias vco_bias zebias_tt code=0
+   nbias vdd 0 lna_bias vco_bias rx_off zebias_tt code=0
    .control
    pre_osdi build/model/zebias.osdi
    .endc
