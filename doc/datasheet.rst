@@ -702,13 +702,13 @@ and catches both by LVS).
      - 3038 um2
      - nd, nin, S, ncas (met2), vdd (met1)
    * - zebias_startup
-     - 22.38 um x 19.09 um
-     - 427 um2
-     - nin, nd, byp (met2), vdd, vss (met1)
+     - 22.38 um x 22.44 um
+     - 502 um2
+     - nin, nd, byp (met2), pd (met3), vdd, vss (met1)
    * - zebias_filter
      - 87.78 um x 44.27 um
      - 3886 um2
-     - S, nb (met1), ng (met4), vss (met1)
+     - S, nb (met1), ng (met4), byp, vdd (met2), pd (met3), vss (met1)
    * - zebias_sinks
      - 85.36 um x 19.05 um
      - 1626 um2
@@ -716,7 +716,7 @@ and catches both by LVS).
    * - zebias
      - 97.97 um x 161.69 um
      - 15841 um2
-     - vdd, vss, iout1, iout2, trim0, trim1, trim2 (met4)
+     - vdd, vss, iout1, iout2, trim0, trim1, trim2, pd (met4)
 
 The macro takes 0.0158 mm2 of the 0.02 mm2 that the plan budgets. The
 extracted capacitance of nd, which the start-up budget holds under 20 pF, is

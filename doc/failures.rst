@@ -397,3 +397,15 @@ size of W 1 um, L 1 um passed the dip testbench at the eight corners, but it
 carries only 20 nA at 0.5 V and -40 C (sf), under the copy's 30 nA, so the
 wider nfet, with 129 nA there, was taken. The copy became W 0.5 um, as
 MPU, because the ss card of the W 0.42 um bin has a negative pclm.
+
+Pin inverters leaking in power-down
+-----------------------------------
+
+The first power-down schematic drew 149 nA from the supply at ff_hot with
+pd high, against 100 nA (wake testbench, schematic). An operating point of
+that state with every device's current printed put 37 nA in each of four
+inverters: the pd inverter and the second inverter of each trim pin. Each
+had an off pfet of W 0.84 um and L 0.15 um, which leaks 37 nA at ff and
+85 C, where L 0.5 um leaks 3 pA. Every pin inverter is now L 0.5 um, nfet
+and pfet alike so that the trip stays where it was, and the power-down
+current is 0.35 nA at ff_hot (pd testbench, schematic).

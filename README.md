@@ -263,10 +263,10 @@ figures of every corner.
 |---|---|---|
 | zebias_core | nin nb nd S ncas trim0 trim1 trim2 vdd vss | M1 (four units), R1 (four fixed segments and seven trim units on a tapped string, with a tap tree into M1's gate), M2 (eight units of M1), MC2, MD (four fingers), MB, and a keeper and two inverters for each trim pin; sets V(nb) at the peak, V(S) one diode above it, and ncas |
 | zebias_mirror | vdd nd nin S ncas | MP0 diode and the copies MP1, MP3 and MP4, each eight fingers of W 18.75 um, L 3 um (W 150 um) |
-| zebias_startup | vdd nin nd byp vss | senses nin and pulls nd low until the loop runs, and holds byp high until its release timer runs out |
-| zebias_filter | S nb ng byp vdd vss | string of 30 segments with its tap at 1/30, RF, CF, and the fast path that byp turns on (typed out by `cells/make_filter.py`) |
+| zebias_startup | vdd nin nd byp pd vss | senses nin and pulls nd low until the loop runs, holds byp high until its release timer runs out, restarts the timer when a supply dip collapses nd, and parks the loop while pd is high, with the pd pin's keeper and inverter |
+| zebias_filter | S nb ng byp pd vdd vss | string of 30 segments with its tap at 1/30, RF, CF, the fast path that byp turns on, and the clamp of ng that pd turns on (typed out by `cells/make_filter.py`) |
 | zebias_sinks | out1 out2 ng ncas vss | MS1 and MS2, four units each of W 11.75 um, L 6 um (W 47 um), and their cascodes MSC1 and MSC2 (W 40 um, L 1 um) |
-| zebias | vdd vss iout1 iout2 trim0 trim1 trim2 | the macro: the five leaf cells, the rest of CF and the capacitance of its straps |
+| zebias | vdd vss iout1 iout2 trim0 trim1 trim2 pd | the macro: the five leaf cells, the rest of CF and the capacitance of its straps |
 
 Every cell is simulated in the sign-off from its extracted layout, and the
 top level from `cells/zebias.spice`. The start-up circuit senses nin, not
@@ -340,10 +340,10 @@ in netgen LVS (the signoff run of `signoff/zebias_layout.toml`).
 |---|---|---|---|
 | zebias_core | 81.30 um x 43.65 um | 3548 um2 | nin, nb, nd, S, ncas, vdd (met2), trim0, trim1, trim2 (met3), vss (met1) |
 | zebias_mirror | 67.59 um x 44.94 um | 3038 um2 | nd, nin, S, ncas (met2), vdd (met1) |
-| zebias_startup | 22.38 um x 19.09 um | 427 um2 | nin, nd, byp (met2), vdd, vss (met1) |
-| zebias_filter | 87.78 um x 44.27 um | 3886 um2 | S, nb (met1), ng (met4), byp, vdd (met2), vss (met1) |
+| zebias_startup | 22.38 um x 22.44 um | 502 um2 | nin, nd, byp (met2), pd (met3), vdd, vss (met1) |
+| zebias_filter | 87.78 um x 44.27 um | 3886 um2 | S, nb (met1), ng (met4), byp, vdd (met2), pd (met3), vss (met1) |
 | zebias_sinks | 85.36 um x 19.05 um | 1626 um2 | out1, out2, ng, ncas (met2), vss (met1) |
-| zebias | 97.97 um x 161.69 um | 15841 um2 | vdd, vss, iout1, iout2, trim0, trim1, trim2 (met4) |
+| zebias | 97.97 um x 161.69 um | 15841 um2 | vdd, vss, iout1, iout2, trim0, trim1, trim2, pd (met4) |
 
 The macro's pins, in its own um with the origin at its lower left corner:
 iout1 (0, 0) to (2, 2) and iout2 (2.5, 0) to (4.5, 2) at the bottom edge,
