@@ -500,10 +500,15 @@ OpenVAF to ``build/model/zebias.osdi``. Each output current is
 
    I = inom\,trim(code)\,(1 + tc1\,\Delta T + tc2\,\Delta T^2)\,
        (1 + ksup\,\Delta V + ksup2\,\Delta V^2 + ksup3\,\Delta V^3)\,
-       (1 + kout\,(V_{out} - vref))\; on(V_{dd})\; \tanh(V_{out}/vknee)
+       (1 + kout\,(V_{out} - vref))\; on(V_{dd})\; a\; \tanh(V_{out}/vknee)
 
 with :math:`\Delta T = T - tnom` and
-:math:`on(V_{dd}) = 1/(1 + e^{(vdd\_half - V_{dd})/vdd\_edge})`. At dc,
+:math:`on(V_{dd}) = 1/(1 + e^{(vdd\_half - V_{dd})/vdd\_edge})`. The running
+state :math:`a` follows :math:`1/(1 + e^{(V_{pd} - V_{dd}/2)/pd\_edge})`, 1 with
+pd low and 0 with pd high, through a first-order lag of time constant
+wake_lag, which the model bench fits so that the model's 90 % wake time is
+the transistors' (:math:`wake\_lag = t_{90}/\ln 10`). The supply current and
+the noise take the same factor. At dc,
 :math:`\Delta V = V_{dd} - vnom`. For ripple, the share supply_share of
 :math:`\Delta V` passes a single pole at supply_pole, which stands for the
 filter, and the rest passes directly. Each output also carries
@@ -625,6 +630,10 @@ outside the rows. Note these limits of the model:
   transistors' by up to 1.5 % (the tt card at -40 C and code -4 or +3).
 - The supply current does not follow the code. The transistors' moves by
   -24 % to +30 % between codes -4 and +3 at tt.
+- Its wake after pd falls is one exponential fitted at the 90 % point, so it
+  settles to 1 % later than the transistors (about 2 wake times against
+  1.4), and it turns off with the same lag, where the transistors' clamp
+  of the sinks' gate turns them off within a microsecond.
 - It has no start-up dynamics. At power-up its current follows the supply at
   once, while the transistors need up to 17 us after the supply passes
   1.62 V (the start-up rows). Use the transistors for power-up sequencing.
