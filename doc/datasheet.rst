@@ -153,11 +153,8 @@ Electrical characteristics
 
 Every figure in this table comes from one sign-off run, ``make signoff``,
 which runs ``signoff run`` on ``signoff/zebias.toml`` and
-``signoff/zebias_layout.toml``. signoff/zebias.toml ended SIGNOFF OPEN,
-because dip_recovery and settle_time miss at the corners that "What is not
-met" gives and stand on the pending list, and signoff/zebias_layout.toml
-ended SIGNOFF PASS. No release run was made, since a release allows no open
-row. ``make datasheet``
+``signoff/zebias_layout.toml``. Both ended SIGNOFF PASS. No release run was
+made from this state. ``make datasheet``
 (``doc/tables.py``) wrote the table from that run, and it wrote the results
 table of the README from the same run, so the two agree figure for figure. The Source column says where each figure comes
 from:
@@ -371,26 +368,34 @@ asserted, a source follower from vdd pre-charges the gate and a switch of
 W 10 um shorts RF, so the gate follows the filter's tap with a time
 constant under 1 us. A copy of the loop current charges a timer capacitor
 from the last firing of the start-up kick, and byp falls once the timer
-passes its inverter's trip, 4.8 us to 9.3 us after the supply reaches
-1.62 V. The gate is then within 0.25 mV of its settled value, and the rest
-settles on RF and CF. The timer and its inverter draw no current
-afterwards. The start-up circuit needs no enable.
+passes its inverter's trip, 4.3 us to 11.5 us after the supply reaches
+1.62 V on a 1 us ramp, the trim end codes included. The gate is then within 0.25 mV of its settled
+value, and the rest settles on RF and CF. The timer and its inverter draw
+no current afterwards. The start-up circuit needs no enable.
+
+The timer is also reset while the loop is out of its regime without
+firing the kick, which a supply dip can do. The mirror then loses its
+headroom, so nd falls near vss while nin stays near its running level, and
+a small nfet from nin to nd pulls a node down that resets the timer. byp is
+asserted again for the dip and for a full count after it.
 
 - With a 1 us ramp the reference reaches 90 % of its final current within
-  4.28 us of the supply passing 1.62 V and stays within 1 % from 6.38 us at
+  4.31 us of the supply passing 1.62 V and stays within 1 % from 6.16 us at
   the latest (fast_start and settle_time, every sign-off corner, from the
   sign-off run with all five cells extracted). The gate had been within
-  0.25 mV of its settled value for at least 0.63 us when byp began to fall
+  0.25 mV of its settled value for at least 0.69 us when byp began to fall
   (release_margin).
-- With a 1 ms ramp the loop starts, and the fast path is released, while
-  the supply is still under 1.62 V. Under about 1.5 V at ss_cold the loop
-  can kick repeatedly, and the gate can then take up to 28.6 us (36.8 us at
-  code +3) after the supply reaches 1.62 V to come within 1 % (see "What is
-  not met").
-- A dip of the supply to 1.2 V for 5 us does not fire the kick at the sf
-  crossings, so the fast path stays released and the gate returns on its
-  slow pole, within 1 % after up to 52.8 us (see "What is not met"). At tt,
-  ss_cold, ff_hot and ss_reslow_cold it returns within 15.0 us.
+- With a 1 ms ramp the loop starts while the supply is still under
+  1.62 V, and the fast path is released 31 us to 209 us before the supply
+  reaches 1.62 V. At ss_cold the kick fires 10 to 16 times under about
+  1.5 V, and each firing restarts the count. At every sign-off corner, and
+  at the trim end codes at ss_cold and ff_hot, the outputs are within 1 %
+  when the supply passes 1.62 V.
+- A dip of the supply to 1.2 V for 5 us with 1 us edges returns within
+  1 % of the current before it in at most 4.31 us after the supply is back
+  (dip_recovery, sf_reslow_cold_high_supply). During the dip the gate
+  follows the tap, and the outputs fall to 22 % of their current at tt and
+  to between 30 % and 90 % at the other corners.
 - The IP has no power-down pin. Its supply current, without the two
   outputs, is in the table above at the untrimmed code. It moves with the
   loop current, about -24 % at code -4 and +30 % at code +3 at tt.
@@ -736,14 +741,6 @@ What is not met
   tree's switches have little overdrive there. Wider switches removed the
   fallback in a schematic trial and are not yet drawn, so the case stands
   on the pending list.
-- dip_recovery (20 us) is missed at the four sf crossings, by up to
-  52.8 us at sf_reslow_cold. At 1.2 V the loop leaves its regime there
-  without firing the kick, and the filter's tap swings by up to 205 mV. The
-  gate integrates that through RF, and with the bypass open it returns on
-  the slow pole of RF and the grown CF. A detector of a sagging loop current that re-arms
-  the fast path is the planned repair and is not yet built.
-- settle_time (10 us) is missed on the 1 ms ramp at ss_cold (28.6 us) and
-  ss_reslow_cold (11.9 us). It is met on the 1 us ramp at every corner.
 - The trimmed temperature drift is met at every sign-off corner
   (trimmed_temperature, see "Trimming the current"), but the locked stretch
   row is judged at the untrimmed code, where it is missed as above.

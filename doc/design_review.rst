@@ -695,9 +695,9 @@ Review of the fast start
 
 Findings 26, 28, 30 and 31 of the fifth and sixth readings of the plan's
 review were read against the fast path as built, and the fast path then
-added the last case. "sign-off run" here means ``make signoff`` on both
-configurations with all five cells extracted; no release run was made,
-because rows stand on the pending list.
+added the last cases. "sign-off run" here means ``make signoff`` on both
+configurations with all five cells extracted, with the dip detector in,
+where both configurations ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -737,13 +737,15 @@ because rows stand on the pending list.
      - A dip that slows the loop without firing the kick leaves the bypass
        released, so the gate returns on the slow pole (finding 30).
      - dip_recovery at every corner without a kick.
-     - Not repaired. The dip reads 5.9 us to 15.0 us at tt, ss_cold, ff_hot
-       and ss_reslow_cold, and 27.5 us to 52.8 us at the four sf crossings
-       (sign-off run). At those crossings the loop
-       leaves its regime at 1.2 V without firing the kick, and the gate
-       integrates a tap that swings by up to 205 mV. The re-arming detector
-       of a sagging loop current is not built.
-     - dip_recovery, on the pending list.
+     - The loop current does not sag in the dip: the mirror diode keeps its
+       Vsg and nd falls near vss, while nin stays near its running level.
+       An nfet from nin to nd (W 2 um, L 0.5 um) pulls a node down against
+       a low-threshold pfet gated by nin, and an inverter resets the release
+       timer, so byp is asserted through the dip and for a full count after
+       it. Before it the dip read 27.5 us to 52.8 us at the four sf
+       crossings (sign-off run).
+     - dip_recovery (at most 4.31 us) in the sign-off run, and the block row
+       startup_rearm_delay (4.57 us to 5.30 us).
    * - 48
      - A MIM plate of ng on met3 over the mirror would couple the supply
        into the gate (finding 31).
@@ -763,6 +765,22 @@ because rows stand on the pending list.
      - dip_recovery 78 us at tt, settle_time on the 1 ms ramp.
      - A pfet from nin to M1's gate, gated by nd (W 4 um, L 0.5 um), which
        is off while the loop runs. It took the dip at tt to 2 us
-       (schematic). The 1 ms ramp at ss_cold still kicks about 70 times
-       under 1.5 V and settles in 28.6 us (sign-off run).
-     - dip_recovery and settle_time, both on the pending list.
+       (schematic). The 1 ms ramp at ss_cold still kicked about 70 times
+       under 1.5 V and settled in 28.6 us (sign-off run before case 47's
+       detector), which holds the timer reset until the loop is in its
+       regime.
+     - dip_recovery, and settle_time on the 1 ms ramp (within 1 % when the
+       supply passes 1.62 V at every corner), in the sign-off run.
+   * - 50
+     - Any device of the dip detector on nd adds capacitance from nd to
+       vss, which the mirror turns into Vsg ripple, so the outputs' supply
+       ripple rises. The first detector (a pfet of W 0.5 um, L 20 um gated
+       by nd as its pull-up, and an nfet of W 8 um) took macro_ripple_1m at
+       ss_cold from 0.992 to 1.046 %/V, and 130 fF from nd to vss added
+       0.23 %/V (schematic start-up).
+     - macro_ripple_1m at ss_cold.
+     - The detector touches nd only with the source of its nfet, the
+       layout keeps nd's wiring single and away from byp, and the pull-up's
+       gate sits on nin, whose gate capacitance to an inverted channel at
+       vdd lowers the ripple instead.
+     - macro_ripple_1m (0.918 %/V at ss_cold) in the sign-off run.

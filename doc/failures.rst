@@ -388,12 +388,30 @@ the loop current does not sag, since the mirror diode keeps its Vsg (1.18 V
 against 1.20 V running at sf_reslow_cold), and what collapses is the
 headroom. nd falls to 0.02 V to 0.27 V, but while running it sits anywhere
 from 0.416 V (sf_reslow_cold) to 1.02 V (ff_hot), and an nfet's threshold
-moves against that window with temperature. The detector now compares nd
-with nin instead: an nfet from the node to nd, gated by nin (W 8 um,
-L 0.5 um). While running, nin stands at most 0.31 V above nd
-(ss_reslow_cold), where nd's height adds body effect and the nfet carries
-2.7 pA. In the dip nin stands 0.4 V to 0.95 V above an nd near vss. A first
-size of W 1 um, L 1 um passed the dip testbench at the eight corners, but it
-carries only 20 nA at 0.5 V and -40 C (sf), under the copy's 30 nA, so the
-wider nfet, with 129 nA there, was taken. The copy became W 0.5 um, as
-MPU, because the ss card of the W 0.42 um bin has a negative pclm.
+moves against that window with temperature. The detector compares nd with
+nin instead, with an nfet from the node to nd, gated by nin. While running,
+nin stands at most 0.31 V above nd (ss_reslow_cold), where nd's height adds
+body effect. In the dip nin stands 0.4 V to 0.95 V above an nd near vss.
+
+Detector loading nd
+-------------------
+
+With that nfet at W 8 um, L 0.5 um and a pull-up copy of W 0.5 um, L 20 um
+gated by nd, the dip and the 1 ms ramp met their rows at every corner, but
+macro_ripple_1m rose from 0.992 to 1.046 %/V at ss_cold (make signoff, all
+cells extracted). Capacitance from nd to vss turns into Vsg ripple on the
+mirror: 130 fF more there added 0.23 %/V in a schematic trial, while
+500 fF from nd to vdd took off only 0.004 %/V. Smaller devices (W 2 um,
+L 0.5 um, and a copy of L 10 um) still read 1.008 %/V on the macro, part of
+it from an nd line that the layout ran beside byp up to the copy's gate.
+The pull-up's gate moved to nin, whose gate capacitance to the inverted
+channel at vdd lowers the ripple, and the nd line went. A standard pfet
+gated by nin carries only 0.33 nA at ss_cold and re-armed 14.5 us after a
+collapse there, against the block row's 6 us (extracted start-up, with nd
+pulled down at full supply), so the pull-up is a low-threshold pfet, with
+79 nA there. With that pull-up a collapse at full supply at ff_hot no longer
+asserted byp, because nin at 0.7 V leaves the pull-up strong at 1.98 V. A
+real collapse comes with a low supply, which weakens it, so the block
+testbench now dips its copy's supply to 1.2 V while it pulls nd down.
+macro_ripple_1m now reads 0.918 %/V at ss_cold and the re-arm 4.6 us to
+5.3 us (make signoff).

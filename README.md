@@ -51,72 +51,70 @@ on met4 at its edges, and it places the five leaf cells below.
 | Row | Limit | Min | Typ (tt) | Max | Unit | Worst at | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | iout_typical | 8 to 12 | 9.899 | 9.899 | 9.899 | uA | tt | met | T |
-| iout_corners | 5 to 20 | 8.908 | 9.899 | 12.44 | uA | ss_cold | met | T |
+| iout_corners | 5 to 20 | 8.905 | 9.899 | 12.44 | uA | ss_cold | met | T |
 | supply_current | at most 50 | 27.02 | 27.02 | 27.02 | uA | tt | met | T |
 | temperature | at most 3 | 0.5982 | 0.5982 | 2.124 | % | sf_reslow_cold | met | T |
 | temperature_stretch | at most 1.5 | 0.5982 | 0.5982 | 2.124 | % | sf_reslow_cold | missed (stretch) | T |
-| supply | at most 1.5 | 0.07089 | 0.1462 | 0.2537 | % | ss_reslow_cold temp=-40 | met | T |
+| supply | at most 1.5 | 0.07089 | 0.1462 | 0.2535 | % | ss_reslow_cold temp=-40 | met | T |
 | output_voltage | at most 1 | 0.009764 | 0.02386 | 0.06224 | % | sf_reslow_cold_high_supply | met | T |
 | noise | at most 15 | 2.862 | 3.22 | 3.967 | pA/rtHz | ss_reslow_cold | met | T |
-| startup_time | at most 20 | 0 | 3.336 | 4.283 | us | ss_cold tramp=1u | met | T |
-| startup_final | at least 5 | 8.906 | 9.899 | 12.44 | uA | ss_cold tramp=1m | met | T |
-| mismatch_stretch | -3 to 3 | -1.483 | -1.483 | 1.356 | % | tt, 3sigma of 30 samples | met (stretch) | T |
-| model_agreement | at most 1 | 0.02353 | 0.03714 | 0.04749 | % | sf_reslow_cold | met | M |
-| loop_gain | at most 0.8 | 0.07878 | 0.1077 | 0.1106 |  | ss_cold | met | T |
-| startup_cold_high_supply_time | at most 20 | 3.959 |  | 3.959 | us | ss_cold tramp=1u vdd=1.98 | met | T |
+| startup_time | at most 20 | 0 | 3.318 | 4.31 | us | ss_cold tramp=1u | met | T |
+| startup_final | at least 5 | 8.907 | 9.899 | 12.44 | uA | ss_cold tramp=1u | met | T |
+| mismatch_stretch | -3 to 3 | -1.049 | 1.15 | 1.15 | % | tt, 3sigma of 30 samples | met (stretch) | T |
+| model_agreement | at most 1 | 0.0235 | 0.03596 | 0.04363 | % | ss_cold | met | M |
+| loop_gain | at most 0.8 | 0.07864 | 0.1077 | 0.1107 |  | ss_cold | met | T |
+| startup_cold_high_supply_time | at most 20 | 3.963 |  | 3.963 | us | ss_cold tramp=1u vdd=1.98 | met | T |
 | startup_cold_high_supply_final | at least 5 | 8.927 |  | 8.927 | uA | ss_cold tramp=1u vdd=1.98 | met | T |
-| temperature_mismatch | at most 3 | 0.3926 | 0.934 | 2.595 | % | sf_reslow_cold sample 30 | met | T |
+| temperature_mismatch | at most 3 | 0.3607 | 0.9634 | 2.636 | % | sf_reslow_cold sample 30 | met | T |
 | stack_margin | at least 50 | 106.6 | 128.9 | 168.7 | mV | ss_cold | met | T |
 | startup_off | at most 0.1 | 3.779e-10 | 6.083e-07 | 3.495e-05 | % | sf_reslow_hot_high_supply | met | T |
 | sink_margin | at least 100 | 152.2 | 152.2 | 183.7 | mV | tt | met | T |
-| settle_time | at most 10 | 0 | 4.793 | 28.55 | us | ss_cold tramp=1m | missed | T |
+| settle_time | at most 10 | 0 | 4.775 | 6.159 | us | ss_cold tramp=1u | met | T |
 | output_floor | at most 0.5 | 0.1767 | 0.2138 | 0.2605 | V | sf_reslow_hot_high_supply | met | T |
-| diode_load | at most 1 | 0.006551 | 0.0192 | 0.05425 | % | sf_reslow_cold | met | T |
-| model_temperature | at most 0.3 | 0.02353 | 0.03714 | 0.04749 | % | sf_reslow_cold | met | M |
-| model_supply | at most 0.15 | 0.001017 | 0.001017 | 0.03996 | % | ss_cold | met | M |
-| model_output | at most 0.1 | 0.002542 | 0.002542 | 0.04068 | % | ss_cold | met | M |
-| model_noise | at most 10 | 0.07377 | 0.129 | 0.3217 | % | ss_cold | met | M |
-| model_noise_band | at most 10 | 0.4375 | 0.7362 | 1.048 | % | ss_cold | met | M |
-| model_noise_difference | at most 10 | 0.0949 | 0.1473 | 0.2766 | % | ss_cold | met | M |
-| model_ripple | at most 3 | 0.4341 | 0.7499 | 1.621 | dB | sf_reslow_hot | met | M |
+| diode_load | at most 1 | 0.006551 | 0.01921 | 0.05425 | % | sf_reslow_cold | met | T |
+| model_temperature | at most 0.3 | 0.0235 | 0.03596 | 0.04363 | % | ss_cold | met | M |
+| model_supply | at most 0.15 | 0.001033 | 0.001033 | 0.04088 | % | ss_cold | met | M |
+| model_output | at most 0.1 | 0.002542 | 0.002542 | 0.0416 | % | ss_cold | met | M |
+| model_noise | at most 10 | 0.07372 | 0.1289 | 0.3216 | % | ss_cold | met | M |
+| model_noise_band | at most 10 | 0.438 | 0.7361 | 1.046 | % | ss_cold | met | M |
+| model_noise_difference | at most 10 | 0.09551 | 0.148 | 0.2775 | % | ss_cold | met | M |
+| model_ripple | at most 3 | 0.8806 | 0.8806 | 2.085 | dB | sf_reslow_hot | met | M |
 | trim_stack_margin | at least 50 | 87.2 | 108.9 | 207.7 | mV | sf_reslow_hot code=3 | met | T |
-| trim_loop_gain | at most 0.8 | 0.04192 | 0.1327 | 0.1327 |  | tt code=-4 | met | T |
-| trim_startup_time | at most 20 | 0 |  | 4.375 | us | ss_cold code=-4 tramp=1u | met | T |
-| trim_startup_final | at least 5 | 7.092 |  | 15.14 | uA | ss_cold code=-4 tramp=1m | met | T |
-| trim_settle_time | at most 40 | 0 |  | 36.83 | us | ss_cold code=3 tramp=1m | met | T |
-| pin_current | at most 10 | 1.136e-10 | 0.001822 | 0.003588 | nA | sf_reslow_hot_high_supply code=-1 | met | T |
-| open_pins | at most 50 | 6.093e-12 | 4.883e-11 | 8.693e-11 | mV | ss_cold pin_r=1T | met | T |
+| trim_loop_gain | at most 0.8 | 0.04191 | 0.1327 | 0.1327 |  | tt code=-4 | met | T |
+| trim_startup_time | at most 20 | 0 |  | 4.395 | us | ss_cold code=-4 tramp=1u | met | T |
+| trim_startup_final | at least 5 | 7.093 |  | 15.14 | uA | ss_cold code=-4 tramp=1u | met | T |
+| trim_settle_time | at most 40 | 0 |  | 6.303 | us | ss_cold code=-4 tramp=1u | met | T |
+| pin_current | at most 10 | 8.752e-11 | 0.001822 | 0.00486 | nA | sf_reslow_cold code=-1 | met | T |
+| open_pins | at most 50 | 4.382e-12 | 4.855e-11 | 8.076e-11 | mV | ss_cold pin_r=1T | met | T |
 | trim_range_low | at most 10 | 6.945 | 7.741 | 9.8 | uA | ss_reslow_cold | met | T |
 | trim_range_high | at least 10 | 11.09 | 12.49 | 16.13 | uA | ss_cold | met | T |
 | trimmed_current | at most 4 | 1.006 | 1.006 | 2.224 | % | ss_cold | met | T |
 | trimmed_temperature | at most 1.5 | 0.3033 | 0.5982 | 1.337 | % | sf_reslow_cold | met | T |
-| model_trim | at most 0.5 | 2.945e-05 | 2.945e-05 | 0.04005 | % | ss_cold | met | M |
-| fast_start | at most 5 | 0 | 3.336 | 4.283 | us | ss_cold tramp=1u | met | T |
-| release_margin | at least 0 | 0.6323 | 1.82 | 2.692 | us | sf_reslow_hot tramp=1u | met | T |
+| model_trim | at most 0.5 | 2.949e-05 | 2.949e-05 | 0.04096 | % | ss_cold | met | M |
+| fast_start | at most 5 | 0 | 3.318 | 4.31 | us | ss_cold tramp=1u | met | T |
+| release_margin | at least 0 | 0.6866 | 1.91 | 2.885 | us | sf_reslow_hot tramp=1u | met | T |
 | noise_quiet | at most 5 | 2.862 | 3.22 | 3.967 | pA/rtHz | ss_reslow_cold | met | T |
 | noise_10k | at most 20 | 13.24 | 14.49 | 18.76 | pA/rtHz | ss_reslow_cold | met | T |
-| dip_recovery | at most 20 | 5.896 | 12.61 | 52.77 | us | sf_reslow_cold | missed | T |
+| dip_recovery | at most 20 | 0 | 2.273 | 4.31 | us | sf_reslow_cold_high_supply | met | T |
 | core_peak | 3 to 9 | 3.975 | 5.73 | 8.3 | uA | ff_hot | met | C |
 | mirror_copy | at most 1 | 9.056e-08 | 1.398e-07 | 1.212e-05 | % | ff_hot | met | C |
 | mirror_nd_cap | at most 20 | 6.611 | 6.954 | 7.497 | pF | ss_cold | met | C |
 | startup_kick_on | at least 1 | 97.17 | 113.3 | 129.4 | uA | ss_cold | met | C |
-| startup_kick_off | at most 6 | 0.0006202 | 0.0008601 | 0.005034 | nA | ff_hot | met | C |
+| startup_kick_off | at most 6 | 0.00124 | 0.001663 | 0.007481 | nA | ff_hot | met | C |
 | filter_settling | at most 12 | 7.19 | 8.169 | 9.057 | us | ss_cold | met | C |
 | filter_fast_settle | at most 1.5 | 0.5062 | 0.567 | 0.6703 | us | ss_cold | met | C |
-| startup_release_delay | 3.5 to 6 | 4.745 | 4.97 | 4.97 | us | tt | met | C |
+| startup_release_delay | 3.5 to 6 | 4.833 | 5.092 | 5.092 | us | tt | met | C |
+| startup_rearm_delay | 1.5 to 6 | 4.572 | 5.298 | 5.298 | us | tt | met | C |
 | sink_ratio | -0.5 to 0.5 | -3.663e-09 | -1.127e-09 | 0 | % | ss_cold | met | C |
 | sink_ratio_mismatch | -3 to 3 | -1.396 | -1.396 | 1.17 | % | tt, 3sigma of 30 samples | met | C |
 | macro_iout | 5 to 20 | 8.908 | 9.899 | 11.75 | uA | ss_cold | met | L |
 | macro_iout_typical | 8 to 12 | 9.899 | 9.899 | 9.899 | uA | tt | met | L |
-| macro_ripple_1m | at most 1 | 0.3968 | 0.5933 | 0.9921 | %/V | ss_cold | met | L |
+| macro_ripple_1m | at most 1 | 0.3453 | 0.5281 | 0.9177 | %/V | ss_cold | met | L |
 <!-- end of results -->
 
 Every figure in the table comes from one `make signoff`, which runs
 `signoff run` on `signoff/zebias.toml` and `signoff/zebias_layout.toml`.
-signoff/zebias.toml ended SIGNOFF OPEN, with dip_recovery and settle_time
-missed and on the pending list (see below), and signoff/zebias_layout.toml
-ended SIGNOFF PASS. No release run was made, because a release allows no
-open row.
+Both ended SIGNOFF PASS. No release run was made from this state.
 `make datasheet` (`doc/tables.py`) wrote the table from that run, and wrote
 the electrical characteristics of the datasheet from the same run, so the
 two agree figure for figure. The Source column says where each figure comes
@@ -157,17 +155,15 @@ point" below and the pending list). The row is judged untrimmed; at the code
 that the trim picks, the drift is within 1.5 % at every sign-off corner
 (trimmed_temperature, "Trim" below).
 
-Two rows of the fast start are missed and stand on the pending list. dip_recovery
-(20 us) reads up to 52.8 us at the four sf crossings, where a dip of the
-supply to 1.2 V takes the loop out of its regime without firing the kick and
-swings the filter's tap by up to 205 mV, so the gate integrates it and
-returns on the slow pole of RF and the grown CF; a detector of a sagging loop
-current that re-arms the fast path is the planned repair and is not built.
-settle_time (10 us) reads 28.6 us on the 1 ms ramp at ss_cold and 11.9 us at
-ss_reslow_cold, where the loop kicks repeatedly under about 1.5 V and leaves
-a voltage on the gate that the grown CF holds; it is met on the 1 us ramp at
-every corner. The datasheet's "What is not met" gives both, and
-`doc/failures.rst` the attempts.
+A supply dip that takes the loop out of its regime without firing the kick
+re-arms the fast path: nd then falls near vss while nin stays up, a small
+nfet from nin to nd detects that and resets the release timer, and the gate
+follows the filter's tap until the count after the dip runs out. The dip to
+1.2 V returns within 1 % in at most 4.31 us, and the 1 ms ramp settles
+before the supply reaches 1.62 V, because the timer now waits for the loop
+to reach its regime. During the dip the outputs follow the tap, down to
+22 % of their current at tt. `doc/failures.rst` gives the attempts that led
+to this form.
 
 settle_time is the time from the supply passing 1.62 V until each output
 stays within 1 % of its final current, on the 1 us and the 1 ms ramp, so any
