@@ -46,7 +46,7 @@ $(LVS): cells/zebias.spice
 	@mkdir -p $(dir $@)
 	grep -v '^cw_' $< > $@
 
-signoff: $(PACKAGES) layout model
+signoff: $(PACKAGES) layout model views
 	@set -e; for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config; \
@@ -81,7 +81,7 @@ noise-record: layout
 	$(PYTHON) benches/char/noise_blocks.py
 	$(PYTHON) doc/plots/plot_curves.py --noise-blocks build/noise_blocks
 
-release: $(PACKAGES) layout model
+release: $(PACKAGES) layout model views
 	@set -e; for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run --release $$config"; \
 		signoff run $$config --release; \

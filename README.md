@@ -408,8 +408,10 @@ make signoff      # the layout and the model, then signoff run on every configur
 the machine already, because Debian has no package of them), runs
 `make test`, `make layout` (the GDS and PNG of the five leaf cells and the
 macro, and the macro's schematic for LVS, which is `cells/zebias.spice`
-without its strap capacitors), `make model` (the compiled model) and
-`make signoff`, checks that
+without its strap capacitors), `make views` (the macro's LEF abstract,
+written by Magic, and its xschem symbol, both read back against the netlist
+and the GDS), `make model` (the compiled model) and `make signoff`, which
+also holds the LEF to the sign-off tool's own check, checks that
 every configuration ends SIGNOFF PASS or SIGNOFF OPEN, and prints
 `signoff/pending`, the list of what is not met.
 
