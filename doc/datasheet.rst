@@ -11,15 +11,17 @@ voltage by a small, negatively drifting term, and an RC filter carries it to
 the two sinks. A start-up circuit pulls the loop out of its zero state at
 power-up and turns itself off once the loop runs. A 3-bit trim of R1, set by
 three static pins, corrects the absolute current at 27 C; with every pin on
-vss the IP is untrimmed.
+vss the IP is untrimmed. The pin pd powers the IP down between the packets
+of a duty-cycled receiver and wakes it within a few microseconds.
 
 The IP is delivered as the drawn macro ``zebias``, 97.97 um x 161.69 um
 (0.0158 mm2), with its pins on met4 at its edges, and as the SPICE netlists
 of its five cells.
 
 The IP is analog only. The trim pins reach the tap tree through two
-inverters each, with no decoder, so the IP has no logic, no logic
-testbench, no OpenROAD flow and no planted logic fault.
+inverters each, with no decoder, and pd acts through one inverter and
+transistor switches, so the IP has no logic, no logic testbench, no
+OpenROAD flow and no planted logic fault.
 
 Block diagram
 -------------
@@ -389,7 +391,7 @@ asserted, a source follower from vdd pre-charges the gate and a switch of
 W 10 um shorts RF, so the gate follows the filter's tap with a time
 constant under 1 us. A copy of the loop current charges a timer capacitor
 from the last firing of the start-up kick, and byp falls once the timer
-passes its inverter's trip, 4.3 us to 11.5 us after the supply reaches
+passes its inverter's trip, 4.3 us to 11.4 us after the supply reaches
 1.62 V on a 1 us ramp, the trim end codes included. The gate is then within 0.25 mV of its settled
 value, and the rest settles on RF and CF. The timer and its inverter draw
 no current afterwards. The start-up circuit needs no enable.
@@ -401,25 +403,83 @@ a small nfet from nin to nd pulls a node down that resets the timer. byp is
 asserted again for the dip and for a full count after it.
 
 - With a 1 us ramp the reference reaches 90 % of its final current within
-  4.31 us of the supply passing 1.62 V and stays within 1 % from 6.16 us at
+  4.36 us of the supply passing 1.62 V and stays within 1 % from 6.40 us at
   the latest (fast_start and settle_time, every sign-off corner, from the
   sign-off run with all five cells extracted). The gate had been within
-  0.25 mV of its settled value for at least 0.69 us when byp began to fall
+  0.25 mV of its settled value for at least 0.50 us when byp began to fall
   (release_margin).
 - With a 1 ms ramp the loop starts while the supply is still under
-  1.62 V, and the fast path is released 31 us to 209 us before the supply
-  reaches 1.62 V. At ss_cold the kick fires 10 to 16 times under about
+  1.62 V, and the fast path is released 33 us to 208 us before the supply
+  reaches 1.62 V. At ss_cold the kick fires 5 to 9 times under about
   1.5 V, and each firing restarts the count. At every sign-off corner, and
   at the trim end codes at ss_cold and ff_hot, the outputs are within 1 %
   when the supply passes 1.62 V.
 - A dip of the supply to 1.2 V for 5 us with 1 us edges returns within
-  1 % of the current before it in at most 4.31 us after the supply is back
-  (dip_recovery, sf_reslow_cold_high_supply). During the dip the gate
-  follows the tap, and the outputs fall to 22 % of their current at tt and
-  to between 30 % and 90 % at the other corners.
-- The IP has no power-down pin. Its supply current, without the two
-  outputs, is in the table above at the untrimmed code. It moves with the
-  loop current, about -24 % at code -4 and +30 % at code +3 at tt.
+  1 % of the current before it in at most 3.07 us after the supply is back
+  (dip_recovery, ss_cold). During the dip the gate follows the tap, and the
+  outputs fall to 22 % of their current at tt and to between 27 % and 90 %
+  at the other corners.
+- The supply current, without the two outputs, is in the table above at
+  the untrimmed code. It moves with the loop current, about -24 % at code
+  -4 and +30 % at code +3 at tt.
+
+Power-down and wake
+~~~~~~~~~~~~~~~~~~~
+
+Drive pd high to power the IP down between packets. pd is a static CMOS
+input with the trim pins' keeper, so an open pin reads low (running) and a
+driven pin draws no current. With pd high, a pfet pulls nd to vdd, which
+parks the mirror and with it the loop, the start-up pull-up is off, the
+kick and the release timer are held reset, and a clamp holds the sinks'
+gate at vss, so both outputs are off within a microsecond. byp is asserted,
+so the fast path is ready. When pd falls, nin is low, the kick fires, and
+the loop, the fast path and the release timer start as at power-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure (all cells extracted, every sign-off corner)
+     - Typ (tt)
+     - Worst
+     - Limit
+     - Worst at
+   * - Supply current with pd high, outputs at the supply (pd_current)
+     - 0.13 nA
+     - 0.39 nA
+     - 10 nA at tt, 100 nA
+     - sf_reslow_hot_high_supply
+   * - Each output's current with pd high, at the supply (pd_output)
+     - 0.010 nA
+     - 0.13 nA
+     - 1 nA
+     - sf_reslow_hot_high_supply
+   * - 90 % of the current after pd falls (wake_time)
+     - 3.45 us
+     - 4.49 us
+     - 5 us
+     - ss_cold, pd high through the ramp
+   * - Within 1 % after pd falls (wake_settle)
+     - 4.87 us
+     - 6.27 us
+     - 10 us
+     - ss_cold, pd high through the ramp
+   * - Current into pd or a trim pin held at vss or vdd (pin_current)
+     -
+     - 0.005 nA
+     - 10 nA
+     - sf_reslow_cold, pd high
+
+The wake testbench drives pd from a source at the supply's level through
+1 kohm with 1 ns edges and loads each output with 10 kohm and 1 pF to
+1.2 V. It runs two power-downs, so that the timer is seen to reset, once
+with pd low through a 1 us supply ramp and once with pd held high through
+the ramp and falling 20 us after it. The power-down current comes from a
+transient in which pd rises on the running loop, averaged from 4 ms to 8 ms,
+because ncas discharges slowly through its diode at 85 C. The figures are
+from the sign-off run above.
+
+.. image:: plots/wake.png
 
 Trimming the current
 --------------------

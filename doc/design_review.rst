@@ -696,8 +696,8 @@ Review of the fast start
 Findings 26, 28, 30 and 31 of the fifth and sixth readings of the plan's
 review were read against the fast path as built, and the fast path then
 added the last cases. "sign-off run" here means ``make signoff`` on both
-configurations with all five cells extracted, with the dip detector in,
-where both configurations ended SIGNOFF PASS.
+configurations with all five cells extracted, with the dip detector and
+power-down in, where both configurations ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -744,8 +744,8 @@ where both configurations ended SIGNOFF PASS.
        timer, so byp is asserted through the dip and for a full count after
        it. Before it the dip read 27.5 us to 52.8 us at the four sf
        crossings (sign-off run).
-     - dip_recovery (at most 4.31 us) in the sign-off run, and the block row
-       startup_rearm_delay (4.57 us to 5.30 us).
+     - dip_recovery (at most 3.07 us) in the sign-off run, and the block row
+       startup_rearm_delay (4.68 us to 5.40 us).
    * - 48
      - A MIM plate of ng on met3 over the mirror would couple the supply
        into the gate (finding 31).
@@ -783,4 +783,57 @@ where both configurations ended SIGNOFF PASS.
        layout keeps nd's wiring single and away from byp, and the pull-up's
        gate sits on nin, whose gate capacitance to an inverted channel at
        vdd lowers the ripple instead.
-     - macro_ripple_1m (0.918 %/V at ss_cold) in the sign-off run.
+     - macro_ripple_1m (0.920 %/V at ss_cold) in the sign-off run.
+
+Review of power-down
+--------------------
+
+Findings 27 and 29 of the plan's review were read against power-down as
+built, and the design of it added the last two cases. "sign-off run" here
+means ``make signoff`` on both configurations with all five cells
+extracted and pd in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 12 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - With pd high and nin at vss, the sense MSN is off, so the start-up
+       pull-up MPU would feed 0.2 uA to 0.6 uA into whatever holds the kick
+       off (finding 27).
+     - pd_current at every corner.
+     - MPU's gate is on pd, and an nfet on pd clamps the kick's gate to
+       vss. The planted fault ``tests/faults/mpu_gate_on_vss.patch``
+       (MPU's gate on vss in the schematic and the layout script alike)
+       draws 325 nA to 990 nA in power-down (schematic).
+     - pd_current (0.13 nA at tt, 0.39 nA worst) and the fault, which the
+       sign-off run catches on pd_current.
+   * - 52
+     - A plain pull-down on each control pin draws 2 uA to 4 uA from a
+       source that holds it at vdd (finding 29).
+     - pin_current at every corner.
+     - Every control pin, pd included, has a keeper of W 0.42 um, L 8 um
+       gated by the pin's own inverter, and a gate of W 3 um, L 3 um to vss
+       that holds an open pin low through the supply ramp.
+     - pin_current (at most 0.005 nA) and open_pins (pd and the trim pins
+       left open through the ramp) in the sign-off run.
+   * - 53
+     - The pin inverters' off pfets of L 0.15 um leak 37 nA each at ff_hot,
+       and four of them leak with pd high.
+     - 149 nA in power-down at ff_hot (schematic), against 100 nA.
+     - Every pin inverter is L 0.5 um, nfet and pfet alike.
+     - pd_current at ff_hot (0.36 nA) in the sign-off run.
+   * - 54
+     - A clamp of the dip detector's node in power-down would fight the
+       detector's pull-up, which is gated by nin and fully on once nin
+       falls.
+     - A static current in power-down.
+     - No clamp: with nin at vss the pull-up holds the node at vdd and the
+       detector's inverter idles, while the timer is held reset by its own
+       clamp.
+     - pd_current in the sign-off run.

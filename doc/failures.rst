@@ -413,8 +413,8 @@ pulled down at full supply), so the pull-up is a low-threshold pfet, with
 asserted byp, because nin at 0.7 V leaves the pull-up strong at 1.98 V. A
 real collapse comes with a low supply, which weakens it, so the block
 testbench now dips its copy's supply to 1.2 V while it pulls nd down.
-macro_ripple_1m now reads 0.918 %/V at ss_cold and the re-arm 4.6 us to
-5.3 us (make signoff).
+macro_ripple_1m now reads 0.920 %/V at ss_cold and the re-arm 4.7 us to
+5.4 us (make signoff, with power-down in).
 
 Pin inverters leaking in power-down
 -----------------------------------

@@ -11,11 +11,14 @@ drifting term, and an RC filter carries it to the sinks. A start-up circuit
 pulls the loop out of its zero state at power-up and turns itself off once
 the loop runs. A 3-bit trim of R1, set by the static pins trim0 to trim2,
 corrects the absolute current at 27 C. With every pin on vss, or left open,
-the IP is untrimmed.
+the IP is untrimmed. The pin pd powers it down for a duty-cycled receiver:
+the loop is parked, both outputs are off, and the IP draws under 0.4 nA,
+and when pd falls it wakes as at power-up, within 4.5 us to 90 %.
 
 The whole IP is drawn: the macro `zebias` is 97.97 um x 161.69 um
-(0.0158 mm2), with its seven pins vdd, vss, iout1, iout2 and trim0 to trim2
-on met4 at its edges, and it places the five leaf cells below.
+(0.0158 mm2), with its eight pins vdd, vss, iout1, iout2, trim0 to trim2
+and pd on met4 at its edges, and it places the five leaf cells below.
+`make views` writes its LEF abstract and xschem symbol.
 
 ```
                                   vdd
@@ -51,65 +54,71 @@ on met4 at its edges, and it places the five leaf cells below.
 | Row | Limit | Min | Typ (tt) | Max | Unit | Worst at | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | iout_typical | 8 to 12 | 9.899 | 9.899 | 9.899 | uA | tt | met | T |
-| iout_corners | 5 to 20 | 8.905 | 9.899 | 12.44 | uA | ss_cold | met | T |
+| iout_corners | 5 to 20 | 8.908 | 9.899 | 12.44 | uA | ss_cold | met | T |
 | supply_current | at most 50 | 27.02 | 27.02 | 27.02 | uA | tt | met | T |
-| temperature | at most 3 | 0.5982 | 0.5982 | 2.124 | % | sf_reslow_cold | met | T |
-| temperature_stretch | at most 1.5 | 0.5982 | 0.5982 | 2.124 | % | sf_reslow_cold | missed (stretch) | T |
-| supply | at most 1.5 | 0.07089 | 0.1462 | 0.2535 | % | ss_reslow_cold temp=-40 | met | T |
-| output_voltage | at most 1 | 0.009764 | 0.02386 | 0.06224 | % | sf_reslow_cold_high_supply | met | T |
-| noise | at most 15 | 2.862 | 3.22 | 3.967 | pA/rtHz | ss_reslow_cold | met | T |
-| startup_time | at most 20 | 0 | 3.318 | 4.31 | us | ss_cold tramp=1u | met | T |
+| temperature | at most 3 | 0.5964 | 0.5964 | 2.124 | % | sf_reslow_cold | met | T |
+| temperature_stretch | at most 1.5 | 0.5964 | 0.5964 | 2.124 | % | sf_reslow_cold | missed (stretch) | T |
+| supply | at most 1.5 | 0.07089 | 0.1462 | 0.2315 | % | ss_reslow_cold temp=-40 | met | T |
+| output_voltage | at most 1 | 0.009764 | 0.02386 | 0.06223 | % | sf_reslow_cold_high_supply | met | T |
+| noise | at most 15 | 2.862 | 3.219 | 3.967 | pA/rtHz | ss_reslow_cold | met | T |
+| startup_time | at most 20 | 0 | 3.316 | 4.363 | us | ss_cold tramp=1u | met | T |
 | startup_final | at least 5 | 8.907 | 9.899 | 12.44 | uA | ss_cold tramp=1u | met | T |
-| mismatch_stretch | -3 to 3 | -1.049 | 1.15 | 1.15 | % | tt, 3sigma of 30 samples | met (stretch) | T |
-| model_agreement | at most 1 | 0.0235 | 0.03596 | 0.04363 | % | ss_cold | met | M |
-| loop_gain | at most 0.8 | 0.07864 | 0.1077 | 0.1107 |  | ss_cold | met | T |
-| startup_cold_high_supply_time | at most 20 | 3.963 |  | 3.963 | us | ss_cold tramp=1u vdd=1.98 | met | T |
-| startup_cold_high_supply_final | at least 5 | 8.927 |  | 8.927 | uA | ss_cold tramp=1u vdd=1.98 | met | T |
-| temperature_mismatch | at most 3 | 0.3607 | 0.9634 | 2.636 | % | sf_reslow_cold sample 30 | met | T |
+| mismatch_stretch | -3 to 3 | -1.345 | 1.431 | 1.431 | % | tt, 3sigma of 30 samples | met (stretch) | T |
+| model_agreement | at most 1 | 0.02383 | 0.03616 | 0.04297 | % | ss_cold | met | M |
+| loop_gain | at most 0.8 | 0.07878 | 0.1077 | 0.1107 |  | ss_cold | met | T |
+| startup_cold_high_supply_time | at most 20 | 3.977 |  | 3.977 | us | ss_cold tramp=1u vdd=1.98 | met | T |
+| startup_cold_high_supply_final | at least 5 | 8.926 |  | 8.926 | uA | ss_cold tramp=1u vdd=1.98 | met | T |
+| temperature_mismatch | at most 3 | 0.3944 | 0.8536 | 2.508 | % | sf_reslow_cold sample 12 | met | T |
 | stack_margin | at least 50 | 106.6 | 128.9 | 168.7 | mV | ss_cold | met | T |
 | startup_off | at most 0.1 | 3.779e-10 | 6.083e-07 | 3.495e-05 | % | sf_reslow_hot_high_supply | met | T |
 | sink_margin | at least 100 | 152.2 | 152.2 | 183.7 | mV | tt | met | T |
-| settle_time | at most 10 | 0 | 4.775 | 6.159 | us | ss_cold tramp=1u | met | T |
+| settle_time | at most 10 | 0 | 4.772 | 6.403 | us | sf_reslow_cold_high_supply tramp=1u | met | T |
 | output_floor | at most 0.5 | 0.1767 | 0.2138 | 0.2605 | V | sf_reslow_hot_high_supply | met | T |
-| diode_load | at most 1 | 0.006551 | 0.01921 | 0.05425 | % | sf_reslow_cold | met | T |
-| model_temperature | at most 0.3 | 0.0235 | 0.03596 | 0.04363 | % | ss_cold | met | M |
-| model_supply | at most 0.15 | 0.001033 | 0.001033 | 0.04088 | % | ss_cold | met | M |
-| model_output | at most 0.1 | 0.002542 | 0.002542 | 0.0416 | % | ss_cold | met | M |
-| model_noise | at most 10 | 0.07372 | 0.1289 | 0.3216 | % | ss_cold | met | M |
-| model_noise_band | at most 10 | 0.438 | 0.7361 | 1.046 | % | ss_cold | met | M |
-| model_noise_difference | at most 10 | 0.09551 | 0.148 | 0.2775 | % | ss_cold | met | M |
-| model_ripple | at most 3 | 0.8806 | 0.8806 | 2.085 | dB | sf_reslow_hot | met | M |
+| diode_load | at most 1 | 0.006552 | 0.01921 | 0.05416 | % | sf_reslow_cold | met | T |
+| model_temperature | at most 0.3 | 0.02383 | 0.03616 | 0.04297 | % | ss_cold | met | M |
+| model_supply | at most 0.15 | 0.001163 | 0.001163 | 0.04252 | % | ss_cold | met | M |
+| model_output | at most 0.1 | 0.002541 | 0.002541 | 0.04325 | % | ss_cold | met | M |
+| model_noise | at most 10 | 0.07371 | 0.1289 | 0.3216 | % | ss_cold | met | M |
+| model_noise_band | at most 10 | 0.438 | 0.736 | 1.046 | % | ss_cold | met | M |
+| model_noise_difference | at most 10 | 0.0955 | 0.148 | 0.2775 | % | ss_cold | met | M |
+| model_ripple | at most 3 | 0.868 | 0.868 | 1.979 | dB | sf_reslow_hot | met | M |
+| model_wake | -20 to 20 | 0.1596 | 0.4647 | 1.759 | % | sf_reslow_cold_high_supply | met | M |
 | trim_stack_margin | at least 50 | 87.2 | 108.9 | 207.7 | mV | sf_reslow_hot code=3 | met | T |
 | trim_loop_gain | at most 0.8 | 0.04191 | 0.1327 | 0.1327 |  | tt code=-4 | met | T |
-| trim_startup_time | at most 20 | 0 |  | 4.395 | us | ss_cold code=-4 tramp=1u | met | T |
+| trim_startup_time | at most 20 | 0 |  | 4.44 | us | ss_cold code=-4 tramp=1u | met | T |
 | trim_startup_final | at least 5 | 7.093 |  | 15.14 | uA | ss_cold code=-4 tramp=1u | met | T |
-| trim_settle_time | at most 40 | 0 |  | 6.303 | us | ss_cold code=-4 tramp=1u | met | T |
-| pin_current | at most 10 | 8.752e-11 | 0.001822 | 0.00486 | nA | sf_reslow_cold code=-1 | met | T |
-| open_pins | at most 50 | 4.382e-12 | 4.855e-11 | 8.076e-11 | mV | ss_cold pin_r=1T | met | T |
+| trim_settle_time | at most 40 | 0 |  | 6.347 | us | ss_cold code=-4 tramp=1u | met | T |
+| pin_current | at most 10 | 3.449e-09 | 0.001822 | 0.00486 | nA | sf_reslow_cold code=0 pd=1 | met | T |
+| open_pins | at most 50 | 2.639e-10 | 1.955e-09 | 3.204e-09 | mV | ss_cold pin_r=1T | met | T |
 | trim_range_low | at most 10 | 6.945 | 7.741 | 9.8 | uA | ss_reslow_cold | met | T |
 | trim_range_high | at least 10 | 11.09 | 12.49 | 16.13 | uA | ss_cold | met | T |
-| trimmed_current | at most 4 | 1.006 | 1.006 | 2.224 | % | ss_cold | met | T |
-| trimmed_temperature | at most 1.5 | 0.3033 | 0.5982 | 1.337 | % | sf_reslow_cold | met | T |
-| model_trim | at most 0.5 | 2.949e-05 | 2.949e-05 | 0.04096 | % | ss_cold | met | M |
-| fast_start | at most 5 | 0 | 3.318 | 4.31 | us | ss_cold tramp=1u | met | T |
-| release_margin | at least 0 | 0.6866 | 1.91 | 2.885 | us | sf_reslow_hot tramp=1u | met | T |
-| noise_quiet | at most 5 | 2.862 | 3.22 | 3.967 | pA/rtHz | ss_reslow_cold | met | T |
+| trimmed_current | at most 4 | 1.006 | 1.006 | 2.223 | % | ss_cold | met | T |
+| trimmed_temperature | at most 1.5 | 0.3021 | 0.5964 | 1.334 | % | sf_reslow_cold | met | T |
+| model_trim | at most 0.5 | 2.777e-05 | 2.777e-05 | 0.04261 | % | ss_cold | met | M |
+| fast_start | at most 5 | 0 | 3.316 | 4.363 | us | ss_cold tramp=1u | met | T |
+| release_margin | at least 0 | 0.4955 | 1.986 | 2.689 | us | sf_reslow_hot tramp=1u | met | T |
+| noise_quiet | at most 5 | 2.862 | 3.219 | 3.967 | pA/rtHz | ss_reslow_cold | met | T |
 | noise_10k | at most 20 | 13.24 | 14.49 | 18.76 | pA/rtHz | ss_reslow_cold | met | T |
-| dip_recovery | at most 20 | 0 | 2.273 | 4.31 | us | sf_reslow_cold_high_supply | met | T |
+| dip_recovery | at most 20 | 0 | 2.283 | 3.07 | us | ss_cold | met | T |
+| pd_current_typical | at most 10 | 0.1271 | 0.1271 | 0.1271 | nA | tt | met | T |
+| pd_current | at most 100 | 0.0801 | 0.1271 | 0.3916 | nA | sf_reslow_hot_high_supply | met | T |
+| pd_output | at most 1 | 0.007556 | 0.0102 | 0.1285 | nA | sf_reslow_hot_high_supply | met | T |
+| wake_time | at most 5 | 2.636 | 3.445 | 4.489 | us | ss_cold held=1 | met | T |
+| wake_settle | at most 10 | 3.7 | 4.869 | 6.275 | us | ss_cold held=1 | met | T |
 | core_peak | 3 to 9 | 3.975 | 5.73 | 8.3 | uA | ff_hot | met | C |
 | mirror_copy | at most 1 | 9.056e-08 | 1.398e-07 | 1.212e-05 | % | ff_hot | met | C |
 | mirror_nd_cap | at most 20 | 6.611 | 6.954 | 7.497 | pF | ss_cold | met | C |
 | startup_kick_on | at least 1 | 97.17 | 113.3 | 129.4 | uA | ss_cold | met | C |
-| startup_kick_off | at most 6 | 0.00124 | 0.001663 | 0.007481 | nA | ff_hot | met | C |
-| filter_settling | at most 12 | 7.19 | 8.169 | 9.057 | us | ss_cold | met | C |
+| startup_kick_off | at most 6 | 0.0002402 | 0.0006623 | 0.005902 | nA | ff_hot | met | C |
+| filter_settling | at most 12 | 7.193 | 8.172 | 9.061 | us | ss_cold | met | C |
 | filter_fast_settle | at most 1.5 | 0.5062 | 0.567 | 0.6703 | us | ss_cold | met | C |
-| startup_release_delay | 3.5 to 6 | 4.833 | 5.092 | 5.092 | us | tt | met | C |
-| startup_rearm_delay | 1.5 to 6 | 4.572 | 5.298 | 5.298 | us | tt | met | C |
+| startup_release_delay | 3.5 to 6 | 4.886 | 5.163 | 5.163 | us | tt | met | C |
+| startup_rearm_delay | 1.5 to 6 | 4.679 | 5.398 | 5.398 | us | tt | met | C |
 | sink_ratio | -0.5 to 0.5 | -3.663e-09 | -1.127e-09 | 0 | % | ss_cold | met | C |
 | sink_ratio_mismatch | -3 to 3 | -1.396 | -1.396 | 1.17 | % | tt, 3sigma of 30 samples | met | C |
 | macro_iout | 5 to 20 | 8.908 | 9.899 | 11.75 | uA | ss_cold | met | L |
 | macro_iout_typical | 8 to 12 | 9.899 | 9.899 | 9.899 | uA | tt | met | L |
-| macro_ripple_1m | at most 1 | 0.3453 | 0.5281 | 0.9177 | %/V | ss_cold | met | L |
+| macro_ripple_1m | at most 1 | 0.3462 | 0.5288 | 0.9196 | %/V | ss_cold | met | L |
 <!-- end of results -->
 
 Every figure in the table comes from one `make signoff`, which runs
@@ -159,7 +168,7 @@ A supply dip that takes the loop out of its regime without firing the kick
 re-arms the fast path: nd then falls near vss while nin stays up, a small
 nfet from nin to nd detects that and resets the release timer, and the gate
 follows the filter's tap until the count after the dip runs out. The dip to
-1.2 V returns within 1 % in at most 4.31 us, and the 1 ms ramp settles
+1.2 V returns within 1 % in at most 3.07 us, and the 1 ms ramp settles
 before the supply reaches 1.62 V, because the timer now waits for the loop
 to reach its regime. During the dip the outputs follow the tap, down to
 22 % of their current at tt. `doc/failures.rst` gives the attempts that led
