@@ -355,11 +355,8 @@ def trim_name(code):
     return f"{'m' if code < 0 else 'p'}{abs(code)}"
 
 
-def settled_currents(time, currents, window):
-    """Return the last value of every current of a start-up run, each row one current.
-
-    Every current must stay within SETTLED_SHARE of its last value over the final window (s).
-    """
+def _transient(time, currents):
+    """Return the time and the currents of a transient run as arrays, one current a row."""
     time = np.asarray(time, dtype=float)
     currents = np.atleast_2d(np.asarray(currents, dtype=float))
     if currents.shape[1] != time.size:
@@ -367,6 +364,15 @@ def settled_currents(time, currents, window):
     if not np.all(np.isfinite(currents)) or not np.all(np.isfinite(time)):
         raise FitError("the time or the currents hold NaN or infinite values")
     check_monotonic(time, "time", increasing_only=True)
+    return time, currents
+
+
+def settled_currents(time, currents, window):
+    """Return the last value of every current of a start-up run, each row one current.
+
+    Every current must stay within SETTLED_SHARE of its last value over the final window (s).
+    """
+    time, currents = _transient(time, currents)
     if time[-1] - time[0] < window:
         raise FitError(f"the run of {time[-1] - time[0]:g} s is shorter than the settling window of {window:g} s")
 
@@ -411,13 +417,7 @@ def trim_error(codes, model, transistors):
 def wake_time(time, currents, fall, share=WAKE_SHARE):
     """Return the latest time, after pd falls at fall (s), at which any current last rises through
     share of its final value, in s from the fall. Each row of currents is one output."""
-    time = np.asarray(time, dtype=float)
-    currents = np.atleast_2d(np.asarray(currents, dtype=float))
-    if currents.shape[1] != time.size:
-        raise FitError("the currents and the time differ in length")
-    if not np.all(np.isfinite(currents)) or not np.all(np.isfinite(time)):
-        raise FitError("the time or the currents hold NaN or infinite values")
-    check_monotonic(time, "time", increasing_only=True)
+    time, currents = _transient(time, currents)
     if not time[0] < fall < time[-1]:
         raise FitError(f"pd falls at {fall:g} s, outside the run of {time[0]:g} s to {time[-1]:g} s")
 
