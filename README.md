@@ -312,13 +312,21 @@ in netgen LVS (the signoff run of `signoff/zebias_layout.toml`).
   riser. nin, sx and sxb cross the tracks on met1 and rise on met2 to the
   pfets, and sxb rises beyond MDR, well clear of sx, because their coupling
   holds sx at the inverter's trip and delays the re-arm. ct passes under
-  the byp riser on met1. The timer's 8.5 um MIM lies over the NMOS row.
+  the byp riser on met1. MDP is a low-threshold pfet, marked with lvtn. The
+  timer's 8.5 um MIM lies over the NMOS row. The power-down devices lie
+  between the tracks and the n-well in two rows with a substrate tap between
+  them: the pd keeper below, and the pd inverter's nfet and the kick and
+  timer clamps above, with the ramp capacitor beside both and pd on a met1
+  line over their gates, which also takes MPU's gate. The pd inverter's pfet
+  and the nd pull-up sit at the left of the release row, and pd lands on a
+  met3 pad for the macro's strap.
 - zebias_filter: the string's 30 equal res_high_po segments with a shorted
   dummy at each side, RF beside them, and CF as a 2 x 2 array of
   cap_mim_m3_1 units on one bottom plate. The fast path lies over the top
   of the string: the bypass as two fingers of W 5 um, the drain switch, and
   the follower with its gate pad over the tap three segments under S, on
-  met2 tracks that take byp and vdd to the right edge.
+  met2 tracks that take byp and vdd to the right edge. The ng clamp sits
+  over CF beside the ng strap, with pd on a met3 pad.
 - zebias_sinks: the eight MS units in drain-sharing pairs A B B A (A is
   MS1) in one diffusion with a shorted dummy at each end, and MSC1 and MSC2
   beside them as two-finger devices, A B B A.
@@ -333,6 +341,8 @@ in netgen LVS (the signoff run of `signoff/zebias_layout.toml`).
   vdd from the mirror's ring. byp runs on met2 down the right edge from the
   start-up to the filter, beside a narrow met4 feed that takes vdd from the
   top strap through the start-up's vdd rail to the filter.
+  pd comes in on met4 at the bottom edge beside the vss pin and rises
+  between CF and the spine to the filter's and the start-up's met3 pads.
 - CF over the devices: four cap_mim_m3_1 plates in the macro (56.65 x
   32.92, 26.12 x 38.57, 66.09 x 65.95 and 19.78 x 36.15 um, 7946 um2 in
   all) over the sinks, the core and the mirror. Their bottom plates are one
