@@ -416,9 +416,9 @@ asserted again for the dip and for a full count after it.
   when the supply passes 1.62 V.
 - A dip of the supply to 1.2 V for 5 us with 1 us edges returns within
   1 % of the current before it in at most 3.07 us after the supply is back
-  (dip_recovery, ss_cold). During the dip the gate follows the tap, and the
-  outputs fall to 22 % of their current at tt and to between 27 % and 90 %
-  at the other corners.
+  (dip_recovery, ss_cold). During the dip the outputs fall to 22 % of their
+  current at tt, but at ff_hot and at the four sf crossings they rise above
+  their current before the dip, most at sf_reslow_cold.
 - The supply current, without the two outputs, is in the table above at
   the untrimmed code. It moves with the loop current, about -24 % at code
   -4 and +30 % at code +3 at tt.

@@ -170,9 +170,9 @@ nfet from nin to nd detects that and resets the release timer, and the gate
 follows the filter's tap until the count after the dip runs out. The dip to
 1.2 V returns within 1 % in at most 3.07 us, and the 1 ms ramp settles
 before the supply reaches 1.62 V, because the timer now waits for the loop
-to reach its regime. During the dip the outputs follow the tap, down to
-22 % of their current at tt. `doc/failures.rst` gives the attempts that led
-to this form.
+to reach its regime. During the dip the outputs fall to 22 % of their
+current at tt, and rise above it at ff_hot and the sf crossings.
+`doc/failures.rst` gives the attempts that led to this form.
 
 settle_time is the time from the supply passing 1.62 V until each output
 stays within 1 % of its final current, on the 1 us and the 1 ms ramp, so any
